@@ -1,0 +1,119 @@
+* Quadrature clock generator: 1.6 GHz in, four non-overlapping 25% phases at 800 MHz out
+
+* INVERTER
+.subckt clkgen_inv a y vdd vss wn=1 wp=2
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_inv
+
+* FINGERED INVERTER
+* Even finger count, drains on the inner strips
+.subckt clkgen_invf a y vdd vss wn=10 wp=20 nf=4
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf}
++ ad={0.29*wn/2} as={0.29*wn*(nf/2+1)/nf} pd={nf*(wn/nf+0.29)} ps={(nf+2)*(wn/nf+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf}
++ ad={0.29*wp/2} as={0.29*wp*(nf/2+1)/nf} pd={nf*(wp/nf+0.29)} ps={(nf+2)*(wp/nf+0.29)}
+.ends clkgen_invf
+
+* NAND3
+* Input a sits next to the output and c next to ground
+.subckt clkgen_nand3 a b c y vdd vss wn=2 wp=2
+xna y a n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb n2 b n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc n1 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_nand3
+
+* CLOCKED INVERTER WITH ENABLE
+* Drives y from a while ck is high (ckb low) and enn is high (enp low), used in the enable flip-flop
+.subckt clkgen_cinv a y ck ckb enn enp vdd vss wn=2 wp=4
+xpe p1 enp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpd p2 a p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y ckb p2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xnc y ck n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnd n2 a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xne n1 enn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends clkgen_cinv
+
+* CLOCKED INVERTER
+.subckt clkgen_cinv2 a y ck ckb vdd vss wn=2 wp=4
+xpd p2 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y ckb p2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xnc y ck n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnd n2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends clkgen_cinv2
+
+* DIVIDER LATCH
+* Transparent while ck is high. The keeper is a cross-coupled pair switched on only while the
+* latch holds, so it never fights the input stage and pulls equal rails apart. Its t-low side
+* is slightly stronger, so equal rails resolve towards the reset state. Reset overpowers the
+* input stage while en is low, because a third device in the input stack left the divider
+* unable to toggle at ss_cold.
+.subckt clkgen_latch d db t c ck ckb enp enn vdd vss
+xint d c ck ckb vdd vss clkgen_cinv2 wn=3 wp=6
+xinc db t ck ckb vdd vss clkgen_cinv2 wn=3 wp=6
+xkh kh ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkpt t c kh vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xkpc c t kh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xknt t c kf vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xknc c t kf vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xkf kf ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrt t enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrc c enn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends clkgen_latch
+
+* CLOCKGEN
+.subckt clkgen clkp clkn en ph1 ph2 ph3 ph4 vdd vss
+
+* CLOCK INPUT BUFFERS
+xbp1 clkp ckpb vdd vss clkgen_inv wn=1 wp=2
+xbp2 ckpb ckp vdd vss clkgen_inv wn=4 wp=8
+xbn1 clkn cknb vdd vss clkgen_inv wn=1 wp=2
+xbn2 cknb ckn vdd vss clkgen_inv wn=4 wp=8
+
+* ENABLE RETIMING
+* en clears the flip-flop at once and its release reaches the divider just after ckp falls,
+* while the I latch holds, so the first I transition always gets a full half period.
+xmr mb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc mb ckp ms vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme ms en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi mb m vdd vss clkgen_inv wn=0.5 wp=1
+xmf m mb ckn ckp vdd vss vdd vss clkgen_cinv wn=0.42 wp=0.42
+xsr sb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsl m sb ckn ckp vdd vss vdd vss clkgen_cinv wn=1 wp=1
+xsf enn sb ckp ckn vdd vss vdd vss clkgen_cinv wn=0.42 wp=0.42
+xsi sb enn vdd vss clkgen_inv wn=2 wp=4
+xsp enn enp vdd vss clkgen_inv wn=2 wp=4
+
+* DIVIDER
+* I takes the inverse of Q on the rising edge of ckp and Q copies I on the falling edge, so
+* the state steps (0,0) (1,0) (1,1) (0,1) once per half period of the input clock.
+xlati qcomp qtrue itrue icomp ckp ckn enp enn vdd vss clkgen_latch
+xlatq itrue icomp qtrue qcomp ckn ckp enp enn vdd vss clkgen_latch
+
+* PHASE DECODE
+* The input whose rise starts the phase sits next to the output of each NAND3
+xd1 itrue qcomp enn n1 vdd vss clkgen_nand3 wn=3 wp=2
+xd2 qtrue itrue enn n2 vdd vss clkgen_nand3 wn=3 wp=2
+xd3 icomp qtrue enn n3 vdd vss clkgen_nand3 wn=3 wp=2
+xd4 qcomp icomp enn n4 vdd vss clkgen_nand3 wn=3 wp=2
+
+* PHASE DRIVERS
+* Every stage is skewed towards the edge that ends a phase, so each phase falls through
+* mid-supply before the next one rises. The last stage drives about 0.8 pF of switch gates.
+xa1 n1 a1 vdd vss clkgen_inv wn=3 wp=5
+xa2 n2 a2 vdd vss clkgen_inv wn=3 wp=5
+xa3 n3 a3 vdd vss clkgen_inv wn=3 wp=5
+xa4 n4 a4 vdd vss clkgen_inv wn=3 wp=5
+xb1 a1 b1 vdd vss clkgen_invf wn=10 wp=20 nf=4
+xb2 a2 b2 vdd vss clkgen_invf wn=10 wp=20 nf=4
+xb3 a3 b3 vdd vss clkgen_invf wn=10 wp=20 nf=4
+xb4 a4 b4 vdd vss clkgen_invf wn=10 wp=20 nf=4
+xc1 b1 ph1 vdd vss clkgen_invf wn=60 wp=70 nf=6
+xc2 b2 ph2 vdd vss clkgen_invf wn=60 wp=70 nf=6
+xc3 b3 ph3 vdd vss clkgen_invf wn=60 wp=70 nf=6
+xc4 b4 ph4 vdd vss clkgen_invf wn=60 wp=70 nf=6
+
+.ends clkgen

@@ -1,0 +1,104 @@
+* Complex charge-sharing bandpass stage (stages 2 to 4)
+
+.subckt csbpf ip qp in qn ph1 ph2 ph3 ph4 bw1 bw0 vss
+
+* HISTORY CAPACITORS
+* 4 pF sets the IF gain of 1.03 per mS of gm-cell and the kT/C share
+xch0 ip vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xch1 qp vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xch2 in vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xch3 qn vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+
+* ROTATING CAPACITORS
+* 290 fF of MIM plus about 44 fF of switch junction and overlap on each top plate gives
+* CH/CR near 12.7 with the node loads, a = 0.927, 40 MHz at 3.2 GS/s
+xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+
+* ROTATION SWITCHES
+* In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves
+* I+ to Q+ to I- to Q-. W = 16 um keeps Ron near 200 ohm at ss_cold, tau under 60 ps.
+xs01 cr0 ph1 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs02 cr0 ph2 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs03 cr0 ph3 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs04 cr0 ph4 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs11 cr1 ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs12 cr1 ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs13 cr1 ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs14 cr1 ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs21 cr2 ph1 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs22 cr2 ph2 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs23 cr2 ph3 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs24 cr2 ph4 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs31 cr3 ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs32 cr3 ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* BANDWIDTH DUMP CAPACITORS
+* Every node shares with its dump capacitor in ph1 and ph3, all four at once so that the loss
+* scales I and Q alike and adds no image. The I+ and I- (Q+ and Q-) dumps are shorted in ph2
+* and ph4, which clears their differential charge without a reference. bw0 adds about 1.5%
+* of loss per share (+10% bandwidth), bw1 twice that.
+xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* bit gates in series with the node, small because the dump is small
+xe0ip ip bw0 e0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe0qp qp bw0 e0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe0in in bw0 e0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe0qn qn bw0 e0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1ip ip bw1 e1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1qp qp bw1 e1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1in in bw1 e1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1qn qn bw1 e1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* share in ph1 and ph3
+xa0ip e0ip ph1 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0ip e0ip ph3 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0qp e0qp ph1 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0qp e0qp ph3 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0in e0in ph1 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0in e0in ph3 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0qn e0qn ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0qn e0qn ph3 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1ip e1ip ph1 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1ip e1ip ph3 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1qp e1qp ph1 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1qp e1qp ph3 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1in e1in ph1 d1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1in e1in ph3 d1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1qn e1qn ph1 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1qn e1qn ph3 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset in ph2 and ph4, twice as wide so that every phase line carries the same gate area
+xr0ia d0ip ph2 d0in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr0ib d0ip ph4 d0in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr0qa d0qp ph2 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr0qb d0qp ph4 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1ia d1ip ph2 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1ib d1ip ph4 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1qa d1qp ph2 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1qb d1qp ph4 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRING
+* history node routing to the switches and the gm-cells
+cw0 ip vss 15f
+cw1 qp vss 15f
+cw2 in vss 15f
+cw3 qn vss 15f
+* rotating capacitor top plate to its four switches
+cw4 cr0 vss 6f
+cw5 cr1 vss 6f
+cw6 cr2 vss 6f
+cw7 cr3 vss 6f
+
+.ends

@@ -1,0 +1,133 @@
+.subckt lnta rfp rfn outp outn ibias vdd vss
+
+* BIAS MASTER
+xmaster1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA master, chip-wide gate voltage on ibias
+xmaster2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PFET MIRROR RAIL
+xpsink1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsink2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low drop, keeps the replica source saturated at ss_cold
+xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CORE REPLICA
+xrepsrc1 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20 uA into the replica, 1/25 of the core current
+xrepsrc2 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepn ngate ngate repx repx sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ one finger of the input nfet
+xrepp repb vss repx repx sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger of the input pfet
+xrepr repb vss vss sky130_fd_pr__res_high_po_1p41 l=42  $ 25 times the bottom load
+
+* GM-STAGE NFET REFERENCE
+xgnsrc1 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 50 uA, one gm-stage finger
+xgnsrc2 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc3 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc4 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc5 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgncas ngm ncas ngmx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one cascode finger
+xgnref ngmx ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one nfet gm finger
+xncsrc1 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncsrc2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncdiode ncas ncas ncasx vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 20 uA copy of a cascode finger
+xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=12  $ 0.25 V left across the nfet gm fingers
+
+* GM-STAGE PFET REFERENCE
+xgpcopycas pgm ncas pgmcx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpcopy pgmcx ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
+xgpcas pgm pcas pgmx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cascode finger
+xgpref pgmx pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ one pfet gm finger
+xpcsink1 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcsink2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcdiode pcas pcas pcasx vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 20 uA copy of a cascode finger
+xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ 0.3 V left across the pfet gm fingers
+
+* CORE P SIDE
+xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=25 ad=6.032 as=6.032 pd=49.14 ps=49.14  $ about 8 mS, twice that seen at the input with crossed gates
+* The nfet well is isolated in deep nwell and both bodies sit on the input node, because body
+* effect would take the stack past 1.62 V. The pfet gate is held at AC ground, not crossed,
+* to keep four times its gate capacitance off the input.
+xipp botp gpp rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5  $ carries the nfet current with under 0.75 V gate drive at ss_cold
+xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ 400 ohm, gain of about 4.5 to the gm-stage gates
+xrbotp botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ 400 ohm, keeps the pfet drain below its gate plus threshold at ff_hot
+xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF against about 0.15 pF of gate load
+xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=20  $ 20 kohm, corner of the crossed gate far below 760 MHz
+xccpp gpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ AC ground of the pfet gate
+xrbpp vss gpp vss sky130_fd_pr__res_high_po_0p35 l=20
+
+* GM-STAGE P SIDE
+* The side p stage drives outn, so the current into outp follows rfp.
+xcgpp pgp topp sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.2 pF against the 120 um pfet gates
+xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 60 um nfet gates
+xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=20
+xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=20
+xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 fingers of 50 uA, about 3 mS
+xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpp5 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpp6 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 40 um keeps the output node small
+xcnp outn ncas ndp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 20 um keeps the output node small
+xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 10 fingers of 50 uA, about 6.5 mS
+xgnp2 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp3 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp4 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp5 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp6 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp7 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp8 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp9 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp10 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* CORE N SIDE
+xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=25 ad=6.032 as=6.032 pd=49.14 ps=49.14
+xipn botn gpn rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
+xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xrbotn botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=20
+xccpn gpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xrbpn vss gpn vss sky130_fd_pr__res_high_po_0p35 l=20
+
+* GM-STAGE N SIDE
+xcgpn pgn topn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=20
+xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=20
+xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn4 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn5 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn6 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn7 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn8 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcpn outp pcas pdn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xcnn outp ncas ndn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xgnn1 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn2 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn3 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn4 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn5 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn6 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn7 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn8 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn9 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn10 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* WIRE LOADS
+* The input nodes also carry the deep-nwell and nwell junctions of the input pair
+cwrfp rfp vss 35f
+cwrfn rfn vss 35f
+cwtopp topp vss 10f  $ load, drain and two MIM bottom plates
+cwtopn topn vss 10f
+cwbotp botp vss 5f
+cwbotn botn vss 5f
+cwoutp outp vss 5f  $ route to the mixer switches
+cwoutn outn vss 5f
+.ends lnta

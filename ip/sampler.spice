@@ -1,0 +1,141 @@
+* Sampling mixer and first complex charge-sharing stage
+
+.subckt sampler inp inn ph1 ph2 ph3 ph4 bw1 bw0 ip qp in qn vdd vss
+
+* MIXER
+* 32 um keeps Ron under 100 ohm at ss_cold with the nodes at VM. The p side visits I+ Q+ I- Q-
+* in ph1 to ph4, the n side the opposite nodes, so the LNTA current is commutated differentially.
+xm1p inp ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2p inp ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm3p inp ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm4p inp ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm1n inn ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2n inn ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm3n inn ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm4n inn ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* COMMON-MODE HOLD
+* Charge rotation keeps the common-mode charge, so each node needs its own hold. Two units
+* diode-connected and two cross-coupled from the opposite node give about 0.4 mS of
+* common-mode conductance per node (11 ns) and cancel to the output conductance differentially.
+xcdnip ip ip vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdpip ip ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdnqp qp qp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdpqp qp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdnin in in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdpin in in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdnqn qn qn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcdpqn qn qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccnip ip in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccpip ip in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccnin in ip vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccpin in ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccnqp qp qn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccpqp qp qn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccnqn qn qp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccpqn qn qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* HISTORY CAPACITORS
+* 4 pF sets the IF gain of 1.03 per mS of gm-cell and the kT/C share
+xch0 ip vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xch1 qp vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xch2 in vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+xch3 qn vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+
+* ROTATING CAPACITORS
+* Smaller than in csbpf because the mixer output node (Cx, LNTA drains and mixer junctions)
+* rotates with them in the same order; trimmed on the fitted stage-1 centre
+xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+
+* ROTATION SWITCHES
+* In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves
+* I+ to Q+ to I- to Q-. W = 16 um keeps Ron near 200 ohm at ss_cold, tau under 60 ps.
+xs01 cr0 ph1 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs02 cr0 ph2 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs03 cr0 ph3 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs04 cr0 ph4 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs11 cr1 ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs12 cr1 ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs13 cr1 ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs14 cr1 ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs21 cr2 ph1 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs22 cr2 ph2 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs23 cr2 ph3 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs24 cr2 ph4 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs31 cr3 ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs32 cr3 ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* BANDWIDTH DUMP CAPACITORS
+* Every node shares with its dump capacitor in ph1 and ph3, all four at once so that the loss
+* scales I and Q alike and adds no image. The I+ and I- (Q+ and Q-) dumps are shorted in ph2
+* and ph4, which clears their differential charge without a reference. bw0 adds about 1.5%
+* of loss per share (+10% bandwidth), bw1 twice that.
+xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* bit gates in series with the node, small because the dump is small
+xe0ip ip bw0 e0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe0qp qp bw0 e0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe0in in bw0 e0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe0qn qn bw0 e0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1ip ip bw1 e1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1qp qp bw1 e1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1in in bw1 e1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xe1qn qn bw1 e1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* share in ph1 and ph3
+xa0ip e0ip ph1 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0ip e0ip ph3 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0qp e0qp ph1 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0qp e0qp ph3 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0in e0in ph1 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0in e0in ph3 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0qn e0qn ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0qn e0qn ph3 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1ip e1ip ph1 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1ip e1ip ph3 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1qp e1qp ph1 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1qp e1qp ph3 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1in e1in ph1 d1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1in e1in ph3 d1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1qn e1qn ph1 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1qn e1qn ph3 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset in ph2 and ph4, twice as wide so that every phase line carries the same gate area
+xr0ia d0ip ph2 d0in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr0ib d0ip ph4 d0in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr0qa d0qp ph2 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr0qb d0qp ph4 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1ia d1ip ph2 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1ib d1ip ph4 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1qa d1qp ph2 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1qb d1qp ph4 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRING
+* history node routing to the switches and the gm-cells
+cw0 ip vss 15f
+cw1 qp vss 15f
+cw2 in vss 15f
+cw3 qn vss 15f
+* rotating capacitor top plate to its four switches
+cw4 cr0 vss 6f
+cw5 cr1 vss 6f
+cw6 cr2 vss 6f
+cw7 cr3 vss 6f
+
+* mixer output wiring, part of Cx
+cw8 inp vss 10f
+cw9 inn vss 10f
+
+.ends

@@ -1,0 +1,46 @@
+"""Image rejection from a wanted and an image tone run of one mismatch sample."""
+
+import os
+
+from measure import tone
+from measure.chain import IF_HZ, WINDOW, available_voltage, differential
+from measure.waveform import MeasureError, column, emit, main_guard, read, run_dir
+
+WANTED_HZ = 760e6
+IMAGE_HZ = 840e6
+
+
+def output_gain(waves, rf_hz):
+    """Differential I output at the IF over the available source voltage at the tone."""
+    time = waves["time"]
+    output = tone.phasor(time, differential(waves, "v(outip)", "v(outin)"), IF_HZ, *tone.last_window(time, WINDOW))
+    return abs(output) / available_voltage(waves, rf_hz)
+
+
+def offset_mv(waves):
+    """Stage-1 I offset at the operating point (the first sample), set by the mismatch sample alone."""
+    return float(column(waves, "v(xdut.s1ip)")[0] - column(waves, "v(xdut.s1in)")[0]) * 1e3
+
+
+def figures(wanted, image):
+    offsets = offset_mv(wanted), offset_mv(image)
+    return {
+        "irr_db": tone.ratio_db(output_gain(wanted, WANTED_HZ), output_gain(image, IMAGE_HZ)),
+        "offset_wanted_mv": offsets[0],
+        "offset_image_mv": offsets[1],
+        "sample_shift_uv": abs(offsets[0] - offsets[1]) * 1e3,
+    }
+
+
+def main(argv):
+    folder = run_dir(argv)
+    wanted = read(os.path.join(folder, "wanted.dat"))
+    image = read(os.path.join(folder, "image.dat"))
+    if abs(wanted["time"][0] - image["time"][0]) > 1e-12 or abs(wanted["time"][-1] - image["time"][-1]) > 1e-12:
+        raise MeasureError("wanted and image runs cover different windows")
+    for name, value in figures(wanted, image).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,106 @@
+"""Signed complex pole of each CS-BPF stage from its response to a charge impulse."""
+
+import math
+import os
+
+import numpy as np
+
+from measure.waveform import MeasureError, column, emit, main_guard, read, run_dir
+
+PHASE_RATE_HZ = 3.2e9
+SAMPLE_BEFORE_FALL = 10e-12
+BASELINE_PHASES = 16
+SKIP_PHASES = 2
+FIT_PHASES = 32
+MAX_RESIDUAL = 0.1
+NODES = ("ip", "qp", "in", "qn")
+
+
+def falling_crossings(time, signal, level):
+    above = signal > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (signal[index] - level) / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def phase_ends(waves):
+    """Falling edges of all four phases through mid-swing, in time order."""
+    ends = []
+    for line in range(1, 5):
+        phase = column(waves, f"v(ph{line})")
+        level = (phase.max() + phase.min()) / 2.0
+        if phase.max() - phase.min() < 0.5:
+            raise MeasureError(f"ph{line} does not switch")
+        ends.append(falling_crossings(waves["time"], phase, level))
+    ends = np.sort(np.concatenate(ends))
+    if len(ends) < BASELINE_PHASES + FIT_PHASES:
+        raise MeasureError(f"only {len(ends)} phase ends in the run")
+    return ends
+
+
+def stage_signal(waves, prefix):
+    """Complex node voltage (I+ - I-) + j (Q+ - Q-) of one stage."""
+    node = {name: column(waves, f"v({prefix}{name})") for name in NODES}
+    return (node["ip"] - node["in"]) + 1j * (node["qp"] - node["qn"])
+
+
+def impulse_time(waves, source):
+    current = column(waves, source)
+    peak = np.argmax(np.abs(current))
+    if current[peak] == 0:
+        raise MeasureError(f"{source} injects nothing")
+    return waves["time"][peak]
+
+
+def fit_pole(samples, start, count=FIT_PHASES, baseline=None):
+    """Least-squares p in z[k+1] - b = p (z[k] - b) over count steps from start."""
+    if baseline is None:
+        baseline = 0.0
+    if start < 0 or start + count + 1 > len(samples):
+        raise MeasureError("fit window runs outside the samples")
+    decay = samples[start:start + count + 1] - baseline
+    before, after = decay[:-1], decay[1:]
+    energy = np.sum(np.abs(before) ** 2)
+    if energy == 0:
+        raise MeasureError("no response to fit")
+    pole = np.sum(np.conj(before) * after) / energy
+    residual = math.sqrt(np.sum(np.abs(after - pole * before) ** 2) / energy)
+    if residual > MAX_RESIDUAL:
+        raise MeasureError(f"response is not one pole (residual {residual:.3f})")
+    return pole
+
+
+def stage_pole(waves, ends, prefix, source):
+    hit = impulse_time(waves, source)
+    index = int(np.searchsorted(ends, hit))
+    if index < BASELINE_PHASES:
+        raise MeasureError(f"{source}: fewer than {BASELINE_PHASES} phases before the impulse")
+    times = ends - SAMPLE_BEFORE_FALL
+    signal = stage_signal(waves, prefix)
+    samples = np.interp(times, waves["time"], signal.real) + 1j * np.interp(times, waves["time"], signal.imag)
+    baseline = samples[index - BASELINE_PHASES:index].mean()
+    return fit_pole(samples, index + SKIP_PHASES, baseline=baseline)
+
+
+def centre_mhz(pole):
+    return math.atan2(pole.imag, pole.real) / (2 * math.pi) * PHASE_RATE_HZ / 1e6
+
+
+STAGES = {1: "s1", 2: "s2", 3: "s3", 4: "s4"}
+
+
+def main(argv):
+    waves = read(os.path.join(run_dir(argv), "pole.dat"))
+    ends = phase_ends(waves)
+    poles = {stage: stage_pole(waves, ends, prefix, f"v(kick{stage})") for stage, prefix in STAGES.items()}
+    for stage, pole in poles.items():
+        emit(f"stage{stage}_fc_mhz", centre_mhz(pole))
+        emit(f"stage{stage}_radius", abs(pole))
+    for pole in poles.values():
+        emit("fc_mhz", centre_mhz(pole))
+    for pole in poles.values():
+        emit("radius", abs(pole))
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -1,0 +1,5 @@
+# gmcell: testbench coupling through ibias
+
+The first testbench ran the gm, output-resistance and common-mode cells from one bias master. All AC sources are active in each .ac run, so the 1 A injections of the other cells swung the shared ibias line by about 0.3 V at 40 MHz. This reached the driven cell through its bias replicas and read its gm up to 10% wrong, with the largest error at ss_cold.
+
+Every cell in the testbench now has its own bias master. In the chip, ibias is shared by every block, so large common-mode disturbances on one block reach the others through the mirrors. The gm-cell is driven differentially, which keeps its share small.

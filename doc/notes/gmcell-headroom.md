@@ -1,0 +1,7 @@
+# gmcell: tail headroom at ss_cold
+
+With the inverter gates tied to the input history nodes, the gate sits at VM, which is exactly the level where a CM inverter unit balances its own nfet and pfet at unit current density. At ss_cold (1.62 V, VM = 0.695 V) a 60 uA lvt nfet of W = 20, L = 1 needs 0.65 V of gate-source voltage, which leaves 45 mV for the nfet tail, and the pfet side is no better. Freeing 0.15 V for each tail would take devices of about 150 um by 1 um and over 1 pF of gate on every history node.
+
+The cause is the shared gate. The nfet and pfet Vgs at useful current density add up to more than VDD minus two tails whenever the gate is pinned at VM.
+
+We split the gates and couple each one to its input through a MIM capacitor (1 pF to the nfet, 1.5 pF to the pfet). A 40 kohm poly resistor sets each gate from a replica, so the tail drains sit at a fixed I*R from the rail (about 0.25 V) and every device keeps about 0.1 V over its saturation voltage at ss_cold. The high-pass corner is near 3 MHz and costs about 3 degrees of phase at 40 MHz, equal in the I and Q cells.
