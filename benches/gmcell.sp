@@ -87,6 +87,17 @@ xsu sip sin sop son sbias vramp 0 gmcell
 csop sop 0 4p
 cson son 0 4p
 
+* same, with the input common mode swinging nearly rail to rail after the ramp
+ibw vdd wbias 20u
+xwbm1 wbias wbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwbm2 wbias wbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vwcm wcm svm pwl(0 0 25n 0 40n 0.9 70n -0.7 100n 0.5 130n 0)
+rwp wip wcm 100
+rwn win wcm 100
+xswing wip win wop won wbias vramp 0 gmcell
+cwop wop 0 4p
+cwon won 0 4p
+
 * same, with a differential kick during the ramp to look for a latch
 ibk vdd kbias 20u
 xkbm1 kbias kbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,14 +125,15 @@ ac lin 1 40meg 40meg
 let gm_ms = 2e3*real(i(vgop))
 let gm_phase_deg = 180/pi*cph(i(vgop))
 let cin_ff = 1e15*imag(-i(vgp)/v(gip))/(2*pi*40e6)
-print gm_ms gm_phase_deg cin_ff
+let gin_us = 1e6*real(-i(vgp)/v(gip))
+print gm_ms gm_phase_deg cin_ff gin_us
 
 ac lin 1 1k 1k
 let rout_diff_kohm = 1e-3*real(v(oop) - v(oon))
 let gcm_us = 1e6/real(v(cop))
 print rout_diff_kohm gcm_us
 
-tran 1n 1u 0 2n
+tran 0.5n 1u 0 1n
 let kick_diff = v(kop) - v(kon)
 let start_cm = (v(sop) + v(son))/2 - v(svm)
 meas tran kick_46n find kick_diff at=46n
@@ -136,5 +148,19 @@ let startup_decay = kick_1u/kick_300n
 let startup_cm_100n_mv = 1e3*(cm_100n - cm_1u)
 let startup_cm_200n_mv = 1e3*(cm_200n - cm_1u)
 print startup_kick_mv startup_diff_mv startup_decay startup_cm_100n_mv startup_cm_200n_mv
+
+* settling counted from the end of the supply ramp
+let start_error = abs(start_cm - cm_1u)
+meas tran cm_settled when start_error=0.01 cross=last
+let startup_settle_ns = 1e9*cm_settled - 20
+let swing_cm = (v(wop) + v(won))/2
+let swing_error = abs(swing_cm - v(svm) - cm_1u)
+meas tran swing_max max swing_cm from=20n to=1u
+meas tran swing_min min swing_cm from=20n to=1u
+meas tran swing_settled when swing_error=0.01 cross=last
+let swing_cm_max = swing_max
+let swing_cm_min = swing_min
+let swing_settle_ns = 1e9*swing_settled - 130
+print startup_settle_ns swing_cm_max swing_cm_min swing_settle_ns
 .endc
 .end

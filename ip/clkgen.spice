@@ -26,6 +26,15 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_nand3
 
+* NAND2
+* Input a sits next to the output
+.subckt clkgen_nand2 a b y vdd vss wn=2 wp=2
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends clkgen_nand2
+
 * CLOCKED INVERTER WITH ENABLE
 * Drives y from a while ck is high (ckb low) and enn is high (enp low), used in the enable flip-flop
 .subckt clkgen_cinv a y ck ckb enn enp vdd vss wn=2 wp=4
@@ -54,12 +63,12 @@ xnd n2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 .subckt clkgen_latch d db t c ck ckb enp enn vdd vss
 xint d c ck ckb vdd vss clkgen_cinv2 wn=3 wp=6
 xinc db t ck ckb vdd vss clkgen_cinv2 wn=3 wp=6
-xkh kh ck vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkh kh ck vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkpt t c kh vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xkpc c t kh vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xknt t c kf vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xkpc c t kh vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xknt t c kf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xknc c t kf vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xkf kf ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkf kf ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrt t enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc c enn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends clkgen_latch
@@ -94,19 +103,24 @@ xlati qcomp qtrue itrue icomp ckp ckn enp enn vdd vss clkgen_latch
 xlatq itrue icomp qtrue qcomp ckn ckp enp enn vdd vss clkgen_latch
 
 * PHASE DECODE
-* The input whose rise starts the phase sits next to the output of each NAND3
-xd1 itrue qcomp enn n1 vdd vss clkgen_nand3 wn=3 wp=2
-xd2 qtrue itrue enn n2 vdd vss clkgen_nand3 wn=3 wp=2
-xd3 icomp qtrue enn n3 vdd vss clkgen_nand3 wn=3 wp=2
-xd4 qcomp icomp enn n4 vdd vss clkgen_nand3 wn=3 wp=2
+* The input whose rise starts the phase sits next to the output of each NAND3. The third input
+* is tied high so that the stack and its timing stay those of the gated decode.
+xd1 itrue qcomp vdd n1 vdd vss clkgen_nand3 wn=3 wp=2
+xd2 qtrue itrue vdd n2 vdd vss clkgen_nand3 wn=3 wp=2
+xd3 icomp qtrue vdd n3 vdd vss clkgen_nand3 wn=3 wp=2
+xd4 qcomp icomp vdd n4 vdd vss clkgen_nand3 wn=3 wp=2
 
 * PHASE DRIVERS
 * Every stage is skewed towards the edge that ends a phase, so each phase falls through
-* mid-supply before the next one rises. The last stage drives about 0.8 pF of switch gates.
-xa1 n1 a1 vdd vss clkgen_inv wn=3 wp=5
-xa2 n2 a2 vdd vss clkgen_inv wn=3 wp=5
-xa3 n3 a3 vdd vss clkgen_inv wn=3 wp=5
-xa4 n4 a4 vdd vss clkgen_inv wn=3 wp=5
+* mid-supply before the next one rises. The last stage drives about 0.5 pF of switch gates.
+* While en is low the first stage holds every phase high. Every rotating capacitor then joins
+* the four nodes of its stage, which keeps each stage free of differential offset until the
+* clock starts; with all phases low, mismatch left up to 250 mV between the nodes of a stage,
+* and that step took hundreds of ns to leave the AC-coupled gm-cells.
+xa1 n1 enn a1 vdd vss clkgen_nand2 wn=6 wp=5
+xa2 n2 enn a2 vdd vss clkgen_nand2 wn=6 wp=5
+xa3 n3 enn a3 vdd vss clkgen_nand2 wn=6 wp=5
+xa4 n4 enn a4 vdd vss clkgen_nand2 wn=6 wp=5
 xb1 a1 b1 vdd vss clkgen_invf wn=10 wp=20 nf=4
 xb2 a2 b2 vdd vss clkgen_invf wn=10 wp=20 nf=4
 xb3 a3 b3 vdd vss clkgen_invf wn=10 wp=20 nf=4

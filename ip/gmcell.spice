@@ -28,16 +28,57 @@ xrbp vbp vbp sbp vdd sky130_fd_pr__pfet_01v8_lvt w=11.42 l=0.5 ad=3.31 as=3.31 p
 xrsbp vdd sbp vss sky130_fd_pr__res_high_po_0p35 l=15.1 $ 15 kohm at 20 uA, pfet tail drain 0.3 V below vdd
 xrcp vcp vcp scp vdd sky130_fd_pr__pfet_01v8_lvt w=4.28 l=0.7 ad=1.24 as=1.24 pd=9.14 ps=9.14
 xrscp vdd scp vss sky130_fd_pr__res_high_po_0p35 l=65.6 $ 62 kohm, pfet cascode source 0.62 V below vdd
+
+* start-up replicas, twice the current at the same density, switched in
+* only while start is high so the gate bias lines settle fast. Their current
+* is steered to a rail afterwards, not cut, because cutting it collapsed the
+* unit drains and their gate charge pulled the chip ibias line down by 33 mV.
+xu6 bnb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu7 bnb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu8 bnb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu9 bnb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbb dpb start bnb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbx vdd startb bnb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steers the boost current away, units stay saturated
+xsdp dpb start vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbpb dpb vbp sbpb vdd sky130_fd_pr__pfet_01v8_lvt w=22.84 l=0.5 ad=6.62 as=6.62 pd=46.26 ps=46.26
+xrsbpb vdd sbpb vss sky130_fd_pr__res_high_po_0p35 l=7.55
+xp6 bpb vtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp7 bpb vtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp8 bpb vtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp9 bpb vtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbn dnb startb bpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbm vss start bpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdn dnb startb vbn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrbnb dnb vbn sbnb vss sky130_fd_pr__nfet_01v8_lvt w=4.56 l=0.3 ad=1.32 as=1.32 pd=9.70 ps=9.70
+xrsbnb sbnb vss vss sky130_fd_pr__res_high_po_0p35 l=5.4
 xcdcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ cascode gate decoupling
 xcdcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* START-UP TIMER
+* One pfet unit charges the timer capacitor from the supply ramp on. Until
+* it crosses the inverter threshold (about 90 ns after the ramp at tt), start
+* bypasses the 400 kohm gate resistors. At the operating point the timer node sits
+* at vdd, so the bypass is off in every .op, .ac and settled transient.
+xpt timer vtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xct timer vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF
+xitn start timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xitp start timer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisn startb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisp startb start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * SIGNAL PATH A, INP TO OUTN
 * The gates are split and coupled through MIM capacitors. With both gates
-* at VM the two tails would have no headroom at 1.62 V.
+* at VM the two tails would have no headroom at 1.62 V. Their bias comes
+* through 400 kohm, because each gate resistor is a loss on the history node
+* of the previous stage.
 xcna inp gna sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 0.96 of the input reaches the gate
 xcpa inp gpa sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
-xrna gna vbn vss sky130_fd_pr__res_high_po_0p35 l=42 $ 40 kohm, high-pass near 3 MHz
-xrpa gpa vbp vss sky130_fd_pr__res_high_po_0p35 l=42
+xrna gna vbn vss sky130_fd_pr__res_high_po_0p35 l=440 $ 400 kohm, 2.5 uS of loss on the history node
+xrpa gpa vbp vss sky130_fd_pr__res_high_po_0p35 l=440
+xsna gna start vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start-up bypass, lvt to conduct near 1 V at 1.62 V
+xspa gna startb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnpa gpa start vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsppa gpa startb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtna sna vtn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ 14 local units, 140 uA
 xtpa spa vtp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 xmna cna gna sna vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.7 mS before degeneration
@@ -48,8 +89,12 @@ xkpa outn vcp cpa vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 ad=17.4 as=17.4 pd=
 * SIGNAL PATH B, INN TO OUTP
 xcnb inn gnb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcpb inn gpb sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xrnb gnb vbn vss sky130_fd_pr__res_high_po_0p35 l=42
-xrpb gpb vbp vss sky130_fd_pr__res_high_po_0p35 l=42
+xrnb gnb vbn vss sky130_fd_pr__res_high_po_0p35 l=440
+xrpb gpb vbp vss sky130_fd_pr__res_high_po_0p35 l=440
+xsnb gnb start vbn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspb gnb startb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnpb gpb start vbp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsppb gpb startb vbp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtnb snb vtn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 xtpb spb vtp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 xmnb cnb gnb snb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -11,30 +11,76 @@ xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CORE REPLICA
-xrepsrc1 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20 uA into the replica, 1/25 of the core current
+* Five replica units at 20 uA, so ngate slews at about 60 mV/ns into the crossed-gate networks
+* once the supply is up. One unit left it 20 ns late and the input settled 60 ns later.
+xrepsrc1 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 uA in all, 1/5 of the core current
 xrepsrc2 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepn ngate ngate repx repx sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ one finger of the input nfet
-xrepp repb vss repx repx sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger of the input pfet
-xrepr repb vss vss sky130_fd_pr__res_high_po_1p41 l=42  $ 25 times the bottom load
+xrepsrc3 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc4 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc5 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc6 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc7 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc8 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc9 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc10 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ one finger of the input nfet
+xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger of the input pfet
+xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_1p41 l=42  $ 25 times the bottom load
+xrepn2 ngate ngate repx2 repx2 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp2 repb2 vss repx2 repx2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepr2 repb2 vss vss sky130_fd_pr__res_high_po_1p41 l=42
+xrepn3 ngate ngate repx3 repx3 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp3 repb3 vss repx3 repx3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepr3 repb3 vss vss sky130_fd_pr__res_high_po_1p41 l=42
+xrepn4 ngate ngate repx4 repx4 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp4 repb4 vss repx4 repx4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_1p41 l=42
+xrepn5 ngate ngate repx5 repx5 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp5 repb5 vss repx5 repx5 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_1p41 l=42
 
 * GM-STAGE NFET REFERENCE
-xgnsrc1 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 50 uA, one gm-stage finger
+* Three fingers at 50 uA each, so the reference stays within a few mV while the gm-stage
+* gate networks charge through it at start-up
+xgnsrc1 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 150 uA, three gm-stage fingers
 xgnsrc2 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgnsrc3 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgnsrc4 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgnsrc5 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgncas ngm ncas ngmx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one cascode finger
-xgnref ngmx ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one nfet gm finger
+xgnsrc6 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc7 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc8 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc9 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc10 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc11 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc12 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc13 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc14 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc15 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgncas1 ngm ncas ngmx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one cascode finger
+xgnref1 ngmx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one nfet gm finger
+xgncas2 ngm ncas ngmx2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnref2 ngmx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgncas3 ngm ncas ngmx3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnref3 ngmx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xncsrc1 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncsrc2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncdiode ncas ncas ncasx vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 20 uA copy of a cascode finger
 xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=12  $ 0.25 V left across the nfet gm fingers
 
 * GM-STAGE PFET REFERENCE
-xgpcopycas pgm ncas pgmcx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpcopy pgmcx ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
-xgpcas pgm pcas pgmx vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cascode finger
-xgpref pgmx pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ one pfet gm finger
+xgpcopycas1 pgm ncas pgmcx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpcopy1 pgmcx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
+xgpcas1 pgm pcas pgmx1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cascode finger
+xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ one pfet gm finger
+xgpcopycas2 pgm ncas pgmcx2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpcopy2 pgmcx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgpcas2 pgm pcas pgmx2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpcopycas3 pgm ncas pgmcx3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpcopy3 pgmcx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgpcas3 pgm pcas pgmx3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpcsink1 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcsink2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcdiode pcas pcas pcasx vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 20 uA copy of a cascode finger
@@ -43,22 +89,23 @@ xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ 0.3 V left across th
 * CORE P SIDE
 xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=25 ad=6.032 as=6.032 pd=49.14 ps=49.14  $ about 8 mS, twice that seen at the input with crossed gates
 * The nfet well is isolated in deep nwell and both bodies sit on the input node, because body
-* effect would take the stack past 1.62 V. The pfet gate is held at AC ground, not crossed,
-* to keep four times its gate capacitance off the input.
-xipp botp gpp rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5  $ carries the nfet current with under 0.75 V gate drive at ss_cold
+* effect would take the stack past 1.62 V. The pfet gate is tied to vss, not crossed, to keep
+* four times its gate capacitance off the input. A resistor and MIM to vss here had a 12 ns
+* time constant that the input source kicked at start-up.
+xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5  $ carries the nfet current with under 0.75 V gate drive at ss_cold
 xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ 400 ohm, gain of about 4.5 to the gm-stage gates
 xrbotp botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ 400 ohm, keeps the pfet drain below its gate plus threshold at ff_hot
 xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF against about 0.15 pF of gate load
-xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=20  $ 20 kohm, corner of the crossed gate far below 760 MHz
-xccpp gpp vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ AC ground of the pfet gate
-xrbpp vss gpp vss sky130_fd_pr__res_high_po_0p35 l=20
+xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=8  $ 9 kohm, 7 ns against the input kick at start-up
 
 * GM-STAGE P SIDE
 * The side p stage drives outn, so the current into outp follows rfp.
 xcgpp pgp topp sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.2 pF against the 120 um pfet gates
 xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 60 um nfet gates
-xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=20
-xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=20
+* Both gate networks near 3 ns, so the n and p halves follow the core top node alike while it
+* settles; 20 kohm gave 14 and 35 ns and held the outputs at the rails for 100 ns.
+xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=0.6  $ 1.6 kohm
+xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=2.5  $ 3.5 kohm
 xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 fingers of 50 uA, about 3 mS
 xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -84,19 +131,17 @@ xgnp10 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=
 
 * CORE N SIDE
 xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=25 ad=6.032 as=6.032 pd=49.14 ps=49.14
-xipn botn gpn rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
+xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
 xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=20
-xccpn gpn vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xrbpn vss gpn vss sky130_fd_pr__res_high_po_0p35 l=20
+xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=8
 
 * GM-STAGE N SIDE
 xcgpn pgn topn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=20
-xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=20
+xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=0.6
+xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=2.5
 xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -160,10 +160,11 @@ def analyse(waves):
     level = supply(waves)
     period = lo_period(waves, level)
     start = enable_time(waves, level)
+    before = (waves["time"] < start) & (waves["time"] >= start - period / 2)
+    for index, name in enumerate(PHASES):
+        if np.any(column(waves, name)[before] < level / 2):
+            raise MeasureError(f"ph{index + 1} is not held high while en is low")
     events = phase_events(waves, level)
-    early = [event for event in events if event[0] < start]
-    if early:
-        raise MeasureError(f"ph{early[0][2] + 1} runs while en is low")
     run = ordered_run(events, period, float(waves["time"][-1]))
     gaps = [later[0] - earlier[1] for earlier, later in zip(run[:-1], run[1:])]
     widths = []

@@ -40,7 +40,8 @@ def synthetic(
     for start in np.arange(100e-12, length, CLOCK_PERIOD):
         clock_wave += trapezoid(time, start + 20e-12, start + 20e-12 + CLOCK_PERIOD / 2, 40e-12)
     widths = widths or [LO_PERIOD / 4 - gap] * 4
-    phases = [np.zeros_like(time) for _ in range(4)]
+    release = min(enable + 0.1e-9, enable + delay - 0.1e-9)
+    phases = [VDD * np.clip((release - time) / edge + 0.5, 0, 1) for _ in range(4)]
     moment = enable + delay
     count = 0
     while moment + LO_PERIOD / 4 < (stop or length) - 50e-12:
@@ -152,7 +153,14 @@ def test_phases_that_stop_fail():
         bench(positions=[stopped] + [synthetic()] * 7)
 
 
-def test_phase_before_enable_fails():
+def test_phase_low_before_enable_fails():
+    early = synthetic(enable=5e-9)
+    early["v(ph3)"] = np.where(np.abs(early["time"] - 4.7e-9) < 0.2e-9, 0.0, early["v(ph3)"])
+    with pytest.raises(MeasureError, match="ph3 is not held high while en is low"):
+        bench(positions=[early] + [synthetic()] * 7)
+
+
+def test_phase_pulsing_before_enable_fails():
     early = synthetic(enable=5e-9, delay=-3e-9)
     with pytest.raises(MeasureError, match="en is low"):
         bench(positions=[early] + [synthetic()] * 7)

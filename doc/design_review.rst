@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later, by reading the requirements
+and the plan alone. Each row below is a fault that the review could show with a concrete case.
+The plan was changed for every row, and the last column names the bench, test or run that now
+covers it, or says plainly that it is still open. Figures come from the schematic unless marked.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A node loss of 0.5% per phase drops each stage from 7.5 to 7.1 dB of image rejection, so
+       four stages give 28.5 dB. A gm-cell with 30 kohm of differential output resistance already
+       loses 0.48% per phase, more at ff_hot.
+     - high
+     - Loss budget of 0.25% per phase at ff_hot, gm-cell net differential output resistance of
+       100 kohm or more, LNTA 30 kohm or more, front-end I/Q error within 0.3% and 0.3 degrees.
+     - The pole bench prints the radius of every stage at every corner (row filter_stability). The
+       image bench runs four mismatch samples at ff_hot. The gm-cell bench prints its differential
+       output resistance. Open: the LNTA output resistance misses 30 kohm at ff_hot, and the
+       gm-cell input networks cost about 0.35% per phase (see the notes).
+   * - 2
+     - The mixer carries the LNTA output node from I+ to Q+ to I- to Q-, the rotation order of CR,
+       so its capacitance acts as a second rotating capacitor and moves the stage-1 centre by
+       8 MHz per 0.1 pF.
+     - high
+     - The mixer and stage 1 form one cell (sampler) with its own, smaller CR. The node loads of
+       stages 2 to 4 are counted in place.
+     - The pole bench fits all four stages in place, with the LNTA, gm-cells and clock generator
+       attached, and prints each stage's signed centre and radius (row if_centre). The extracted
+       sampler is not drawn yet.
+   * - 3
+     - Charge rotation keeps the common-mode charge, so nothing but the LNTA output held the
+       stage-1 level, with a time constant of 86 ns or more and 100 mV of shift for a 0.5%
+       n/p imbalance.
+     - high
+     - Common-mode inverters on the four stage-1 nodes, two units diode-connected and two
+       cross-coupled per node. The LNTA is a current output biased from ibias.
+     - The startup bench prints the time for the stage-1 common mode to settle within 10 mV
+       (project row startup_common_mode, 100 ns). The chain bench prints the stage-1 level. The
+       plus or minus 50 mV check on mismatch samples is not run yet.
+   * - 4
+     - The pfet half of a transmission gate barely conducts at VM at ss_cold, and sized
+       transmission gates would take the IP to 53 mW.
+     - high
+     - nfet_01v8_lvt switches only, four phase lines, gap measured at the switch gates on the one
+       polarity.
+     - The clock bench drives the real sampler and three csbpf stages and prints each line's
+       capacitance from charge per edge over swing (about 0.48 pF at tt). The chain bench prints
+       power at tt (row power).
+   * - 5
+     - Four NAND2 on the latch outputs give exactly one phase high in every legal state, so
+       all-low needs equal latch rails, a state that maps onto itself.
+     - high
+     - en resets the latches to a legal state and gates the phases through NAND3. Every bench
+       holds en low through its operating point.
+     - The clock bench sweeps the en edge over eight positions in one clock period and prints a
+       start count for each (row clock_start) and the least latch swing one LO cycle after en.
+   * - 6
+     - A self-biased inverter gm follows the supply and loses about a third at ss_cold, which
+       takes the conversion gain to 20 dB or below.
+     - medium
+     - gm-cell tails and LNTA biases mirrored from ibias, gain budgeted per corner.
+     - The chain bench prints the gain at every corner (row conversion_gain). The lnta and gmcell
+       block benches print their transconductance at every corner.
+   * - 7
+     - Sign-off reached 305 to 390 CPU minutes, past the CI limit on two cores.
+     - high
+     - 5 ps maximum step after one comparison with 2 ps, start-up and clock benches on the blocks
+       they test, faults aimed at short benches, 200 CPU minutes in all.
+     - The step comparison and the wall time of a whole sign-off run on 8 and on 2 cores are in
+       the note on sign-off run time.
+   * - 8
+     - Thermal noise and kT/C grow with absolute temperature, and ngspice heats the source
+       resistor too, so a 7.5 dB noise figure at 105 C reads 6.6 dB.
+     - medium
+     - Noise figure budgeted at ff_hot, source resistor held at 290 K, kT/C at the corner
+       temperature.
+     - Open. The noise bench and its tests are not built yet and stand in the pending list.
+   * - 9
+     - A reset in plain ngspice could draw a new mismatch sample for the image tone.
+     - low
+     - Both tones in one run, with alterparam and reset.
+     - The image bench prints the stage-1 offset at the operating point of both runs, and the
+       project row image_same_sample requires them to be equal on every sample.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10
+     - en is asynchronous. Released just before the transparent I latch closes, it can leave both
+       I rails low and both Q rails high, a static state with every phase off, in a window narrower
+       than the 78 ps between the eight en positions.
+     - high
+     - A flip-flop retimes the release of en to the falling edge of clkp, so the first latch
+       transition always gets a full half period. The hold-phase keepers are cross-coupled and
+       slightly uneven, so that equal rails resolve.
+     - The clock bench starts every en position from the locked state. The clock_equal bench starts
+       with equal rails and en high (project row clock_equal_start). Open: it stays locked at
+       ss_cold, and the fine sweep of the en edge in picosecond steps is not run.
+   * - 11
+     - The latches update on opposite clock edges, so clock duty sets the phase widths. At 52% duty
+       the I and Q gains differ by 6% and the image budget is missed.
+     - medium
+     - The clkp/clkn duty range is specified as 49.5 to 50.5%, and the image bench runs at 50.5%.
+     - The image bench (row image_rejection). The clock bench prints the phase widths at 50.5%
+       duty (ph1 and ph3 are about 6 ps longer than ph2 and ph4 at tt).
+   * - 12
+     - The noise bench as planned leaves out noise folded from the odd LO harmonics and the
+       sampler's common-mode inverters, so a 7.7 dB chain can read 6.8 dB.
+     - medium
+     - The noise estimate must add source and LNTA noise from .noise around 2.4, 4.0 and 5.6 GHz,
+       weighted by the mixer's conversion gain there, and the sampler's common-mode inverters.
+     - Open. The noise bench is not built yet; the rule stands with its pending entry.
+   * - 13
+     - The bandwidth codes 01, 10 and 11 add loss per phase and can miss 25 dB, and no bench runs
+       them.
+     - medium
+     - The dump capacitors load all four nodes at once, so the loss scales I and Q alike and adds
+       no image of its own.
+     - Open. The image bench at code 11 and the pole bench at all four codes are not run yet.

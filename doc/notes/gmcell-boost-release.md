@@ -1,0 +1,13 @@
+# gm-cell boost release pulled the ibias line
+
+## What was seen
+
+In the chain start-up bench at tt the stage-1 common mode was within 10 mV by about 100 ns, then dipped by 21 mV and overshot by 16 mV between 120 and 160 ns, so it settled only at 146 ns against the 100 ns of the project row. A run that also saved the ibias line and the LNTA bias nodes showed ibias falling from 0.852 V to 0.819 V at the moment the gm-cell start signal fell, then recovering over about 20 ns. The LNTA gm-stage biases moved with it, and the LNTA n/p current balance with them.
+
+## Cause
+
+The start-up boost replicas of each gm-cell take their current from four ibias units (24 units on the chip). When start fell, a series switch cut that current, the unit drains collapsed to vss, and the units left saturation. Their gate charge changed and pulled the shared ibias gate line down. The LNTA copies ibias into milliamperes, so a 33 mV dip showed up as a common-mode step on the stage-1 nodes.
+
+## Fix
+
+The boost current is now steered, not cut. When start falls, a second switch connects the boost drains to a rail (vdd on the nfet side, vss on the pfet side), so the units stay saturated and their gate charge does not move. The timer capacitor was also cut from 1.7 to 0.9 pF, so that the release comes about 90 ns after the ramp. The stage-1 common mode then settled in 80 ns and every monitored level within 93 ns (startup bench, tt, schematic).
