@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * en rises at 1 ns; the last 100 ns (four IF periods) follow 50 ns of settling
-tran 5p 151n 0 5p
+tran 10p 151n 0 10p
 wrdata chain.dat v(emfp) v(emfn) v(rfp) v(rfn) i(vportp) i(vportn) v(outip) v(outin) v(outqp) v(outqn) i(vsupply) v(vdd) v(xdut.s1ip) v(xdut.s1qp) v(xdut.s1in) v(xdut.s1qn)
 .endc
 .end

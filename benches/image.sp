@@ -19,11 +19,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * clkp duty at the 50.5% end of its range, where the phase widths differ most
-tran 5p 151n 0 5p
+tran 10p 151n 0 10p
 wrdata wanted.dat v(emfp) v(emfn) v(outip) v(outin) v(xdut.s1ip) v(xdut.s1in)
 alterparam frf=840e6
 reset
-tran 5p 151n 0 5p
+tran 10p 151n 0 10p
 wrdata image.dat v(emfp) v(emfn) v(outip) v(outin) v(xdut.s1ip) v(xdut.s1in)
 .endc
 .end

@@ -49,7 +49,7 @@ gkick1 s1in s1ip kick1 0 1m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 58n 0 5p
+tran 10p 58n 0 10p
 wrdata pole.dat v(ph1) v(ph2) v(ph3) v(ph4) v(kick1) v(kick2) v(kick3) v(kick4) v(s1ip) v(s1qp) v(s1in) v(s1qn) v(s2ip) v(s2qp) v(s2in) v(s2qn) v(s3ip) v(s3qp) v(s3in) v(s3qn) v(s4ip) v(s4qp) v(s4in) v(s4qn)
 .endc
 .end

@@ -1,0 +1,20 @@
+# Sign-off run time and the transient step
+
+The whole sign-off must stay within 200 CPU minutes. The image bench dominates it, because the locked image rows need four mismatch samples and one nominal run at each of three corners, fifteen runs of two 151 ns tones each.
+
+## Maximum step
+
+The plan was a 5 ps maximum step after one comparison against 2 ps. We ran the chain bench at tt (schematic, same netlist, `signoff sim` with the step changed in a scratch copy of the deck) at four steps, and the image bench at tt at three. The runs shared the machine with up to four other ngspice runs, so the wall times are only a guide.
+
+| maximum step | gain (dB) | quadrature error (deg) | return loss (dB) | power (mW) | chain wall time | image rejection (dB) | image wall time |
+|---|---|---|---|---|---|---|---|
+| 2 ps | 28.547 | 0.0141 | 18.069 | 20.014 | 18 min 41 s | not run | |
+| 5 ps | 28.548 | 0.0141 | 18.069 | 20.015 | 7 min 40 s | 30.261 | 12 min 32 s |
+| 10 ps | 28.552 | 0.0141 | 18.069 | 20.02 | 5 min 2 s | 30.227 | 8 min 35 s |
+| 20 ps | 28.654 | 0.0150 | 18.069 | 20.88 | 6 min 24 s | 29.671 | 9 min 56 s |
+
+The 10 ps chain figures are from the run before the gm-cell boost current was steered instead of cut, which added 0.86 mW of supply current and nothing else (the later 10 ps run read 28.552 dB, 0.0141 deg, 18.069 dB and 20.876 mW). From 5 to 10 ps every figure moves by less than 0.005 dB, and image rejection by 0.03 dB. At 20 ps the gain moves by 0.1 dB, image rejection by 0.6 dB, and the run gets no faster, because the clock edges and not the step limit set most time points there. The chain, image and pole benches therefore use a 10 ps maximum step. The start-up bench uses 10 ps as well, and the clock benches keep 5 ps because their figures are edge times.
+
+## Whole sign-off
+
+The wall time of one whole `signoff run signoff/iniphase.toml` is recorded below, on 8 cores and restricted to 2 cores with `taskset -c 0,1`.
