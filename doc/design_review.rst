@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, and again later, by reading the requirements
 and the plan alone. Each row below is a fault that the review could show with a concrete case.
 The plan was changed for every row, and the last column names the bench, test or run that now
-covers it, or says plainly that it is still open. Figures come from the schematic unless marked.
+covers it, or says plainly that it is still open. Figures come from the schematic.
 
 First review
 ------------
@@ -44,8 +44,8 @@ First review
        stage-1 level, with a time constant of 86 ns or more and 100 mV of shift for a 0.5%
        n/p imbalance.
      - high
-     - Common-mode inverters on the four stage-1 nodes, two units diode-connected and two
-       cross-coupled per node. The LNTA is a current output biased from ibias.
+     - Common-mode inverters on the four stage-1 nodes, five units diode-connected and five
+       cross-coupled per node (about 1 mS). The LNTA is a current output biased from ibias.
      - The startup bench prints the time for the stage-1 common mode to settle within 10 mV
        (project row startup_common_mode, 100 ns). The chain bench prints the stage-1 level. The
        plus or minus 50 mV check on mismatch samples is not run yet.
@@ -97,6 +97,10 @@ First review
 Second review
 -------------
 
+The second review worked four cases through the plan. Cases 10 and 11 held and were fixed in the
+circuit and benches. Cases 12 and 13 concern parts not built yet, so their rules stand with the
+pending entries of the noise bench and of the bandwidth codes.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
@@ -115,8 +119,8 @@ Second review
        transition always gets a full half period. The hold-phase keepers are cross-coupled and
        slightly uneven, so that equal rails resolve.
      - The clock bench starts every en position from the locked state. The clock_equal bench starts
-       with equal rails and en high (project row clock_equal_start). Open: it stays locked at
-       ss_cold, and the fine sweep of the en edge in picosecond steps is not run.
+       with equal rails and en high (project row clock_equal_start, 10 LO cycles at most). Open:
+       the fine sweep of the en edge in picosecond steps is not run.
    * - 11
      - The latches update on opposite clock edges, so clock duty sets the phase widths. At 52% duty
        the I and Q gains differ by 6% and the image budget is missed.
@@ -138,3 +142,46 @@ Second review
      - The dump capacitors load all four nodes at once, so the loss scales I and Q alike and adds
        no image of its own.
      - Open. The image bench at code 11 and the pole bench at all four codes are not run yet.
+
+Changes made while building
+---------------------------
+
+The first cut departs from the plan in three places. Each was met as a failure in simulation,
+and each change was reviewed against the plan's cases as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - With all phases low while en is low, every history node is on its own and the
+       common-mode inverters cancel differentially, so mismatch set offsets of 100 to 250 mV
+       between the nodes of a stage. At en the rotation removed them, the step decayed through the
+       AC-coupled gm-cells for hundreds of ns, and image rejection with mismatch fell to 6.4 dB.
+     - high
+     - While en is low the clock generator holds all four phases high, so every stage starts
+       balanced. The phase timing while running is unchanged.
+     - The image bench on four mismatch samples per corner. The clock measurement requires every
+       phase to be high for the half LO period before en.
+   * - 15
+     - With both gm-cell inverter gates at VM, the two tails have no headroom at 1.62 V and -40 C.
+     - medium
+     - Split gates, each coupled through MIM and biased through 400 kohm from a replica, with a
+       start-up timer that bypasses the resistors for about 90 ns after the supply ramp. The
+       boost current is steered to a rail when the timer ends, because cutting it pulled the chip
+       ibias line down.
+     - The startup bench (rows startup and startup_common_mode). The pole bench shows the input
+       loss of the gm-cells in the stage radii.
+   * - 16
+     - Crossing the LNTA input pfet gate to the other input as well would add about 0.6 pF to each
+       input, which already holds about 0.56 pF against the 0.4 pF budget.
+     - low
+     - Only the input nfet gate is crossed; the pfet gate is tied to vss. The input conductance is
+       about 16 mS per side instead of 20 mS.
+     - The chain bench (row return_loss). The lnta bench prints the input conductance and
+       capacitance.

@@ -164,7 +164,7 @@ def analyse(waves):
     for index, name in enumerate(PHASES):
         if np.any(column(waves, name)[before] < level / 2):
             raise MeasureError(f"ph{index + 1} is not held high while en is low")
-    events = phase_events(waves, level)
+    events = [event for event in phase_events(waves, level) if event[0] >= start]
     run = ordered_run(events, period, float(waves["time"][-1]))
     gaps = [later[0] - earlier[1] for earlier, later in zip(run[:-1], run[1:])]
     widths = []

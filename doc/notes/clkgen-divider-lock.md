@@ -13,8 +13,8 @@ The loop of four clocked inverters maps the equal-rail state onto itself. A keep
 - en is retimed by a flip-flop clocked by ckp. It clears at once when en falls, and releases the divider just after ckp falls, while the I latch holds. The first I transition therefore always gets a full half period, so the partial transition that produces equal rails cannot happen after an enable edge.
 - The keeper is a cross-coupled pair switched on only in the hold phase, with its t-low side slightly stronger (pfet 1.5 against 1.2 um, nfet 0.75 against 0.6 um). Equal rails now resolve towards the reset state. At tt the equal-rails run starts in 5.5 LO cycles, at ff_hot in 0.6.
 
-## Still open
+## Keeper strength
 
-At ss_cold the equal-rails run stays locked. The keeper lifts the I rails only to 0.1 to 0.4 V in a hold phase, below the nfet threshold at 1.62 V and -40 C. The en-position runs at ss_cold start normally, because the retimed release never creates equal rails. A stronger hold-phase keeper, or a larger deliberate imbalance, is the next step, and it costs phase-width balance (the imbalance above already spreads the widths by about 2 ps at tt).
+At first the keeper (header 2 um, pfets 1.2 and 1.5 um, nfets 0.75 and 0.6 um, footer 1 um) lifted the I rails only to 0.1 to 0.4 V in a hold phase. The equal-rails run stayed locked at ss_cold, and at tt it left the locked state after 5.5 LO cycles, and after about 10 LO cycles once the phase decode changed, because nothing but numerical noise set the moment. A keeper with a 4 um header, a 3 um pfet on the complement rail, a 1.5 um nfet on the true rail and a 2 um footer resolved equal rails within one hold phase (0.54, 2.14 and 0.41 LO cycles at tt, ss_cold and ff_hot), but its uneven load spread the phase widths at ss_cold from 174 to 196 ps, and the chain read 25.8 degrees of quadrature error there. The keeper now sits between the two: a 3 um header, 1.2 and 2 um pfets, 1 and 0.6 um nfets and a 1.5 um footer. The equal-rails run starts within 0.72 LO cycles at tt and 3.9 at ss_cold, and the phase widths at ss_cold are 190, 184, 188 and 193 ps (clock and clock_equal benches, schematic).
 
-A fine sweep of the en edge in a few picosecond steps around the worst clock edge has not been run.
+A fine sweep of the en edge in steps of a few picoseconds around the worst clock edge has not been run.

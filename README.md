@@ -1,0 +1,80 @@
+# Iniphase
+
+Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band receiver. A complementary common-gate LNTA turns the 760 MHz input into current, a passive mixer commutates that current with four 25% phases of an 800 MHz LO, and four complex charge-sharing bandpass filters (CS-BPF) with inverter gm-cells between them select the 40 MHz IF and reject the 840 MHz image. The outputs are the I/Q history nodes of the last stage. Every block is hand-written SPICE on the kit's devices, and every figure below comes from a transient with real clock edges.
+
+```
+ rfp,rfn ─► lnta ─► sampler (mixer + CS-BPF 1) ─► gmcell I,Q ─► csbpf 2 ─► gmcell I,Q ─► csbpf 3 ─► gmcell I,Q ─► csbpf 4 ─► outip,outin,outqp,outqn
+                       ▲                                           ▲                        ▲                        ▲
+ clkp,clkn,en ─► clkgen ─ ph1..ph4 ────────────────────────────────┴────────────────────────┴────────────────────────┘
+ ibias ─► mirrors in each block                  bw1,bw0 ─► dump capacitors in every stage (static)
+```
+
+## Results
+
+RESULTS
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. `signoff run signoff/iniphase.toml` runs every bench at every corner, with the mismatch samples, and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and the IP is not signed off.
+
+## Set-up
+
+On a fresh machine with the kit and tools in place, two commands do everything:
+
+| command | what it does |
+|---|---|
+| `make sim` | runs the chain bench at tt and prints its figures (about 5 minutes) |
+| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
+
+The measurement code needs Python 3 with numpy and pytest (`requirements.txt`). `.ci/run` installs them in a virtual environment under `build/` and then runs `make test`.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| rfp, rfn | input | RF input, 50 ohm per side (100 ohm differential), DC level set by the LNTA, to be driven through DC blocks |
+| clkp, clkn | input | differential 1.6 GHz clock, rail to rail, 40 ps edges, duty of clkp between 49.5% and 50.5% |
+| en | input | high runs the divider; low resets it and holds all four phases high, which joins the nodes of every filter stage |
+| ibias | input | 20 uA reference current into the chip, mirrored inside each block |
+| bw1, bw0 | input | static bandwidth bits; 00 is the narrowest band and the one the specification judges |
+| outip, outin, outqp, outqn | output | history nodes of the fourth CS-BPF, to be loaded by at most 100 fF each |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 105 C |
+
+The duty of the input clock sets the phase widths, because the two divider latches update on opposite edges. At 50.5% duty ph1 and ph3 are about 6.5 ps longer than ph2 and ph4 (clock bench, tt, schematic), and the image bench runs at that end of the range.
+
+## Design
+
+Four phases of the LO give one charge packet per phase, 3.2 GS/s. Each CS-BPF stage has four 4 pF history capacitors (CH) and four rotating capacitors (CR), and in every phase each CR moves one node along I+, Q+, I-, Q-. The complex pole a + j(1-a) with a = CH/(CH+CR) therefore advances once per phase, and a = 0.927 puts its angle at 40 MHz. The mixer moves the LNTA output node in the same order, so its capacitance acts as a second rotating capacitor in stage 1. The mixer and stage 1 form one cell (sampler) with its own, smaller CR. Every stage is trimmed against its pole fitted in place.
+
+Every history node sits at VM, the threshold of the common-mode inverters (about 0.77 V at tt). Stage 1 is held by its own common-mode inverters, and stages 2 to 4 by the common-mode inverters of the gm-cells that drive them. In each group half the inverters are diode-connected and half cross-coupled, so the common mode is held and the differential conductance cancels.
+
+While en is low all four phases are high. Every rotating capacitor then joins the four nodes of its stage, and each stage starts with no differential offset when en releases the divider. The release is retimed to the falling edge of clkp, so the first divider transition always gets a full half period.
+
+| block | file | function |
+|---|---|---|
+| lnta | `ip/lnta.spice` | complementary common-gate input with crossed gates, split-gate gm-stage with cascodes, chip bias master |
+| clkgen | `ip/clkgen.spice` | divide-by-two of the 1.6 GHz clock into four non-overlapping 25% phases |
+| sampler | `ip/sampler.spice` | eight-switch mixer and CS-BPF stage 1 with its common-mode inverters |
+| csbpf | `ip/csbpf.spice` | CS-BPF stages 2 to 4 |
+| gmcell | `ip/gmcell.spice` | inverter gm-cell between tail current sources, with output common-mode inverters |
+| iniphase | `ip/iniphase.spice` | top level |
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`. The source is a 50 ohm generator behind an ideal 1:2 balun, written as its Thevenin equivalent, with 100 pF DC blocks. The clock comes through 50 ohm with 40 ps edges, every output carries 100 fF, and en is low through the operating point. Tone figures use a coherent window of four IF periods (100 ns) after 50 ns of settling. The measurements are Python modules in `measure/`, with their tests in `tests/`.
+
+| bench | what it does | figures |
+|---|---|---|
+| chain | whole chain, 760 MHz at -50 dBm available, bw 00 | quadrature error, gain to the differential I output, return loss, power |
+| image | 760 MHz then 840 MHz on one mismatch sample, clkp duty 50.5% | image rejection on the differential I output, stage-1 offset of both runs |
+| pole | one charge impulse into each stage in place, node voltages sampled at the end of each phase | signed centre and radius of each stage |
+| clock | clock generator driving the real sampler and csbpf switches, en edge at eight positions in one clock period | start count per position, least gap, phase widths, line capacitance, power |
+| clock_equal | the same, started with equal latch rails and en high | start count |
+| startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage |
+| lnta, gmcell | the blocks alone | transconductance, input and output conductance, power |
+
+The gain is referred to the available source voltage, the voltage that the source delivers into a matched 100 ohm port.
+
+## Notes
+
+Design failures met on the way, with their cause and fix, are in `doc/notes/`. The design review of the plan is in `doc/design_review.rst`.
