@@ -146,8 +146,8 @@ pending entries of the noise bench and of the bandwidth codes.
 Changes made while building
 ---------------------------
 
-The first cut departs from the plan in three places. Each was met as a failure in simulation,
-and each change was reviewed against the plan's cases as above.
+The first cut departs from the plan in three places. Each was met as a failure in simulation
+and is entered here in the same form. These changes have not had a review of their own yet.
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,36 @@ Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band 
 
 ## Results
 
-RESULTS
+All figures are from the schematic (no layout is drawn yet), from the last sign-off run: `.ci/run` in a clean clone at commit ba1d900, which ran `signoff run signoff/iniphase.toml` and ended SIGNOFF OPEN. Where a row holds several values (four mismatch samples, four stages), the range is given. Missed figures are in bold, and every one of them stands in `signoff/pending` with its reason.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical (quadrature error) | at most 5 deg | 0.013 | | |
+| function (quadrature error) | at most 5 deg | 0.013 | **17.8** | 0.002 |
+| image_rejection (four samples) | at least 25 dB | 29.9 to 32.4 | **0.6 to 7.6** | 29.5 to 31.1 |
+| if_centre (four stages) | 38 to 42 MHz | 39.2 to 39.8 | **1.1 to 9.4** | 39.4 to 40.3 |
+| conversion_gain | at least 20 dB | 28.5 | 26.9 | 26.9 |
+| return_loss | at least 10 dB | 18.1 | 17.4 | 15.8 |
+| noise_figure (estimate) | at most 7 dB | not built | not built | not built |
+| clock_start | at most 10 LO cycles | 1.07 | 1.24 | 1.00 |
+| clock_overlap | at least 0 ps | 40.5 | 113.4 | 17.7 |
+| power | at most 36 mW | 20.8 | | |
+| filter_stability (four stages) | at most 0.98 | 0.925 to 0.929 | **0.9522 to 0.9803** | 0.926 to 0.929 |
+| startup | at most 200 ns | 93 | 125 | 80 |
+| model_agreement | at most 3 dB | not built | not built | not built |
+| image_rejection_stretch (stretch) | at least 30 dB | 30.4 | **2.6** | 30.2 |
+| noise_figure_stretch (stretch) | at most 6 dB | not built | not built | not built |
+
+The project adds rows of its own for the design review:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 80 | **125** | 62 |
+| startup_no_latch (settled level against the operating point) | at most 50 mV | 2.4 | 11.7 | 1.8 |
+| image_same_sample (stage-1 offset, wanted run against image run) | at most 0.01 uV | 0 | 0 | 0 |
+| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.72 | 3.89 | 0.49 |
+
+The main function works at tt and ff_hot. At ss_cold the clock generator gives phases of only 184 to 193 ps that peak near 1.5 V, so the rotation switches barely conduct and the filters hardly rotate. This is the first item of the corner work. The noise bench, the Python model, the sampler layout and the planted faults are not built yet.
 
 ## Sign-off
 

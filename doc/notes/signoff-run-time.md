@@ -17,4 +17,12 @@ The 10 ps chain figures are from the run before the gm-cell boost current was st
 
 ## Whole sign-off
 
-The wall time of one whole `signoff run signoff/iniphase.toml` is recorded below, on 8 cores and restricted to 2 cores with `taskset -c 0,1`.
+Each whole `signoff run signoff/iniphase.toml` runs 30 simulations: 15 image runs, three each of chain, pole, clock, clock_equal and startup, and none of the block benches, which no row reads yet.
+
+| run | commit | cores | wall time | CPU time |
+|---|---|---|---|---|
+| `signoff run`, alone on the machine | 87d5622 | 8 | 23 min 16 s | 156 min (user) |
+| `.ci/run` in a clean clone, with the venv set-up and the tests | ba1d900 | 6 (`taskset -c 2-7`, beside the 2-core run) | 27 min 26 s | |
+| `signoff run` in a clean clone | ba1d900 | 2 (`taskset -c 0,1`) | TWO_CORE | |
+
+In the circuits the two commits differ only in the sizes of the divider keeper. The CPU time stays within the 200 minutes of the budget.
