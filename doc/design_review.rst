@@ -98,8 +98,8 @@ Second review
 -------------
 
 The second review worked four cases through the plan. Cases 10 and 11 held and were fixed in the
-circuit and benches. Cases 12 and 13 concern parts not built yet, so their rules stand with the
-pending entries of the noise bench and of the bandwidth codes.
+circuit and benches. Case 12 concerns the noise bench, which is not built yet, so its rule stands
+with that pending entry. Case 13 held in a recorded run and is still open.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,11 @@ pending entries of the noise bench and of the bandwidth codes.
      - medium
      - The dump capacitors load all four nodes at once, so the loss scales I and Q alike and adds
        no image of its own.
-     - Open. The image bench at code 11 and the pole bench at all four codes are not run yet.
+     - Open. One recorded run at tt, nominal, with the code changed in scratch copies of the pole
+       and image benches: the centres stay within 39.3 to 40.0 MHz at every code, the stage radii
+       fall from 0.929 (code 00) to 0.923, 0.922 and 0.916 (codes 01, 10, 11), and image
+       rejection at code 11 is 25.7 dB against 30.4 dB at code 00, with no margin for mismatch.
+       Neither bench runs the other codes in the sign-off yet.
 
 Changes made while building
 ---------------------------
