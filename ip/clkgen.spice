@@ -1,5 +1,3 @@
-* Quadrature clock generator: 1.6 GHz in, four non-overlapping 25% phases at 800 MHz out
-
 * INVERTER
 .subckt clkgen_inv a y vdd vss wn=1 wp=2
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}

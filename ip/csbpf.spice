@@ -1,5 +1,3 @@
-* Complex charge-sharing bandpass stage (stages 2 to 4)
-
 .subckt csbpf ip qp in qn ph1 ph2 ph3 ph4 bw1 bw0 vss
 
 * HISTORY CAPACITORS

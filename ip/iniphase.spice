@@ -1,5 +1,3 @@
-* Iniphase IF strip top level
-
 .subckt iniphase rfp rfn clkp clkn en ibias bw1 bw0 outip outin outqp outqn vdd vss
 
 * FRONT END

@@ -1,5 +1,3 @@
-* Sampling mixer and first complex charge-sharing stage
-
 .subckt sampler inp inn ph1 ph2 ph3 ph4 bw1 bw0 ip qp in qn vdd vss
 
 * MIXER

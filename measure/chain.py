@@ -1,5 +1,3 @@
-"""Chain bench figures: gain, quadrature error, return loss and power from one tone run."""
-
 import os
 
 from measure import tone

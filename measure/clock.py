@@ -1,5 +1,3 @@
-"""Clock generator: start after enable, phase gap and widths, line capacitance, power and latch swing."""
-
 import os
 
 import numpy as np

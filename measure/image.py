@@ -1,5 +1,3 @@
-"""Image rejection from a wanted and an image tone run of one mismatch sample."""
-
 import os
 
 from measure import tone

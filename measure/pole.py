@@ -1,5 +1,3 @@
-"""Signed complex pole of each CS-BPF stage from its response to a charge impulse."""
-
 import math
 import os
 

@@ -1,5 +1,3 @@
-"""Start-up: how long each self-biased node takes to settle after the supply ramp."""
-
 import os
 
 import numpy as np

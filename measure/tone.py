@@ -1,5 +1,3 @@
-"""Tone amplitude and phase on a coherent window, and the figures built on them."""
-
 import math
 
 import numpy as np

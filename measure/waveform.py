@@ -1,5 +1,3 @@
-"""Waveform files written by ngspice wrdata with wr_singlescale and wr_vecnames."""
-
 import math
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Synthetic waveforms with known answers for the measurement tests."""
-
 import math
 
 import numpy as np
