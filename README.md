@@ -55,7 +55,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 | `make sim` | runs the chain bench at tt and prints its figures (about 5 minutes) |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
 
-The measurement code needs Python 3 with numpy and pytest (`requirements.txt`). `.ci/run` installs them in a virtual environment under `build/` and then runs `make test`.
+Both first make a Python virtual environment in `build/venv` with the packages of `requirements.txt` (numpy and pytest), which the measurements need. The machine must have ngspice, the sky130A PDK in `$PDK_ROOT` and `signoff`. `.ci/run` checks for them, installs python3-venv if it is missing, and runs `make test`.
 
 ## Ports
 
