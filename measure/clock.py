@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from measure.waveform import MeasureError, column, emit, main_guard, read, run_dir
+from measure.waveform import MeasureError, column, crossings, emit, main_guard, read, run_dir
 
 POSITIONS = 8
 PHASES = ("v(ph1)", "v(ph2)", "v(ph3)", "v(ph4)")
@@ -16,16 +16,6 @@ SUPPLY_I = "i(vdd)"
 MIN_WIDTH = 0.5  # of a quarter LO period, shorter pulses are runts
 RUN_CYCLES = 4  # ordered LO cycles needed after the start
 SAMPLE_LEAD = 10e-12  # latch rails are read this long before each clock edge
-
-
-def crossings(time, signal, level):
-    """Interpolated times where the signal crosses level, and +1 or -1 for rising or falling."""
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return times, np.where(above[index + 1], 1, -1)
 
 
 def pulses(time, signal, level):

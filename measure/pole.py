@@ -3,7 +3,7 @@ import os
 
 import numpy as np
 
-from measure.waveform import MeasureError, column, emit, main_guard, read, run_dir
+from measure.waveform import MeasureError, column, crossings, emit, main_guard, read, run_dir
 
 PHASE_RATE_HZ = 3.2e9
 SAMPLE_BEFORE_FALL = 10e-12
@@ -14,13 +14,6 @@ MAX_RESIDUAL = 0.1
 NODES = ("ip", "qp", "in", "qn")
 
 
-def falling_crossings(time, signal, level):
-    above = signal > level
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (signal[index] - level) / (signal[index] - signal[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def phase_ends(waves):
     """Falling edges of all four phases through mid-swing, in time order."""
     ends = []
@@ -29,7 +22,8 @@ def phase_ends(waves):
         level = (phase.max() + phase.min()) / 2.0
         if phase.max() - phase.min() < 0.5:
             raise MeasureError(f"ph{line} does not switch")
-        ends.append(falling_crossings(waves["time"], phase, level))
+        times, direction = crossings(waves["time"], phase, level)
+        ends.append(times[direction < 0])
     ends = np.sort(np.concatenate(ends))
     if len(ends) < BASELINE_PHASES + FIT_PHASES:
         raise MeasureError(f"only {len(ends)} phase ends in the run")

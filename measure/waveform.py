@@ -36,6 +36,16 @@ def read(path):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
+def crossings(time, signal, level):
+    """Interpolated times where the signal crosses level, and +1 or -1 for rising or falling."""
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return times, np.where(above[index + 1], 1, -1)
+
+
 def column(waves, name):
     if name not in waves:
         raise MeasureError(f"no vector '{name}' in waveform (have {', '.join(waves)})")
