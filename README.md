@@ -11,7 +11,7 @@ Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band 
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the last sign-off run: `.ci/run` in a clean clone at commit ba1d900, which ran `signoff run signoff/iniphase.toml` and ended SIGNOFF OPEN. Where a row holds several values (four mismatch samples, four stages), the range is given. Missed figures are in bold, and every one of them stands in `signoff/pending` with its reason.
+All figures are from the schematic (no layout is drawn yet), from the last sign-off run: `.ci/run` in a clean clone at commit d2ba7c2, which ran `signoff run signoff/iniphase.toml` and ended SIGNOFF OPEN (the runs at ba1d900 printed the same figures). Where a row holds several values (four mismatch samples, four stages), the range is given. Missed figures are in bold, and every one of them stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

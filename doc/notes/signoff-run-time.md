@@ -25,5 +25,6 @@ Each whole `signoff run signoff/iniphase.toml` runs 30 simulations: 15 image run
 | `.ci/run` in a clean clone, with the venv set-up and the tests | ba1d900 | 6 (`taskset -c 2-7`, beside the 2-core run) | 27 min 26 s | |
 | `.ci/run` in a clean clone | 5b833eb | 6 (`taskset -c 2-7`, beside the 2-core run) | 36 min 10 s | |
 | `signoff run` in a clean clone | ba1d900 | 2 (`taskset -c 0,1`) | 78 min 48 s | |
+| `.ci/run` in a clean clone, venv made by make | d2ba7c2 | 6 (`taskset -c 2-7`, beside the 2-core run for its first 6 minutes) | 31 min 49 s | |
 
-In the circuits the commits differ only in the sizes of the divider keeper (87d5622 against the others). The 2-core run shared the machine with the two 6-core runs for most of its time, so its wall time is on the high side. The CPU time stays within the 200 minutes of the budget, and the 2-core run within 100 minutes.
+In the circuits the commits differ only in the sizes of the divider keeper (87d5622 against the others). The 2-core run shared the machine with 6-core runs for most of its time, so its wall time is on the high side. Every run printed the same figures. The CPU time stays within the 200 minutes of the budget, and the 2-core run within 100 minutes.
