@@ -1,0 +1,7 @@
+* NEXT GM-CELLS AS THE LOAD
+xgmi3 sip sin nip nin ibias vdd 0 gmcell
+xgmq3 sqp sqn nqp nqn ibias vdd 0 gmcell
+choldnip nip 0 1n
+choldnqp nqp 0 1n
+choldnin nin 0 1n
+choldnqn nqn 0 1n
