@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the measurements run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test unit signoff lock clean
+.PHONY: sim test unit signoff lock clean crossed mismatch
 
 # chain at typical, figures only
 sim: $(VENV)/done
@@ -27,6 +27,31 @@ $(VENV)/done: requirements.txt
 	/usr/bin/env -u VIRTUAL_ENV python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# CROSSED CORNERS
+# Each block's shortest bench once at every corner outside the sign-off, failures recorded
+comma := ,
+space := $(empty) $(empty)
+CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_low_supply ss_cold_rc_low ff_hot_rc_high
+CROSSED_LIST := $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS)))
+
+crossed: $(VENV)/done
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	$(SIGNOFF) sim signoff/crossed/crossed_chain.toml lnta gmcell clock pole noise --corner $(CROSSED_LIST) \
+		-j 6 --out build/crossed/chain > build/crossed/chain.log 2>&1 || echo "FAILED chain benches" >> build/crossed/chain.log
+	$(SIGNOFF) sim signoff/crossed/crossed_sampler.toml stage1 --corner $(CROSSED_LIST) \
+		-j 6 --out build/crossed/sampler > build/crossed/sampler.log 2>&1 || echo "FAILED sampler bench" >> build/crossed/sampler.log
+	python3 -m measure.crossed build/crossed > doc/notes/crossed-corners-results.md
+
+# MISMATCH
+# 30 samples of the image bench at tt, summarised
+mismatch: $(VENV)/done
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim signoff/iniphase.toml image --corner tt --samples 30 -j 8 --out build/mismatch/run \
+		> build/mismatch/image.log 2>&1 || echo "FAILED image samples" >> build/mismatch/image.log
+	python3 -m measure.samples build/mismatch/image.log image irr_db > doc/notes/image-mismatch-results.md
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
