@@ -51,7 +51,7 @@ mismatch: $(VENV)/done
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim signoff/iniphase.toml image --corner tt --samples 30 -j 8 --out build/mismatch/run \
 		> build/mismatch/image.log 2>&1 || echo "FAILED image samples" >> build/mismatch/image.log
-	python3 -m measure.samples build/mismatch/image.log image irr_db > doc/notes/image-mismatch-results.md
+	python3 -m measure.samples build/mismatch/run image irr_db > doc/notes/image-mismatch-results.md
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
