@@ -70,56 +70,65 @@ xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=3
 xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * BANDWIDTH DUMP CAPACITORS
-* Every node shares with its dump capacitor in ph1 and ph3, all four at once so that the loss
-* scales I and Q alike and adds no image. The I+ and I- (Q+ and Q-) dumps are shorted in ph2
-* and ph4, which clears their differential charge without a reference. bw0 adds about 1.5%
-* of loss per share (+10% bandwidth), bw1 twice that.
-xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Each bit dumps all four nodes at once, so I and Q lose alike and no image is added. bw1
+* shares in ph1 and ph3, bw0 in ph2 and ph4. In the phase after each share the I+ and I-
+* (Q+ and Q-) dumps of the bit are shorted, which clears their differential charge without a
+* reference. Alternating the bits balances the phase lines and keeps the two losses independent.
+xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 57 fF with the switch junctions, 1.2% of loss per share
+xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 35 fF with the switch junctions, 0.6% per share
+xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
-* bit gates in series with the node, small because the dump is small
-xe0ip ip bw0 e0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe0qp qp bw0 e0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe0in in bw0 e0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe0qn qn bw0 e0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe1ip ip bw1 e1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe1qp qp bw1 e1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe1in in bw1 e1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe1qn qn bw1 e1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit gates
+* Three times the share switch, because a static gate costs the phase lines nothing.
+xe1ip ip bw1 e1ip vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xe1qp qp bw1 e1qp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xe1in in bw1 e1in vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xe1qn qn bw1 e1qn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xe0ip ip bw0 e0ip vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xe0qp qp bw0 e0qp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xe0in in bw0 e0in vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xe0qn qn bw0 e0qn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* share in ph1 and ph3
-xa0ip e0ip ph1 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0ip e0ip ph3 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa0qp e0qp ph1 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0qp e0qp ph3 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa0in e0in ph1 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0in e0in ph3 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa0qn e0qn ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0qn e0qn ph3 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1ip e1ip ph1 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1ip e1ip ph3 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1qp e1qp ph1 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1qp e1qp ph3 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1in e1in ph1 d1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1in e1in ph3 d1in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1qn e1qn ph1 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1qn e1qn ph3 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bw1 share in ph1 and ph3
+* Kept narrow because every um of gate here slows all four phase lines and lowers the
+* centre at code 00. At tt about 3% of a share is left when the phase ends, and far more
+* at ss_cold.
+xa1ip e1ip ph1 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1ip e1ip ph3 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1qp e1qp ph1 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1qp e1qp ph3 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1in e1in ph1 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1in e1in ph3 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1qn e1qn ph1 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1qn e1qn ph3 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reset in ph2 and ph4, twice as wide so that every phase line carries the same gate area
-xr0ia d0ip ph2 d0in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr0ib d0ip ph4 d0in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr0qa d0qp ph2 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr0qb d0qp ph4 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1ia d1ip ph2 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1ib d1ip ph4 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1qa d1qp ph2 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr1qb d1qp ph4 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bw1 reset in ph2 and ph4
+* Wider than the reset needs, so that ph2 and ph4 carry the same gate area as ph1 and ph3.
+xr1ia d1ip ph2 d1in vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1ib d1ip ph4 d1in vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1qa d1qp ph2 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xr1qb d1qp ph4 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* bw0 share in ph2 and ph4
+xa0ip e0ip ph2 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0ip e0ip ph4 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0qp e0qp ph2 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0qp e0qp ph4 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0in e0in ph2 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0in e0in ph4 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa0qn e0qn ph2 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb0qn e0qn ph4 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bw0 reset in ph3 and ph1
+xr0ia d0ip ph3 d0in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0ib d0ip ph1 d0in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0qa d0qp ph3 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0qb d0qp ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRING
 * history node routing to the switches and the gm-cells
@@ -132,6 +141,15 @@ cw4 cr0 vss 6f
 cw5 cr1 vss 6f
 cw6 cr2 vss 6f
 cw7 cr3 vss 6f
+* dump capacitor plate to its switches
+cwd1ip d1ip vss 2f
+cwd1qp d1qp vss 2f
+cwd1in d1in vss 2f
+cwd1qn d1qn vss 2f
+cwd0ip d0ip vss 1f
+cwd0qp d0qp vss 1f
+cwd0in d0in vss 1f
+cwd0qn d0qn vss 1f
 
 * mixer output wiring, part of Cx
 cw8 inp vss 10f
