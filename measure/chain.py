@@ -9,10 +9,10 @@ PORT_OHM = 100.0
 WINDOW = 4 / IF_HZ
 
 
-def available_voltage(waves, frequency):
+def available_voltage(waves, frequency, window=WINDOW):
     """Half the open-circuit differential source voltage, which a matched 100 ohm port would see."""
     emf = column(waves, "v(emfp)") - column(waves, "v(emfn)")
-    return abs(tone.phasor(waves["time"], emf, frequency, *tone.last_window(waves["time"], WINDOW))) / 2.0
+    return abs(tone.phasor(waves["time"], emf, frequency, *tone.last_window(waves["time"], window))) / 2.0
 
 
 def differential(waves, positive, negative):

@@ -8,11 +8,11 @@ WANTED_HZ = 760e6
 IMAGE_HZ = 840e6
 
 
-def output_gain(waves, rf_hz):
+def output_gain(waves, rf_hz, window=WINDOW):
     """Differential I output at the IF over the available source voltage at the tone."""
     time = waves["time"]
-    output = tone.phasor(time, differential(waves, "v(outip)", "v(outin)"), IF_HZ, *tone.last_window(time, WINDOW))
-    return abs(output) / available_voltage(waves, rf_hz)
+    output = tone.phasor(time, differential(waves, "v(outip)", "v(outin)"), IF_HZ, *tone.last_window(time, window))
+    return abs(output) / available_voltage(waves, rf_hz, window)
 
 
 def offset_mv(waves):
@@ -20,24 +20,41 @@ def offset_mv(waves):
     return float(column(waves, "v(xdut.s1ip)")[0] - column(waves, "v(xdut.s1in)")[0]) * 1e3
 
 
-def figures(wanted, image):
+def figures(wanted, image, window=WINDOW):
     offsets = offset_mv(wanted), offset_mv(image)
     return {
-        "irr_db": tone.ratio_db(output_gain(wanted, WANTED_HZ), output_gain(image, IMAGE_HZ)),
+        "irr_db": tone.ratio_db(output_gain(wanted, WANTED_HZ, window), output_gain(image, IMAGE_HZ, window)),
         "offset_wanted_mv": offsets[0],
         "offset_image_mv": offsets[1],
         "sample_shift_uv": abs(offsets[0] - offsets[1]) * 1e3,
     }
 
 
+def options(argv):
+    """Run folder, window and figure prefix from the words after the command."""
+    words = list(argv[1:])
+    window = WINDOW
+    prefix = ""
+    if "--one-period" in words:
+        words.remove("--one-period")
+        window = 1 / IF_HZ
+    if "--code" in words:
+        at = words.index("--code")
+        if at + 1 >= len(words) or words[at + 1] not in ("00", "01", "10", "11"):
+            raise MeasureError("--code needs a bandwidth code: 00, 01, 10 or 11")
+        prefix = f"code{words[at + 1]}_"
+        del words[at:at + 2]
+    return run_dir(argv[:1] + words), window, prefix
+
+
 def main(argv):
-    folder = run_dir(argv)
+    folder, window, prefix = options(argv)
     wanted = read(os.path.join(folder, "wanted.dat"))
     image = read(os.path.join(folder, "image.dat"))
     if abs(wanted["time"][0] - image["time"][0]) > 1e-12 or abs(wanted["time"][-1] - image["time"][-1]) > 1e-12:
         raise MeasureError("wanted and image runs cover different windows")
-    for name, value in figures(wanted, image).items():
-        emit(name, value)
+    for name, value in figures(wanted, image, window).items():
+        emit(prefix + name, value)
 
 
 if __name__ == "__main__":

@@ -79,12 +79,69 @@ def centre_mhz(pole):
 
 
 STAGES = {1: "s1", 2: "s2", 3: "s3", 4: "s4"}
+CODES = ("01", "10", "11")
+
+
+def stage_poles(waves):
+    ends = phase_ends(waves)
+    return {stage: stage_pole(waves, ends, prefix, f"v(kick{stage})") for stage, prefix in STAGES.items()}
+
+
+def narrowest_radius(radii):
+    """Code-00 radius from codes 01, 10 and 11 of one stage.
+
+    The two bits dump in different phases, so their losses multiply: r00 = r01 r10 / r11.
+    """
+    if radii["11"] <= 0:
+        raise MeasureError("code 11 has no radius")
+    return radii["01"] * radii["10"] / radii["11"]
+
+
+def widening_pct(radius, narrowest):
+    """Bandwidth of a one-pole stage against code 00, in percent, from -ln(radius)."""
+    if not 0 < narrowest < 1 or not 0 < radius < 1:
+        raise MeasureError(f"radius out of range (code {radius:.4f}, code 00 {narrowest:.4f})")
+    return (math.log(radius) / math.log(narrowest) - 1) * 100
+
+
+def widest(values):
+    return max(values)
+
+
+def code_figures(poles):
+    """Per-code figures from {code: {stage: pole}} for codes 01, 10 and 11."""
+    missing = [code for code in CODES if code not in poles]
+    if missing:
+        raise MeasureError(f"no poles for code {', '.join(missing)}")
+    figures = []
+    widening = {code: [] for code in CODES}
+    for stage in STAGES:
+        radii = {code: abs(poles[code][stage]) for code in CODES}
+        narrowest = narrowest_radius(radii)
+        for code in CODES:
+            widening[code].append(widening_pct(radii[code], narrowest))
+    for code in CODES:
+        for stage, pole in poles[code].items():
+            figures.append((f"code{code}_stage{stage}_fc_mhz", centre_mhz(pole)))
+            figures.append((f"code{code}_stage{stage}_radius", abs(pole)))
+            figures.append((f"code{code}_stage{stage}_widening_pct", widening[code][stage - 1]))
+        figures.extend((f"code{code}_fc_mhz", centre_mhz(pole)) for pole in poles[code].values())
+        figures.extend((f"code{code}_radius", abs(pole)) for pole in poles[code].values())
+        figures.append((f"code{code}_widening_pct", widest(widening[code])))
+    return figures
 
 
 def main(argv):
-    waves = read(os.path.join(run_dir(argv), "pole.dat"))
-    ends = phase_ends(waves)
-    poles = {stage: stage_pole(waves, ends, prefix, f"v(kick{stage})") for stage, prefix in STAGES.items()}
+    codes = "--codes" in argv
+    folder = run_dir([word for word in argv if word != "--codes"])
+
+    if codes:
+        poles = {code: stage_poles(read(os.path.join(folder, f"pole{code}.dat"))) for code in CODES}
+        for name, value in code_figures(poles):
+            emit(name, value)
+        return
+
+    poles = stage_poles(read(os.path.join(folder, "pole.dat")))
     for stage, pole in poles.items():
         emit(f"stage{stage}_fc_mhz", centre_mhz(pole))
         emit(f"stage{stage}_radius", abs(pole))

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from measure import chain, image
+from measure.waveform import MeasureError
 from tests import signals
 
 
@@ -57,3 +58,26 @@ def test_image_command_reads_both_runs(tmp_path, capsys):
     image.main(["image", str(tmp_path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["irr_db"]) == pytest.approx(25.0, abs=0.01)
+
+
+def test_image_code_bench_reads_one_period(tmp_path, capsys):
+    signals.write(tmp_path / "wanted.dat", signals.chain_waves(rf_hz=760e6, gain_db=25.0, length=86e-9))
+    signals.write(tmp_path / "image.dat", signals.chain_waves(rf_hz=840e6, gain_db=-1.0, length=86e-9))
+    image.main(["image", "--one-period", "--code", "11", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["code11_irr_db"]) == pytest.approx(26.0, abs=0.01)
+    assert "irr_db" not in printed
+
+
+def test_image_code_bench_needs_a_code(tmp_path):
+    with pytest.raises(MeasureError):
+        image.main(["image", "--code", str(tmp_path)])
+    with pytest.raises(MeasureError):
+        image.main(["image", "--code", "12", str(tmp_path)])
+
+
+def test_image_short_run_fails_the_long_window(tmp_path):
+    signals.write(tmp_path / "wanted.dat", signals.chain_waves(rf_hz=760e6, length=86e-9))
+    signals.write(tmp_path / "image.dat", signals.chain_waves(rf_hz=840e6, length=86e-9))
+    with pytest.raises(MeasureError):
+        image.main(["image", str(tmp_path)])
