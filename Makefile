@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the measurements run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test unit signoff lock clean
+.PHONY: sim test unit signoff codes lock clean
 
 # chain at typical, figures only
 sim: $(VENV)/done
@@ -21,6 +21,20 @@ signoff: $(VENV)/done
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# image rejection of codes 01, 10 and 11 on mismatch samples at every corner, too long for CI;
+# the logs in build/codes are the record
+CODE_BENCHES := image_code01 image_code10 image_code11
+CODE_CORNERS ?= tt ss_cold ff_hot
+CODE_SAMPLES ?= 4
+
+codes: $(VENV)/done
+	mkdir -p build/codes
+	@status=0; for bench in $(CODE_BENCHES); do for corner in $(CODE_CORNERS); do \
+		log=build/codes/$$bench-$$corner.log; \
+		$(SIGNOFF) sim signoff/iniphase.toml $$bench --corner $$corner --samples $(CODE_SAMPLES) >$$log 2>&1 || status=1; \
+		cat $$log; \
+	done; done; exit $$status
 
 $(VENV)/done: requirements.txt
 	rm -rf $(VENV)

@@ -99,7 +99,7 @@ Second review
 
 The second review worked four cases through the plan. Cases 10 and 11 held and were fixed in the
 circuit and benches. Case 12 concerns the noise bench, which is not built yet, so its rule stands
-with that pending entry. Case 13 held in a recorded run and is still open.
+with that pending entry. Case 13 held in a recorded run. Its benches are built and its ss_cold part is still open.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +140,14 @@ with that pending entry. Case 13 held in a recorded run and is still open.
        them.
      - medium
      - The dump capacitors load all four nodes at once, so the loss scales I and Q alike and adds
-       no image of its own.
-     - Open. One recorded run at tt, nominal, with the code changed in scratch copies of the pole
-       and image benches: the centres stay within 39.3 to 40.0 MHz at every code, the stage radii
-       fall from 0.929 (code 00) to 0.923, 0.922 and 0.916 (codes 01, 10, 11), and image
-       rejection at code 11 is 25.7 dB against 30.4 dB at code 00, with no margin for mismatch.
-       Neither bench runs the other codes in the sign-off yet.
+       no image of its own. The loss of code 11 is capped near 1.85% per phase pair (about 12.5%
+       of widening), the bits are weighted 1 to 2, and bw1 and bw0 dump in alternate phase pairs.
+     - The pole_codes bench fits every stage at codes 01, 10 and 11 (rows if_centre_codeNN and
+       filter_stability_codeNN), and image_code11 runs code 11 on the nominal sample at every
+       corner (row image_rejection_code11). `make codes` runs codes 01, 10 and 11 on four
+       mismatch samples per corner and is not run in CI. Open: the dump shares do not finish at
+       ss_cold (see the note on ss_cold dump settling), and the mismatch runs are not recorded
+       yet.
 
 Changes made while building
 ---------------------------

@@ -54,6 +54,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 |---|---|
 | `make sim` | runs the chain bench at tt and prints its figures (about 5 minutes) |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 
 Both first make a Python virtual environment in `build/venv` with the packages of `requirements.txt` (numpy and pytest), which the measurements need. The machine must have ngspice, the sky130A PDK in `$PDK_ROOT` and `signoff`. `.ci/run` checks for them, installs python3-venv if it is missing, and runs `make test`.
 
@@ -79,6 +80,28 @@ Every history node sits at VM, the threshold of the common-mode inverters (about
 
 While en is low all four phases are high. Every rotating capacitor then joins the four nodes of its stage, and each stage starts with no differential offset when en releases the divider. The release is retimed to the falling edge of clkp, so the first divider transition always gets a full half period.
 
+### Bandwidth codes
+
+The static bits bw1 and bw0 widen the band by dumping a fixed share of the differential charge. Each bit has one dump capacitor on every history node, behind a static bit gate, and all four nodes of a stage share with their dumps at once, so I and Q lose alike. bw1 shares in ph1 and ph3, bw0 in ph2 and ph4, and in the phase after each share the I+ and I- dumps (and the Q+ and Q- dumps) are shorted together, which clears their differential charge without a reference. A loss L per share scales the pole radius by about sqrt(1 - L), and the bandwidth of a stage follows -ln(radius). The loss of code 11 is capped so that image rejection keeps its margin over 25 dB.
+
+| code | dumps | loss per share | widening |
+|---|---|---|---|
+| 00 | none | 0 | 0 |
+| 01 | bw0 (about 35 fF), ph2 and ph4 | 0.62% | 4.2% |
+| 10 | bw1 (about 57 fF), ph1 and ph3 | 1.24% | 8.3% |
+| 11 | both | 1.85% | 12.5% |
+
+The loss and widening are for stage 2 in the pole bench at tt (schematic). The dump switches are small, because every micrometre of gate loads the phase lines, and at ss_cold they do not finish their shares (see the note on ss_cold dump settling).
+
+The figures below come from single `signoff sim` runs on the schematic and have not been through a sign-off run yet.
+
+| figure | tt | ff_hot |
+|---|---|---|
+| centre at codes 01, 10, 11 (four stages) | 38.92 to 39.63 MHz | 38.99 to 40.16 MHz |
+| radius at codes 01, 10, 11 (four stages) | 0.9162 to 0.9259 | 0.9183 to 0.9266 |
+| widening at code 11 (four stages) | 12.0 to 12.5% | 10.7 to 12.3% |
+| image rejection at code 11, nominal sample | 26.98 dB | 27.00 dB |
+
 | block | file | function |
 |---|---|---|
 | lnta | `ip/lnta.spice` | complementary common-gate input with crossed gates, split-gate gm-stage with cascodes, chip bias master |
@@ -90,7 +113,7 @@ While en is low all four phases are high. Every rotating capacitor then joins th
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. The source is a 50 ohm generator behind an ideal 1:2 balun, written as its Thevenin equivalent, with 100 pF DC blocks. The clock comes through 50 ohm with 40 ps edges, every output carries 100 fF, and en is low through the operating point. Tone figures use a coherent window of four IF periods (100 ns) after 50 ns of settling. The measurements are Python modules in `measure/`, with their tests in `tests/`.
+The benches are plain ngspice decks in `benches/`. The source is a 50 ohm generator behind an ideal 1:2 balun, written as its Thevenin equivalent, with 100 pF DC blocks. The clock comes through 50 ohm with 40 ps edges, every output carries 100 fF, and en is low through the operating point. Tone figures use a coherent window of four IF periods (100 ns) after 50 ns of settling. The image benches of codes 01, 10 and 11 stop at 86 ns and use one IF period after 61 ns, to save CI time. On one 151 ns run at code 11 (tt) the short window read 26.34 dB against 26.31 dB for the full one. The measurements are Python modules in `measure/`, with their tests in `tests/`.
 
 | bench | what it does | figures |
 |---|---|---|
@@ -99,6 +122,8 @@ The benches are plain ngspice decks in `benches/`. The source is a 50 ohm genera
 | pole | one charge impulse into each stage in place, node voltages sampled at the end of each phase | signed centre and radius of each stage |
 | clock | clock generator driving the real sampler and csbpf switches, en edge at eight positions in one clock period | start count per position, least gap, phase widths, line capacitance, power |
 | clock_equal | the same, started with equal latch rails and en high | start count |
+| pole_codes | the pole bench at codes 01, 10 and 11 in turn | centre, radius and widening of each stage at each code |
+| image_code01, image_code10, image_code11 | the image bench at one code, 86 ns per tone with a window of one IF period | image rejection at that code |
 | startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage |
 | lnta, gmcell | the blocks alone | transconductance, input and output conductance, power |
 

@@ -28,3 +28,18 @@ Each whole `signoff run signoff/iniphase.toml` runs 30 simulations: 15 image run
 | `.ci/run` in a clean clone, venv made by make | d2ba7c2 | 6 (`taskset -c 2-7`, beside the 2-core run for its first 6 minutes) | 31 min 49 s | |
 
 In the circuits the commits differ only in the sizes of the divider keeper (87d5622 against the others). The 2-core run shared the machine with 6-core runs for most of its time, so its wall time is on the high side. Every run printed the same figures. The CPU time stays within the 200 minutes of the budget, and the 2-core run within 100 minutes.
+
+## Bandwidth code benches
+
+The bandwidth codes add two benches to the sign-off: pole_codes (three 58 ns runs, codes 01, 10 and 11) and image_code11 (two tones of 86 ns, one IF period of window), each once per corner with no mismatch samples. The image run of code 11 is shorter than the image bench because a wider band settles sooner. On one 151 ns run at code 11 (tt) the window of one IF period ending at 86 ns read 26.34 dB and the window of four IF periods ending at 151 ns read 26.31 dB.
+
+We timed them with `signoff sim` on a machine shared with five to six other ngspice runs, where the plain pole bench took 4 min 31 s before the change and 4 min 40 s after it, against about 2 minutes in the 8-core sign-off above.
+
+| bench | corner | CPU time, shared machine |
+|---|---|---|
+| pole_codes | tt | 11 min 42 s |
+| pole_codes | ff_hot | 12 min 8 s |
+| image_code11 | tt | 11 min 52 s |
+| image_code11 (151 ns, earlier dump sizes) | tt | 19 min 47 s |
+
+Scaled by the pole bench (about 0.44), the two benches should add about 10 CPU minutes per corner, about 31 over the three corners, which takes the sign-off from 156 to about 187 CPU minutes. That leaves little room for the noise bench, the model and the drawn sampler. No whole sign-off has been run with them yet.
