@@ -20,11 +20,11 @@ The pole bench at code 00 and the pole_codes bench then read, per stage (schemat
 
 | code | tt centre | tt radius | tt widening | ff_hot centre | ff_hot radius | ff_hot widening |
 |---|---|---|---|---|---|---|
-| 00 | 39.12 to 39.70 MHz | 0.9249 to 0.9288 | 0 | not run | not run | 0 |
+| 00 | 39.12 to 39.70 MHz | 0.9249 to 0.9288 | 0 | 39.35 to 40.24 MHz | 0.9259 to 0.9294 | 0 |
 | 01 | 39.05 to 39.63 MHz | 0.9220 to 0.9259 | 3.9 to 5.0% | 39.23 to 40.16 MHz | 0.9227 to 0.9266 | 4.1 to 4.9% |
 | 10 | 38.99 to 39.56 MHz | 0.9190 to 0.9234 | 7.0 to 8.3% | 39.11 to 39.99 MHz | 0.9214 to 0.9239 | 6.3 to 8.1% |
 | 11 | 38.92 to 39.49 MHz | 0.9162 to 0.9202 | 12.0 to 12.5% | 38.99 to 39.92 MHz | 0.9183 to 0.9210 | 10.7 to 12.3% |
 
-The widening comes from r01 r10 / r11. Against the code-00 radii fitted at tt it agrees within 0.1% on every stage.
+The widening comes from r01 r10 / r11. Against the code-00 radii fitted in the pole bench it agrees within 0.1% on every stage at tt and ff_hot. Stage 1 widens less than the others at ff_hot (6.3% at code 10), which we have not traced yet.
 
 The pole_codes bench now runs every code at every corner, and image_code11 runs code 11 on the nominal sample. The mismatch samples of every code run from `make codes`.

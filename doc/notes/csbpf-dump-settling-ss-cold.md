@@ -22,7 +22,7 @@ The chosen dump path gives these time constants, from the table above and the du
 | ss_cold, phases at 1.62 V | 141 ps | 173 ps |
 | ss_cold, phases at 1.55 V | 410 ps | 504 ps |
 
-In the pole bench at tt, code 11, 2.6% of each bw1 share and 1.5% of each bw0 share was left at the falling edge of the phase (stage 2, differential dump against the node side of its share switch). The pole_codes bench at ss_cold cannot show the settling, because the rotation hardly works there (every centre is 1 to 12 MHz), although the dumps still lower the stage-2 radius from 0.9812 at code 01 to 0.9755 and 0.9727 at codes 10 and 11.
+In the pole bench at code 11, 2.6% of each bw1 share and 1.5% of each bw0 share was left at the falling edge of the phase at tt, and 1.5% and 1.4% at ff_hot (stage 2, differential dump voltage against the node side of its share switch). These residues include the charge that the switch releases as it turns off, so they do not fall with the time constant alone. The pole_codes bench at ss_cold cannot show the settling, because the rotation hardly works there (every centre is 1 to 12 MHz), although the dumps still lower the stage-2 radius from 0.9812 at code 01 to 0.9755 and 0.9727 at codes 10 and 11.
 
 ## Cause
 
