@@ -100,6 +100,7 @@ The figures below come from single `signoff sim` runs on the schematic and have 
 | centre at codes 01, 10, 11 (four stages) | 38.92 to 39.63 MHz | 38.99 to 40.16 MHz |
 | radius at codes 01, 10, 11 (four stages) | 0.9162 to 0.9259 | 0.9183 to 0.9266 |
 | widening at code 11 (four stages) | 12.0 to 12.5% | 10.7 to 12.3% |
+| image rejection at codes 01, 10, nominal sample | 29.26, 28.06 dB | not run |
 | image rejection at code 11, nominal sample | 26.98 dB | 27.00 dB |
 
 | block | file | function |

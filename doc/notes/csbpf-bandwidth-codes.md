@@ -25,6 +25,8 @@ The pole bench at code 00 and the pole_codes bench then read, per stage (schemat
 | 10 | 38.99 to 39.56 MHz | 0.9190 to 0.9234 | 7.0 to 8.3% | 39.11 to 39.99 MHz | 0.9214 to 0.9239 | 6.3 to 8.1% |
 | 11 | 38.92 to 39.49 MHz | 0.9162 to 0.9202 | 12.0 to 12.5% | 38.99 to 39.92 MHz | 0.9183 to 0.9210 | 10.7 to 12.3% |
 
+On the nominal sample at tt the image benches of the codes read 29.26 dB (code 01), 28.06 dB (code 10) and 26.98 dB (code 11), about 0.26 dB per percent of widening. The mismatch samples of `make codes` will show how much of the 2 dB margin of code 11 is left.
+
 The widening comes from r01 r10 / r11. Against the code-00 radii fitted in the pole bench it agrees within 0.1% on every stage at tt and ff_hot. Stage 1 widens less than the others at ff_hot (6.3% at code 10), which we have not traced yet.
 
 The pole_codes bench now runs every code at every corner, and image_code11 runs code 11 on the nominal sample. The mismatch samples of every code run from `make codes`.
