@@ -85,6 +85,8 @@ let vin = v(rfp)
 let vop = v(outp)
 echo "vin_dc_v = $&vin"
 echo "vout_dc_v = $&vop"
+set width=400
+show m : vds vdsat > lnta_op.txt
 
 * INPUT PORT AND TRANSCONDUCTANCE
 ac lin 1 760e6 760e6
@@ -96,11 +98,30 @@ let gm = abs(i(voutp)/v(rfp))*1e3
 let gmph = 180/pi*cph(i(voutp)/v(rfp))
 let gamma = abs((1/50 - yin)/(1/50 + yin))
 let rl = -20*log10(gamma)
+let hsrc = abs(v(outp)-v(outn))/2
 echo "gin_ms = $&gin"
 echo "cin_ff = $&cin"
 echo "gm_ms = $&gm"
 echo "gm_phase_deg = $&gmph"
 echo "rl_db = $&rl"
+
+* NOISE
+* The source resistors are held at 290 K while the circuit runs at the corner temperature.
+* The source share is checked against 4kT0R times the gain from one generator, half the
+* differential gain of the run above.
+let dtsrc = 16.85 - $temp
+alter rsp dtemp = $&dtsrc
+alter rsn dtemp = $&dtsrc
+set sqrnoise
+noise v(outp,outn) vsp lin 1 760e6 760e6 1
+print all > lnta_noise.txt
+let nsrc = onoise_rsp + onoise_rsn
+let nf = 10*log10(onoise_spectrum/nsrc)
+let srccheck = onoise_rsp/(4*1.380649e-23*290*50*ac1.hsrc^2)
+echo "nf_db = $&nf"
+echo "source_share_check = $&srccheck"
+alter rsp dtemp = 0
+alter rsn dtemp = 0
 
 * OUTPUT PORT
 * The hold stays connected, so the admittance is taken from the current into the LNTA output alone

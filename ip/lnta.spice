@@ -11,7 +11,7 @@ xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CORE REPLICA
-* Five replica units at 20 uA, so ngate slews at about 60 mV/ns into the crossed-gate networks
+* Five replica units at 20 uA (the core runs at 37.5 times that), so ngate slews at about 60 mV/ns into the crossed-gate networks
 * once the supply is up. One unit left it 20 ns late and the input settled 60 ns later.
 xrepsrc1 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 uA in all, 1/5 of the core current
 xrepsrc2 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -23,21 +23,21 @@ xrepsrc7 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xrepsrc8 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrepsrc9 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrepsrc10 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ one finger of the input nfet
-xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one finger of the input pfet
-xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_1p41 l=42  $ 25 times the bottom load
+xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 1/37.5 of the input nfet
+xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92  $ 1/37.5 of the input pfet
+xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8  $ 37.5 times the bottom load
 xrepn2 ngate ngate repx2 repx2 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp2 repb2 vss repx2 repx2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepr2 repb2 vss vss sky130_fd_pr__res_high_po_1p41 l=42
+xrepp2 repb2 vss repx2 repx2 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr2 repb2 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8
 xrepn3 ngate ngate repx3 repx3 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp3 repb3 vss repx3 repx3 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepr3 repb3 vss vss sky130_fd_pr__res_high_po_1p41 l=42
+xrepp3 repb3 vss repx3 repx3 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr3 repb3 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8
 xrepn4 ngate ngate repx4 repx4 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp4 repb4 vss repx4 repx4 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_1p41 l=42
+xrepp4 repb4 vss repx4 repx4 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8
 xrepn5 ngate ngate repx5 repx5 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp5 repb5 vss repx5 repx5 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_1p41 l=42
+xrepp5 repb5 vss repx5 repx5 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8
 
 * GM-STAGE NFET REFERENCE
 * Three fingers at 50 uA each, so the reference stays within a few mV while the gm-stage
@@ -87,26 +87,29 @@ xpcdiode pcas pcas pcasx vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 a
 xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ 0.3 V left across the pfet gm fingers
 
 * CORE P SIDE
-xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=25 ad=6.032 as=6.032 pd=49.14 ps=49.14  $ about 8 mS, twice that seen at the input with crossed gates
 * The nfet well is isolated in deep nwell and both bodies sit on the input node, because body
 * effect would take the stack past 1.62 V. The pfet gate is tied to vss, not crossed, to keep
-* four times its gate capacitance off the input. A resistor and MIM to vss here had a 12 ns
-* time constant that the input source kicked at start-up.
-xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5  $ carries the nfet current with under 0.75 V gate drive at ss_cold
-xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ 400 ohm, gain of about 4.5 to the gm-stage gates
-xrbotp botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ 400 ohm, keeps the pfet drain below its gate plus threshold at ff_hot
-xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF against about 0.15 pF of gate load
-xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=8  $ 9 kohm, 7 ns against the input kick at start-up
+* its gate capacitance off the input. The crossed nfet gate swings against the top node, so
+* Cgd would appear about twelve times over at the other input; a small MIM from the gate to
+* the opposite top node carries the opposite current.
+xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54  $ 0.75 mA, about 11 mS
+xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=5  $ 720 ohm, gain of about 12 to the nfet gm gates
+xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ two units, 190 ohm, keep the input pfet saturated at ff_hot
+xrbotp2 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF against about 0.1 pF of gate load
+xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=8
+xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, cancels the Miller current of Cgd
 
 * GM-STAGE P SIDE
-* The side p stage drives outn, so the current into outp follows rfp.
-xcgpp pgp topp sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.2 pF against the 120 um pfet gates
-xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 60 um nfet gates
-* Both gate networks near 3 ns, so the n and p halves follow the core top node alike while it
-* settles; 20 kohm gave 14 and 35 ns and held the outputs at the rails for 100 ns.
-xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=0.6  $ 1.6 kohm
-xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=2.5  $ 3.5 kohm
-xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 fingers of 50 uA, about 3 mS
+* The nfet fingers take the top node, the pfet fingers the bottom node, so the drain currents
+* of both input devices reach the output. The side p stage drives outn, so the current into
+* outp follows rfp.
+xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 120 um pfet gates
+xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF against the 60 um nfet gates
+xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
+xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=3  $ 4.1 kohm
+xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -116,9 +119,9 @@ xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=
 xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 40 um keeps the output node small
-xcnp outn ncas ndp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 20 um keeps the output node small
-xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 10 fingers of 50 uA, about 6.5 mS
+xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xcnp outn ncas ndp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgnp2 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgnp3 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgnp4 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -130,18 +133,20 @@ xgnp9 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=1
 xgnp10 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CORE N SIDE
-xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=25 ad=6.032 as=6.032 pd=49.14 ps=49.14
-xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
-xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=2.25
-xrbotn botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
-xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54
+xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=5
+xrbotn1 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xrbotn2 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=8
+xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * GM-STAGE N SIDE
-xcgpn pgn topn sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=0.6
-xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=2.5
+xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=2
+xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=3
 xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -169,7 +174,7 @@ xgnn10 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=
 * The input nodes also carry the deep-nwell and nwell junctions of the input pair
 cwrfp rfp vss 35f
 cwrfn rfn vss 35f
-cwtopp topp vss 10f  $ load, drain and two MIM bottom plates
+cwtopp topp vss 10f  $ load, drain and three MIM bottom plates
 cwtopn topn vss 10f
 cwbotp botp vss 5f
 cwbotn botn vss 5f

@@ -1,0 +1,61 @@
+import pytest
+
+from measure import lnta
+from measure.waveform import MeasureError
+
+NOISE = """frequency = 7.600000e+08
+inoise_spectrum = 1.0e-17
+onoise_spectrum = 1.000000e-15
+onoise_rsp = 1.5e-16
+onoise_rsp_thermal = 1.5e-16
+onoise_rsn = 1.5e-16
+onoise.m.xdut.xinp.msky130_fd_pr__nfet_01v8_lvt = 2.0e-16
+onoise.m.xdut.xinp.msky130_fd_pr__nfet_01v8_lvt.id = 1.9e-16
+onoise.m.xdut.xgnp1.msky130_fd_pr__nfet_01v8_lvt = 1.0e-16
+onoise.m.xdut.xgnp2.msky130_fd_pr__nfet_01v8_lvt = 1.0e-16
+onoise_r.xdut.xrtopp.x0.rbody = 1.5e-16
+onoise_r.xdut.xrtopp.x0.rbody_thermal = 1.5e-16
+onoise_r.xdut.xrtopp.x0.rhead = 0.5e-16
+onoise.m.xhnp1.msky130_fd_pr__nfet_01v8_lvt = 1.0e-16
+"""
+
+OPERATING = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xdut.xinp.msky130 m.xdut.xipp.msky130 m.xhnp1.msky130_fd_p
+      model a b c
+        vds    0.6   -0.30    0.7
+      vdsat    0.1    0.35    0.2
+
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xdut.xgpcopycas1.ms
+      model d
+        vds    0.5
+      vdsat    0.2
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_shares_group_matched_units_and_the_source(tmp_path):
+    shares = lnta.noise_shares(lnta.read_values(write(tmp_path, "noise.txt", NOISE)))
+    assert shares["source"] == pytest.approx(0.30)
+    assert shares["xinp"] == pytest.approx(0.20)
+    assert shares["xgnp"] == pytest.approx(0.20)
+    assert shares["xrtopp"] == pytest.approx(0.20)
+    assert shares["bench"] == pytest.approx(0.10)
+
+
+def test_shares_must_add_up(tmp_path):
+    text = NOISE.replace("onoise_spectrum = 1.000000e-15", "onoise_spectrum = 2.000000e-15")
+    with pytest.raises(MeasureError):
+        lnta.noise_shares(lnta.read_values(write(tmp_path, "noise.txt", text)))
+
+
+def test_margins_take_magnitudes_and_skip_the_bench(tmp_path):
+    margins = lnta.read_margins(write(tmp_path, "op.txt", OPERATING))
+    assert set(margins) == {"xinp", "xipp", "xgpcopycas1"}
+    assert margins["xipp"] == pytest.approx(-0.05)
+    assert min(margins, key=margins.get) == "xipp"
