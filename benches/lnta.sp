@@ -107,6 +107,7 @@ echo "rl_db = $&rl"
 
 * NOISE
 * The source resistors are held at 290 K while the circuit runs at the corner temperature.
+* nf_db, the LNTA alone, comes from the contributors with the output hold left out.
 * The source share is checked against 4kT0R times the gain from one generator, half the
 * differential gain of the run above.
 let dtsrc = 16.85 - $temp
@@ -116,9 +117,9 @@ set sqrnoise
 noise v(outp,outn) vsp lin 1 760e6 760e6 1
 print all > lnta_noise.txt
 let nsrc = onoise_rsp + onoise_rsn
-let nf = 10*log10(onoise_spectrum/nsrc)
+let nfheld = 10*log10(onoise_spectrum/nsrc)
 let srccheck = onoise_rsp/(4*1.380649e-23*290*50*ac1.hsrc^2)
-echo "nf_db = $&nf"
+echo "nf_with_hold_db = $&nfheld"
 echo "source_share_check = $&srccheck"
 alter rsp dtemp = 0
 alter rsn dtemp = 0

@@ -25,19 +25,19 @@ xrepsrc9 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xrepsrc10 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 1/37.5 of the input nfet
 xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92  $ 1/37.5 of the input pfet
-xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8  $ 37.5 times the bottom load
+xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6  $ 37.5 times the bottom load
 xrepn2 ngate ngate repx2 repx2 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xrepp2 repb2 vss repx2 repx2 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr2 repb2 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8
+xrepr2 repb2 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
 xrepn3 ngate ngate repx3 repx3 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xrepp3 repb3 vss repx3 repx3 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr3 repb3 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8
+xrepr3 repb3 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
 xrepn4 ngate ngate repx4 repx4 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xrepp4 repb4 vss repx4 repx4 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8
+xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
 xrepn5 ngate ngate repx5 repx5 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xrepp5 repb5 vss repx5 repx5 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_1p41 l=30.8
+xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
 
 * GM-STAGE NFET REFERENCE
 * Three fingers at 50 uA each, so the reference stays within a few mV while the gm-stage
@@ -69,18 +69,21 @@ xncdiode ncas ncas ncasx vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.232 as
 xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=12  $ 0.25 V left across the nfet gm fingers
 
 * GM-STAGE PFET REFERENCE
+* The gate of each reference finger sits on its cascode drain, so the finger and its cascode
+* share one source-gate voltage. The lvt pfet left too little of it at ff_hot for both to stay
+* saturated; the standard-Vt pfet, wide so that it still fits at ss_cold, leaves enough.
 xgpcopycas1 pgm ncas pgmcx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy1 pgmcx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
-xgpcas1 pgm pcas pgmx1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cascode finger
-xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ one pfet gm finger
+xgpcas1 pgm pcas pgmx1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one cascode finger
+xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one pfet gm finger, standard Vt
 xgpcopycas2 pgm ncas pgmcx2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy2 pgmcx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgpcas2 pgm pcas pgmx2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpcas2 pgm pcas pgmx2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpcopycas3 pgm ncas pgmcx3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy3 pgmcx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgpcas3 pgm pcas pgmx3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgpcas3 pgm pcas pgmx3 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpcsink1 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcsink2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcdiode pcas pcas pcasx vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 20 uA copy of a cascode finger
@@ -95,31 +98,34 @@ xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ 0.3 V left across th
 xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54  $ 0.75 mA, about 11 mS
 xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=5  $ 720 ohm, gain of about 12 to the nfet gm gates
-xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ two units, 190 ohm, keep the input pfet saturated at ff_hot
+xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ four units, 97 ohm, keep the input pfet saturated at ff_hot
 xrbotp2 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xrbotp3 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xrbotp4 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF against about 0.1 pF of gate load
 xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=8
-xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 75 fF, cancels the Miller current of Cgd
+xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 0.1 pF, cancels the Miller current of Cgd
 
 * GM-STAGE P SIDE
 * The nfet fingers take the top node, the pfet fingers the bottom node, so the drain currents
-* of both input devices reach the output. The side p stage drives outn, so the current into
+* of both input devices reach the output. The bottom node has a gain of only about 0.45,
+* because its load must stay near 100 ohm to keep the input pfet saturated at ff_hot. The side p stage drives outn, so the current into
 * outp follows rfp.
-xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 120 um pfet gates
-xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF against the 60 um nfet gates
+xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 360 um pfet gates
+xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF against the 60 um nfet gates
 xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
 xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=3  $ 4.1 kohm
-xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp5 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp6 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp5 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp6 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ 50 um keeps the output node small
 xcnp outn ncas ndp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgnp2 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -138,26 +144,28 @@ xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=
 xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=5
 xrbotn1 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn2 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xrbotn3 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
+xrbotn4 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=8
-xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * GM-STAGE N SIDE
 xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=2
 xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=3
-xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn4 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn5 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn6 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn7 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn8 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcpn outp pcas pdn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn4 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn5 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn6 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn7 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn8 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xcpn outp pcas pdn vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xcnn outp ncas ndn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xgnn1 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgnn2 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58

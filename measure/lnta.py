@@ -1,3 +1,4 @@
+import math
 import os
 import re
 
@@ -99,6 +100,10 @@ def read_margins(path):
 def main(argv):
     folder = run_dir(argv)
     shares = noise_shares(read_values(os.path.join(folder, NOISE_FILE)))
+    if shares.get("source", 0) <= 0:
+        raise MeasureError("no source noise in the noise print")
+    lnta = 1 - shares.get("bench", 0)
+    emit("nf_db", 10 * math.log10(lnta / shares["source"]))
     for name, share in sorted(shares.items(), key=lambda item: -item[1])[:LISTED]:
         emit(f"noise_{name}_pct", 100 * share)
     margins = read_margins(os.path.join(folder, OPERATING_FILE))

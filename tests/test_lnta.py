@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from measure import lnta
@@ -59,3 +61,11 @@ def test_margins_take_magnitudes_and_skip_the_bench(tmp_path):
     assert set(margins) == {"xinp", "xipp", "xgpcopycas1"}
     assert margins["xipp"] == pytest.approx(-0.05)
     assert min(margins, key=margins.get) == "xipp"
+
+
+def test_noise_figure_leaves_out_the_hold(tmp_path, capsys):
+    write(tmp_path, "lnta_noise.txt", NOISE)
+    write(tmp_path, "lnta_op.txt", OPERATING)
+    lnta.main(["lnta", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["nf_db"]) == pytest.approx(10 * math.log10(0.9 / 0.3), abs=1e-4)
