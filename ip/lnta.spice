@@ -11,9 +11,10 @@ xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CORE REPLICA
-* Five replica units at 20 uA (the core runs at 37.5 times that), so ngate slews at about 60 mV/ns into the crossed-gate networks
-* once the supply is up. One unit left it 20 ns late and the input settled 60 ns later.
-xrepsrc1 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 100 uA in all, 1/5 of the core current
+* Ten replica units at 20 uA (the core runs at 37.5 times one unit). The crossed gates hang on
+* ngate through 1.6 pF each, and the rising input pulls charge through them into ngate at
+* start-up, so ngate needs both the current to slew and a low impedance to hold its level.
+xrepsrc1 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 uA in all
 xrepsrc2 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrepsrc3 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrepsrc4 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -23,6 +24,16 @@ xrepsrc7 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 xrepsrc8 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrepsrc9 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrepsrc10 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc11 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc12 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc13 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc14 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc15 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc16 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc17 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc18 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc19 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepsrc20 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 1/37.5 of the input nfet
 xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92  $ 1/37.5 of the input pfet
 xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6  $ 37.5 times the bottom load
@@ -38,6 +49,21 @@ xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
 xrepn5 ngate ngate repx5 repx5 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xrepp5 repb5 vss repx5 repx5 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
 xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
+xrepn6 ngate ngate repx6 repx6 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp6 repb6 vss repx6 repx6 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr6 repb6 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
+xrepn7 ngate ngate repx7 repx7 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp7 repb7 vss repx7 repx7 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr7 repb7 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
+xrepn8 ngate ngate repx8 repx8 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp8 repb8 vss repx8 repx8 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr8 repb8 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
+xrepn9 ngate ngate repx9 repx9 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp9 repb9 vss repx9 repx9 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr9 repb9 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
+xrepn10 ngate ngate repx10 repx10 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrepp10 repb10 vss repx10 repx10 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
+xrepr10 repb10 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
 
 * GM-STAGE NFET REFERENCE
 * Three fingers at 50 uA each, so the reference stays within a few mV while the gm-stage
@@ -66,7 +92,7 @@ xgnref3 ngmx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 
 xncsrc1 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncsrc2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncdiode ncas ncas ncasx vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 20 uA copy of a cascode finger
-xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=12  $ 0.25 V left across the nfet gm fingers
+xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=10  $ 0.21 V left across the nfet gm fingers
 
 * GM-STAGE PFET REFERENCE
 * The gate of each reference finger sits on its cascode drain, so the finger and its cascode
@@ -74,15 +100,15 @@ xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=12  $ 0.25 V left across t
 * saturated; the standard-Vt pfet, wide so that it still fits at ss_cold, leaves enough.
 xgpcopycas1 pgm ncas pgmcx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy1 pgmcx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
-xgpcas1 pgm pcas pgmx1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one cascode finger
+xgpcas1 pgm pcas pgmx1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cascode finger
 xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one pfet gm finger, standard Vt
 xgpcopycas2 pgm ncas pgmcx2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy2 pgmcx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgpcas2 pgm pcas pgmx2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgpcas2 pgm pcas pgmx2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpcopycas3 pgm ncas pgmcx3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy3 pgmcx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgpcas3 pgm pcas pgmx3 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgpcas3 pgm pcas pgmx3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpcsink1 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcsink2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,26 +121,26 @@ xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ 0.3 V left across th
 * its gate capacitance off the input. The crossed nfet gate swings against the top node, so
 * Cgd would appear about twelve times over at the other input; a small MIM from the gate to
 * the opposite top node carries the opposite current.
-xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54  $ 0.75 mA, about 11 mS
+xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54  $ 0.75 mA per side
 xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=5  $ 720 ohm, gain of about 12 to the nfet gm gates
+xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=5  $ 720 ohm, gain of about 10.7 from the input
 xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ four units, 97 ohm, keep the input pfet saturated at ff_hot
 xrbotp2 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotp3 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotp4 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
-xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF against about 0.1 pF of gate load
-xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=8
-xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 0.1 pF, cancels the Miller current of Cgd
+xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF against about 0.2 pF of gate and cancelling load
+xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm, 5 ns against the input kick at start-up
+xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  $ about 0.12 pF, cancels the Miller current of Cgd
 
 * GM-STAGE P SIDE
 * The nfet fingers take the top node, the pfet fingers the bottom node, so the drain currents
 * of both input devices reach the output. The bottom node has a gain of only about 0.45,
-* because its load must stay near 100 ohm to keep the input pfet saturated at ff_hot. The side p stage drives outn, so the current into
-* outp follows rfp.
+* because its load must stay near 100 ohm to keep the input pfet saturated at ff_hot.
+* The side p stage drives outn, so the current into outp follows rfp.
 xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 360 um pfet gates
 xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF against the 60 um nfet gates
 xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
-xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=3  $ 4.1 kohm
+xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.7 kohm, about 2 ns, so the slow top-node swing at start-up is filtered out
 xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -125,7 +151,7 @@ xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72
 xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ 50 um keeps the output node small
+xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 40 um keeps the output node small
 xcnp outn ncas ndp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgnp2 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -147,14 +173,14 @@ xrbotn2 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn3 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn4 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=8
-xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=2
+xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * GM-STAGE N SIDE
 xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=2
-xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=3
+xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=1.5
 xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -165,7 +191,7 @@ xgpn7 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72
 xgpn8 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xcpn outp pcas pdn vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcpn outp pcas pdn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xcnn outp ncas ndn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xgnn1 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgnn2 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58

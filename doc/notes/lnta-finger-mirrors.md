@@ -16,4 +16,4 @@ The PDK models do not treat a device with nf fingers as nf copies of one finger.
 - The pfet reference is fed by a copy of one nfet gm finger with its own cascode, so the pfet half follows the nfet half and not a second mirror path.
 - The pfet gm fingers use L=0.5 and the pfet cascode is 40 um wide. At L=0.35 the reference cascode was pushed close to triode by the low gate drive of the gm finger, and the ratio moved by 10%.
 
-The remaining imbalance is -18 uA at tt, -2 uA at ss_cold and -73 uA at ff_hot (schematic, testbench lnta).
+The imbalance was -18 uA at tt, -2 uA at ss_cold and -73 uA at ff_hot, the last because the pfet reference was in triode there. Since the pfet gm fingers and their reference became standard-Vt pfets (see the note on the pfet reference headroom) it is 1.6 uA at tt, 8.1 uA at ss_cold and -4.5 uA at ff_hot (schematic, testbench lnta).

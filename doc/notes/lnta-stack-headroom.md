@@ -17,3 +17,5 @@ With the input node near 0.7 V, body effect raised the nfet threshold by more th
 - The mirror rail uses pfet_01v8_lvt W=10 L=1 units, which stay saturated with about 0.15 V across them.
 
 The core current at ss_cold is now about 0.43 mA against 0.57 mA at tt. The stack is still at its limit there, and a larger pfet would cost input capacitance.
+
+The reworked core runs at 0.75 mA per side, and at ss_cold ngate rises to about 1.55 V. The replica sources are then 32 mV short of saturation (lnta testbench, schematic), as they were before the rework. Lower-drop sources (W=5, L=0.5) gave more current than the W=10, L=1 diode and raised the core current with it, and wider sources slow pbias at start-up. A fix needs either a lower core current density (more input capacitance) or a replica source with its own, lower-drop diode.

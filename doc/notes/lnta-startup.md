@@ -37,3 +37,19 @@ The smaller bias resistors add noise and load the gm-stage gates. In our LNTA-on
 - Larger gm-stage coupling capacitors with smaller resistors keep the noise down at the same time constant. They put more charge on the references at start-up, and the output settled later (114 ns).
 - Larger crossed-gate capacitors slow the input, because the crossed gate then follows the common mode of the input and the nfet stops charging the DC blocks.
 - Common-mode inverters at the LNTA outputs (diode-connected and cross-coupled, so that the differential conductance cancels) cut the output excursion by the ratio of the two common-mode conductances. Ten units of each per output gave 86 ns with the slower gate networks. This changes the output port from a pure current source, so we left it out.
+
+## After the noise rework
+
+The noise rework raised the crossed-gate capacitors from 0.6 pF to 1.6 pF and the top loads to 720 ohm. With the bias networks left as they were, the LNTA-alone bench (8 pF per output, output within 10 mV) settled 136 ns after the ramp at tt, 180 ns at ss_cold and 112 ns at ff_hot, against 95, 113 and 83 ns for the first cut in the same bench.
+
+The rising input now pulls about 1.6 pF worth of charge through each crossed gate into ngate, so ngate overshoots by about 50 mV and the crossed gates sit 80 mV high for tens of nanoseconds. The core then runs hot, the top node swings down to 0.5 V and recovers over 70 ns, and the nfet gm gates follow that slow swing through their 3 ns coupling network.
+
+We changed three things:
+
+- Ten replica units (200 uA) instead of five, so ngate slews faster and holds its level against the injected charge.
+- Crossed-gate bias resistors of 3.1 kohm (5 ns) instead of 9 kohm (14 ns with the larger capacitor).
+- nfet gm gate resistors of 2.7 kohm (about 2 ns), so less of the slow top-node swing reaches the gm-stage.
+
+The LNTA-alone bench now settles in 105 ns at tt, 141 ns at ss_cold and 82 ns at ff_hot. In the chain start-up testbench the stage-1 common mode settles in 89 ns at tt and 131 ns at ss_cold (schematic), so the ss_cold row still fails, 6 ns later than before the rework. The changes cost about 0.2 dB of LNTA noise figure at tt.
+
+Two options were tried and not taken. A 1.0 pF crossing capacitor gave 100, 134 and 79 ns but 0.15 dB more noise. An nfet from vdd to each input, gated by ngate, to charge the input DC blocks faster changed nothing, because ngate itself is late.

@@ -1,0 +1,33 @@
+# LNTA noise figure
+
+The LNTA alone must reach 4.5 dB at ff_hot with the source at 290 K, so that the chain stays near 6 dB. The block bench prints the figure from a .noise run at 760 MHz with the outputs held as in the chain, and leaves the hold's own noise out.
+
+## What was seen
+
+The first cut read 7.3 dB at tt and 9.1 dB at ff_hot. At tt the input nfets gave 34% of the output noise, the source 18.5%, the nfet gm fingers 17% and the 400 ohm top loads 15%. The pfet half carried about a fifth of the input current, and all of its drain current went into its 400 ohm bottom load.
+
+## Cause
+
+- The top loads were small, so the gain from the input to the gm-stage gates was only about 4.5 and the gm-stage and the loads were referred to the input with little gain ahead of them.
+- The input was under-matched (16 mS against 20 mS), which raises the share of the input nfets.
+- The pfet drain current reached no gm device.
+- The kit's lvt nfet has a channel noise factor near 1.7 (referred to gm) at the bias of the input pair. With crossed gates the input pair alone then costs about 0.85 of excess noise factor at tt, about 2.7 dB, before any load.
+
+## Fix
+
+- The input pair runs at 0.75 mA per side (nfet 60 um, pfet 100 um), so the input conductance is 22.5 mS at tt.
+- The top loads are 720 ohm. The gain from the port to the top node is about 10.7 at tt.
+- The nfet gm fingers take the top node and the pfet gm fingers take the bottom node, so both drain currents reach the output. The bottom node has a gain of only 0.45, because its load must stay near 100 ohm to keep the input pfet saturated at ff_hot, so the pfet half adds only a few percent of the output current.
+- The nfet gm gates are coupled through 0.6 pF instead of 0.3 pF, which raised the gm at tt by about 17%.
+
+The start-up fixes (see the note on LNTA start-up) cost about 0.2 dB. The noise figure of the LNTA alone is now as follows (lnta testbench, schematic, shares of the output noise).
+
+| corner | NF | source | input nfets | nfet gm fingers | top loads |
+|---|---|---|---|---|---|
+| tt | 5.7 dB | 26% | 38% | 10% | 9% |
+| ss_cold | 4.8 dB | 33% | 37% | 8% | 9% |
+| ff_hot | 7.3 dB | 18% | 36% | 15% | 8% |
+
+## What is left
+
+The 4.5 dB at ff_hot is not reached. Device noise scales with absolute temperature while the source stays at 290 K, so ff_hot costs about 1.3 times the excess noise of tt, and the gm falls there (see the note on the LNTA gm spread), which raises the share of the gm-stage. The input-pair floor alone is then about 3.5 dB at ff_hot. The noise-cancelling core of the reference thesis (Madadi, "Fully Integrated SAW-Less Discrete-Time Superheterodyne Receiver", section 3.1.4) cancels the input pair, but its gm-stage term 2γ/(gm,tot RS) is about 1.6 at 40 mS per side with this γ, which is worse. Either the 40 mS per side goes up (the thesis needs 100 to 200 mS), or the 4.5 dB budget is moved.
