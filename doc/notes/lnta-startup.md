@@ -50,6 +50,6 @@ We changed three things:
 - Crossed-gate bias resistors of 3.1 kohm (5 ns) instead of 9 kohm (14 ns with the larger capacitor).
 - nfet gm gate resistors of 2.7 kohm (about 2 ns), so less of the slow top-node swing reaches the gm-stage.
 
-The LNTA-alone bench now settles in 105 ns at tt, 141 ns at ss_cold and 82 ns at ff_hot. In the chain start-up testbench the stage-1 common mode settles in 89 ns at tt and 131 ns at ss_cold (schematic), so the ss_cold row still fails, 6 ns later than before the rework. The changes cost about 0.2 dB of LNTA noise figure at tt.
+The LNTA-alone bench now settles in 105 ns at tt, 141 ns at ss_cold and 82 ns at ff_hot. In the chain start-up testbench the stage-1 common mode settles in 88 ns at tt and 130 ns at ss_cold (schematic), so the ss_cold row still fails, 5 ns later than before the rework. The changes cost about 0.2 dB of LNTA noise figure at tt.
 
 Two options were tried and not taken. A 1.0 pF crossing capacitor gave 100, 134 and 79 ns but 0.15 dB more noise. An nfet from vdd to each input, gated by ngate, to charge the input DC blocks faster changed nothing, because ngate itself is late.
