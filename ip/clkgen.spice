@@ -1,37 +1,42 @@
 * INVERTER
+* Low-Vt nfet, because the regular one barely conducts at mid-supply at ss_cold
 .subckt clkgen_inv a y vdd vss wn=1 wp=2
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_inv
 
 * FINGERED INVERTER
 * Even finger count, drains on the inner strips
 .subckt clkgen_invf a y vdd vss wn=10 wp=20 nf=4
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf}
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf={nf}
 + ad={0.29*wn/2} as={0.29*wn*(nf/2+1)/nf} pd={nf*(wn/nf+0.29)} ps={(nf+2)*(wn/nf+0.29)}
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf}
 + ad={0.29*wp/2} as={0.29*wp*(nf/2+1)/nf} pd={nf*(wp/nf+0.29)} ps={(nf+2)*(wp/nf+0.29)}
 .ends clkgen_invf
 
-* NAND3
-* Input a sits next to the output and c next to ground
-.subckt clkgen_nand3 a b c y vdd vss wn=2 wp=2
-xna y a n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb n2 b n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnc n1 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends clkgen_nand3
-
 * NAND2
 * Input a sits next to the output
 .subckt clkgen_nand2 a b y vdd vss wn=2 wp=2
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xna y a n1 vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_nand2
+
+* INTERLOCKED PREDRIVER
+* y = not (a and b or r). a is the decoded phase, b the predriver of the previous phase and r
+* the reset. y falls only once the previous predriver has risen, so a phase line rises only
+* after its neighbour has begun to fall. The late input b sits next to the output. The end of
+* a phase goes through the a pfet alone; the b pfet only holds y high and r cuts it off,
+* because a is held high while r is high.
+.subckt clkgen_aoi a b r y vdd vss wn=8 wp=16 wh=4 wr=4
+xnb y b n1 vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xna n1 a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnr y r vss vss sky130_fd_pr__nfet_01v8_lvt w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpr p1 r vdd vdd sky130_fd_pr__pfet_01v8 w={wh} l=0.15 ad={0.29*wh} as={0.29*wh} pd={2*(wh+0.29)} ps={2*(wh+0.29)}
+xpb y b p1 vdd sky130_fd_pr__pfet_01v8 w={wh} l=0.15 ad={0.29*wh} as={0.29*wh} pd={2*(wh+0.29)} ps={2*(wh+0.29)}
+.ends clkgen_aoi
 
 * CLOCKED INVERTER WITH ENABLE
 * Drives y from a while ck is high (ckb low) and enn is high (enp low), used in the enable flip-flop
@@ -39,17 +44,17 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xpe p1 enp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpd p2 a p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpc y ckb p2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xnc y ck n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnd n2 a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xne n1 enn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc y ck n2 vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnd n2 a n1 vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xne n1 enn vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends clkgen_cinv
 
 * CLOCKED INVERTER
 .subckt clkgen_cinv2 a y ck ckb vdd vss wn=2 wp=4
 xpd p2 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpc y ckb p2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xnc y ck n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnd n2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc y ck n2 vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnd n2 a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends clkgen_cinv2
 
 * DIVIDER LATCH
@@ -59,8 +64,8 @@ xnd n2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 * input stage while en is low, because a third device in the input stack left the divider
 * unable to toggle at ss_cold.
 .subckt clkgen_latch d db t c ck ckb enp enn vdd vss
-xint d c ck ckb vdd vss clkgen_cinv2 wn=3 wp=6
-xinc db t ck ckb vdd vss clkgen_cinv2 wn=3 wp=6
+xint d c ck ckb vdd vss clkgen_cinv2 wn=3 wp=12
+xinc db t ck ckb vdd vss clkgen_cinv2 wn=3 wp=12
 xkh kh ck vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkpt t c kh vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xkpc c t kh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,10 +80,10 @@ xrc c enn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 .subckt clkgen clkp clkn en ph1 ph2 ph3 ph4 vdd vss
 
 * CLOCK INPUT BUFFERS
-xbp1 clkp ckpb vdd vss clkgen_inv wn=1 wp=2
-xbp2 ckpb ckp vdd vss clkgen_inv wn=4 wp=8
-xbn1 clkn cknb vdd vss clkgen_inv wn=1 wp=2
-xbn2 cknb ckn vdd vss clkgen_inv wn=4 wp=8
+xbp1 clkp ckpb vdd vss clkgen_inv wn=1.5 wp=4
+xbp2 ckpb ckp vdd vss clkgen_inv wn=5 wp=14
+xbn1 clkn cknb vdd vss clkgen_inv wn=1.5 wp=4
+xbn2 cknb ckn vdd vss clkgen_inv wn=5 wp=14
 
 * ENABLE RETIMING
 * en clears the flip-flop at once and its release reaches the divider just after ckp falls,
@@ -91,8 +96,9 @@ xmf m mb ckn ckp vdd vss vdd vss clkgen_cinv wn=0.42 wp=0.42
 xsr sb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsl m sb ckn ckp vdd vss vdd vss clkgen_cinv wn=1 wp=1
 xsf enn sb ckp ckn vdd vss vdd vss clkgen_cinv wn=0.42 wp=0.42
-xsi sb enn vdd vss clkgen_inv wn=2 wp=4
+xsi sb enn vdd vss clkgen_inv wn=3 wp=8
 xsp enn enp vdd vss clkgen_inv wn=2 wp=4
+xsr enn r vdd vss clkgen_inv wn=3 wp=8
 
 * DIVIDER
 * I takes the inverse of Q on the rising edge of ckp and Q copies I on the falling edge, so
@@ -101,31 +107,33 @@ xlati qcomp qtrue itrue icomp ckp ckn enp enn vdd vss clkgen_latch
 xlatq itrue icomp qtrue qcomp ckn ckp enp enn vdd vss clkgen_latch
 
 * PHASE DECODE
-* The input whose rise starts the phase sits next to the output of each NAND3. The third input
-* is tied high so that the stack and its timing stay those of the gated decode.
-xd1 itrue qcomp vdd n1 vdd vss clkgen_nand3 wn=3 wp=2
-xd2 qtrue itrue vdd n2 vdd vss clkgen_nand3 wn=3 wp=2
-xd3 icomp qtrue vdd n3 vdd vss clkgen_nand3 wn=3 wp=2
-xd4 qcomp icomp vdd n4 vdd vss clkgen_nand3 wn=3 wp=2
+* The low-Vt nfets put the threshold well below mid-supply, so a decoded phase rises early and
+* falls late. Neighbouring decodes overlap, and the interlock below sets the gap. While en is
+* low every decoded phase is held high.
+xd1 itrue qcomp n1 vdd vss clkgen_nand2 wn=3 wp=3
+xd2 qtrue itrue n2 vdd vss clkgen_nand2 wn=3 wp=3
+xd3 icomp qtrue n3 vdd vss clkgen_nand2 wn=3 wp=3
+xd4 qcomp icomp n4 vdd vss clkgen_nand2 wn=3 wp=3
+xa1 n1 enn a1 vdd vss clkgen_nand2 wn=10 wp=16
+xa2 n2 enn a2 vdd vss clkgen_nand2 wn=10 wp=16
+xa3 n3 enn a3 vdd vss clkgen_nand2 wn=10 wp=16
+xa4 n4 enn a4 vdd vss clkgen_nand2 wn=10 wp=16
+
+* PREDRIVERS
+* Each predriver waits for the predriver of the previous phase, so the gap is one gate delay
+* and follows the corner. While en is low r holds every predriver low and every phase high.
+xb1 a1 b4 r b1 vdd vss clkgen_aoi wn=28 wp=56 wh=4 wr=4
+xb2 a2 b1 r b2 vdd vss clkgen_aoi wn=28 wp=56 wh=4 wr=4
+xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=28 wp=56 wh=4 wr=4
+xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=28 wp=56 wh=4 wr=4
 
 * PHASE DRIVERS
-* Every stage is skewed towards the edge that ends a phase, so each phase falls through
-* mid-supply before the next one rises. The last stage drives about 0.5 pF of switch gates.
-* While en is low the first stage holds every phase high. Every rotating capacitor then joins
-* the four nodes of its stage, which keeps each stage free of differential offset until the
-* clock starts; with all phases low, mismatch left up to 250 mV between the nodes of a stage,
-* and that step took hundreds of ns to leave the AC-coupled gm-cells.
-xa1 n1 enn a1 vdd vss clkgen_nand2 wn=6 wp=5
-xa2 n2 enn a2 vdd vss clkgen_nand2 wn=6 wp=5
-xa3 n3 enn a3 vdd vss clkgen_nand2 wn=6 wp=5
-xa4 n4 enn a4 vdd vss clkgen_nand2 wn=6 wp=5
-xb1 a1 b1 vdd vss clkgen_invf wn=10 wp=20 nf=4
-xb2 a2 b2 vdd vss clkgen_invf wn=10 wp=20 nf=4
-xb3 a3 b3 vdd vss clkgen_invf wn=10 wp=20 nf=4
-xb4 a4 b4 vdd vss clkgen_invf wn=10 wp=20 nf=4
-xc1 b1 ph1 vdd vss clkgen_invf wn=60 wp=70 nf=6
-xc2 b2 ph2 vdd vss clkgen_invf wn=60 wp=70 nf=6
-xc3 b3 ph3 vdd vss clkgen_invf wn=60 wp=70 nf=6
-xc4 b4 ph4 vdd vss clkgen_invf wn=60 wp=70 nf=6
+* About 0.5 pF of switch gates and wiring per line. The pfet is five times the nfet, which
+* balances rise and fall at ss_cold, where the regular pfet is weakest. A wider nfet ends the
+* old phase sooner and widens the gap, so the nfet width trims the gap, about 2 ps per um.
+xc1 b1 ph1 vdd vss clkgen_invf wn=26 wp=132 nf=6
+xc2 b2 ph2 vdd vss clkgen_invf wn=26 wp=132 nf=6
+xc3 b3 ph3 vdd vss clkgen_invf wn=26 wp=132 nf=6
+xc4 b4 ph4 vdd vss clkgen_invf wn=26 wp=132 nf=6
 
 .ends clkgen

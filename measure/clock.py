@@ -14,6 +14,8 @@ SUPPLY_V = "v(vdd)"
 SUPPLY_I = "i(vdd)"
 
 MIN_WIDTH = 0.5  # of a quarter LO period, shorter pulses are runts
+EDGE_LOW = 0.1  # of the supply, edge times run from here
+EDGE_HIGH = 0.9  # to here, which is also the full-drive level
 RUN_CYCLES = 4  # ordered LO cycles needed after the start
 SAMPLE_LEAD = 10e-12  # latch rails are read this long before each clock edge
 
@@ -143,6 +145,62 @@ def power(waves, run, period):
     return -integrate(time, product, begin, end) / (end - begin)
 
 
+def edge_time(time, signal, level, moment, direction):
+    """10-90% time of the edge that crosses mid-supply at moment, rising (+1) or falling (-1)."""
+    low, high = EDGE_LOW * level, EDGE_HIGH * level
+    low_times, low_sense = crossings(time, signal, low)
+    high_times, high_sense = crossings(time, signal, high)
+    if direction > 0:
+        before, after = low_times[(low_sense > 0) & (low_times <= moment)], high_times[(high_sense > 0) & (high_times >= moment)]
+    else:
+        before, after = high_times[(high_sense < 0) & (high_times <= moment)], low_times[(low_sense < 0) & (low_times >= moment)]
+    if len(before) == 0 or len(after) == 0:
+        return None
+    return float(after[0] - before[-1])
+
+
+def shape(waves, run, level):
+    """Per phase: least top level, least full-drive time and mean 10-90% rise and fall over the run.
+
+    The first and last pulses are left out, because the record may cut the tail of the last fall.
+    """
+    time = waves["time"]
+    result = []
+    for phase, name in enumerate(PHASES):
+        signal = column(waves, name)
+        tops, fulls, rises, falls = [], [], [], []
+        for rise, fall, index in run[1:-1]:
+            if index != phase:
+                continue
+            inside = (time >= rise) & (time <= fall)
+            top = float(np.max(signal[inside])) if np.any(inside) else level / 2
+            tops.append(top)
+            times, sense = crossings(time[inside], signal[inside], EDGE_HIGH * level)
+            ups, downs = times[sense > 0], times[sense < 0]
+            fulls.append(float(downs[-1] - ups[0]) if len(ups) and len(downs) and downs[-1] > ups[0] else 0.0)
+            rises.append(edge_time(time, signal, level, rise, 1))
+            falls.append(edge_time(time, signal, level, fall, -1))
+        if not tops:
+            raise MeasureError(f"no pulse of ph{phase + 1} in the ordered run")
+        if None in rises or None in falls:
+            raise MeasureError(f"ph{phase + 1} does not swing from {EDGE_LOW:.0%} to {EDGE_HIGH:.0%} of the supply")
+        result.append(
+            {"top": min(tops), "full": min(fulls), "rise": float(np.mean(rises)), "fall": float(np.mean(falls))}
+        )
+    return result
+
+
+def neighbour_gaps(run):
+    """Least gap from the fall of each phase to the rise of the next one, indexed by the earlier phase."""
+    gaps = [np.inf] * 4
+    for earlier, later in zip(run[:-1], run[1:]):
+        gaps[earlier[2]] = min(gaps[earlier[2]], later[0] - earlier[1])
+    missing = [phase + 1 for phase in range(4) if not np.isfinite(gaps[phase])]
+    if missing:
+        raise MeasureError(f"no gap after ph{missing[0]} in the ordered run")
+    return [float(gap) for gap in gaps]
+
+
 def analyse(waves):
     """Figures of one run: start in LO cycles after en, least gap, mean width per phase, and the run itself."""
     level = supply(waves)
@@ -162,12 +220,15 @@ def analyse(waves):
             raise MeasureError(f"no pulse of ph{phase + 1} in the ordered run")
         widths.append(float(np.mean(values)))
     return {
+        "shape": shape(waves, run, level),
+        "gaps": neighbour_gaps(run),
         "level": level,
         "period": period,
         "start": start,
         "run": run,
         "start_cycles": (run[0][0] - start) / period,
         "gap": float(min(gaps)),
+        "gap_most": float(max(gaps[1:] or gaps)),
         "widths": widths,
     }
 
@@ -191,6 +252,19 @@ def figures(position_waves, duty_waves):
     result["gap_ps"] = min(item["gap"] for item in analyses) * 1e12
     for phase in range(4):
         result[f"width_ph{phase + 1}_ps"] = float(np.mean([item["widths"][phase] for item in analyses])) * 1e12
+    for phase in range(4):
+        label = f"ph{phase + 1}"
+        result[f"gap_{label}_ps"] = min(item["gaps"][phase] for item in analyses) * 1e12
+        result[f"top_{label}_v"] = min(item["shape"][phase]["top"] for item in analyses)
+        result[f"full_{label}_ps"] = min(item["shape"][phase]["full"] for item in analyses) * 1e12
+        result[f"rise_{label}_ps"] = float(np.mean([item["shape"][phase]["rise"] for item in analyses])) * 1e12
+        result[f"fall_{label}_ps"] = float(np.mean([item["shape"][phase]["fall"] for item in analyses])) * 1e12
+    result["gap_max_ps"] = max(item["gap_most"] for item in analyses) * 1e12
+    result["full_ps"] = min(result[f"full_ph{phase + 1}_ps"] for phase in range(4))
+    result["top_v"] = min(result[f"top_ph{phase + 1}_v"] for phase in range(4))
+    result["edge_skew_ps"] = max(
+        abs(item["shape"][phase]["rise"] - item["shape"][phase]["fall"]) for item in analyses for phase in range(4)
+    ) * 1e12
     result["latch_diff_vdd"] = min(
         latch_difference(waves, item["level"], item["start"], item["period"]) for waves, item in zip(position_waves, analyses)
     )

@@ -14,10 +14,10 @@ LO_PERIOD = 2 * CLOCK_PERIOD
 VDD = 1.8
 
 
-def trapezoid(time, rise, fall, edge):
-    """High pulse crossing mid-supply at rise and fall, with linear edges of the given length."""
+def trapezoid(time, rise, fall, edge, fall_edge=None):
+    """High pulse crossing mid-supply at rise and fall, with linear edges of the given lengths."""
     up = np.clip((time - rise) / edge + 0.5, 0, 1)
-    down = np.clip((fall - time) / edge + 0.5, 0, 1)
+    down = np.clip((fall - time) / (fall_edge or edge) + 0.5, 0, 1)
     return VDD * np.minimum(up, down)
 
 
@@ -28,6 +28,8 @@ def synthetic(
     widths=None,
     order=(0, 1, 2, 3),
     edge=30e-12,
+    fall_edge=None,
+    tops=(1, 1, 1, 1),
     capacitance=0.7e-12,
     power=9e-3,
     latch=(1.7, 0.1),
@@ -39,15 +41,16 @@ def synthetic(
     clock_wave = np.zeros_like(time)
     for start in np.arange(100e-12, length, CLOCK_PERIOD):
         clock_wave += trapezoid(time, start + 20e-12, start + 20e-12 + CLOCK_PERIOD / 2, 40e-12)
-    widths = widths or [LO_PERIOD / 4 - gap] * 4
+    gaps = gap if isinstance(gap, (list, tuple)) else [gap] * 4
+    widths = widths or [LO_PERIOD / 4 - gaps[phase] for phase in range(4)]
     release = min(enable + 0.1e-9, enable + delay - 0.1e-9)
     phases = [VDD * np.clip((release - time) / edge + 0.5, 0, 1) for _ in range(4)]
     moment = enable + delay
     count = 0
     while moment + LO_PERIOD / 4 < (stop or length) - 50e-12:
         phase = order[count % 4]
-        phases[phase] += trapezoid(time, moment, moment + widths[phase], edge)
-        moment += widths[phase] + gap
+        phases[phase] += tops[phase] * trapezoid(time, moment, moment + widths[phase], edge, fall_edge)
+        moment += widths[phase] + gaps[phase]
         count += 1
     waves = {"time": time}
     for index in range(4):
@@ -90,6 +93,45 @@ def test_known_run():
         assert result[f"cap_ph{phase}_ff"] == pytest.approx(700, rel=0.01)
     assert result["power_mw"] == pytest.approx(9, rel=1e-3)
     assert result["latch_diff_vdd"] == pytest.approx(1.6 / 1.8, abs=1e-3)
+
+
+def test_known_shape():
+    result = bench(positions=[synthetic(edge=20e-12, fall_edge=50e-12)] * clock.POSITIONS)
+    for phase in range(1, 5):
+        assert result[f"rise_ph{phase}_ps"] == pytest.approx(16, abs=0.1)
+        assert result[f"fall_ph{phase}_ps"] == pytest.approx(40, abs=0.1)
+        assert result[f"top_ph{phase}_v"] == pytest.approx(VDD, abs=1e-3)
+        assert result[f"full_ph{phase}_ps"] == pytest.approx(292.5 - 8 - 20, abs=0.1)
+        assert result[f"gap_ph{phase}_ps"] == pytest.approx(20, abs=0.1)
+    assert result["edge_skew_ps"] == pytest.approx(24, abs=0.1)
+    assert result["gap_max_ps"] == pytest.approx(20, abs=0.1)
+
+
+def test_gap_belongs_to_its_pair():
+    result = bench(positions=[synthetic(gap=[10e-12, 20e-12, 30e-12, 40e-12])] * clock.POSITIONS)
+    assert [result[f"gap_ph{phase}_ps"] for phase in range(1, 5)] == pytest.approx([10, 20, 30, 40], abs=0.1)
+    assert result["gap_ps"] == pytest.approx(10, abs=0.1)
+    assert result["gap_max_ps"] == pytest.approx(40, abs=0.1)
+
+
+def test_worst_shape_in_both_orders():
+    low = synthetic(tops=(1, 1, 0.95, 1))
+    wide = synthetic(gap=35e-12, edge=20e-12, fall_edge=60e-12)
+    normal = synthetic()
+    for positions in ([low, wide] + [normal] * 6, [normal] * 6 + [wide, low]):
+        result = bench(positions=positions)
+        assert result["top_ph3_v"] == pytest.approx(0.95 * VDD, abs=1e-3)
+        assert result["top_ph1_v"] == pytest.approx(VDD, abs=1e-3)
+        assert result["top_v"] == pytest.approx(0.95 * VDD, abs=1e-3)
+        assert result["gap_max_ps"] == pytest.approx(35, abs=0.1)
+        assert result["edge_skew_ps"] == pytest.approx(32, abs=0.1)
+        assert result["full_ps"] == pytest.approx(277.5 - 8 - 24, abs=0.1)
+
+
+def test_phase_below_full_drive_fails():
+    weak = synthetic(tops=(1, 0.85, 1, 1))
+    with pytest.raises(MeasureError, match="ph2 does not swing"):
+        bench(positions=[synthetic()] * 7 + [weak])
 
 
 def test_equal_rails_run():
