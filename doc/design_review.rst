@@ -56,13 +56,13 @@ First review
      - nfet_01v8_lvt switches only, four phase lines, gap measured at the switch gates on the one
        polarity.
      - The clock bench drives the real sampler and three csbpf stages and prints each line's
-       capacitance from charge per edge over swing (about 0.48 pF at tt). The chain bench prints
+       capacitance from charge per edge over swing (about 0.67 pF at tt). The chain bench prints
        power at tt (row power).
    * - 5
      - Four NAND2 on the latch outputs give exactly one phase high in every legal state, so
        all-low needs equal latch rails, a state that maps onto itself.
      - high
-     - en resets the latches to a legal state and gates the phases through NAND3. Every bench
+     - en resets the latches to a legal state and gates the decoded phases. Every bench
        holds en low through its operating point.
      - The clock bench sweeps the en edge over eight positions in one clock period and prints a
        start count for each (row clock_start) and the least latch swing one LO cycle after en.
@@ -150,7 +150,7 @@ with that pending entry. Case 13 held in a recorded run and is still open.
 Changes made while building
 ---------------------------
 
-The first cut departs from the plan in three places. Each was met as a failure in simulation
+The first cut departs from the plan in the places below. Each was met as a failure in simulation
 and is entered here in the same form. These changes have not had a review of their own yet.
 
 .. list-table::
@@ -189,3 +189,20 @@ and is entered here in the same form. These changes have not had a review of the
        about 16 mS per side instead of 20 mS.
      - The chain bench (row return_loss). The lnta bench prints the input conductance and
        capacitance.
+   * - 17
+     - With 16 um rotation switches the charge sharing at ss_cold was left unfinished even with
+       phases that reached the rail, and the pole bench fitted stages 2 to 4 at 32.7 to
+       33.6 MHz. The same chain with ideal phase sources fitted 40.2 to 41.7 MHz.
+     - high
+     - Rotation switches of 28 um in two fingers, the rotating capacitor on the shared inner
+       drain. Each phase line carries about 0.67 pF.
+     - The pole bench at every corner (rows if_centre and filter_stability).
+   * - 18
+     - A gap set by skewed drivers followed the rise to fall ratio and ranged from 2 ps at
+       ff_hot to 83 ps at ss_cold, where the phases were 184 to 193 ps wide and peaked near
+       1.5 V.
+     - high
+     - Low-Vt nfets in the divider and decode, predrivers interlocked with the predriver of the
+       previous phase, phase drivers balanced within a few ps of rise and fall.
+     - The clock bench prints the gap after each phase, its top level, the time above 90% of the
+       supply and the 10-90% rise and fall times at every corner.

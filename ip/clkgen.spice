@@ -5,14 +5,15 @@ xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clkgen_inv
 
-* FINGERED INVERTER
-* Even finger count, drains on the inner strips
-.subckt clkgen_invf a y vdd vss wn=10 wp=20 nf=4
-xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf={nf}
+* PHASE DRIVER
+* Regular-Vt nfet on purpose: it starts later on a slow predriver edge at ss_cold than at ff_hot,
+* which offsets the corner spread of the interlock delay. Drains on the inner strips.
+.subckt clkgen_drive a y vdd vss wn=10 wp=20 nf=4
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf}
 + ad={0.29*wn/2} as={0.29*wn*(nf/2+1)/nf} pd={nf*(wn/nf+0.29)} ps={(nf+2)*(wn/nf+0.29)}
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf}
 + ad={0.29*wp/2} as={0.29*wp*(nf/2+1)/nf} pd={nf*(wp/nf+0.29)} ps={(nf+2)*(wp/nf+0.29)}
-.ends clkgen_invf
+.ends clkgen_drive
 
 * NAND2
 * Input a sits next to the output
@@ -66,12 +67,12 @@ xnd n2 a vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29
 .subckt clkgen_latch d db t c ck ckb enp enn vdd vss
 xint d c ck ckb vdd vss clkgen_cinv2 wn=3 wp=12
 xinc db t ck ckb vdd vss clkgen_cinv2 wn=3 wp=12
-xkh kh ck vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xkpt t c kh vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xkpc c t kh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xknt t c kf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xknc c t kf vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xkf kf ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xkh kh ck vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkpt t c kh vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkpc c t kh vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xknt t c kf vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xknc c t kf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkf kf ckb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrt t enp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc c enn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends clkgen_latch
@@ -98,7 +99,7 @@ xsl m sb ckn ckp vdd vss vdd vss clkgen_cinv wn=1 wp=1
 xsf enn sb ckp ckn vdd vss vdd vss clkgen_cinv wn=0.42 wp=0.42
 xsi sb enn vdd vss clkgen_inv wn=3 wp=8
 xsp enn enp vdd vss clkgen_inv wn=2 wp=4
-xsr enn r vdd vss clkgen_inv wn=3 wp=8
+xrr enn r vdd vss clkgen_inv wn=3 wp=8
 
 * DIVIDER
 * I takes the inverse of Q on the rising edge of ckp and Q copies I on the falling edge, so
@@ -122,18 +123,18 @@ xa4 n4 enn a4 vdd vss clkgen_nand2 wn=10 wp=16
 * PREDRIVERS
 * Each predriver waits for the predriver of the previous phase, so the gap is one gate delay
 * and follows the corner. While en is low r holds every predriver low and every phase high.
-xb1 a1 b4 r b1 vdd vss clkgen_aoi wn=28 wp=56 wh=4 wr=4
-xb2 a2 b1 r b2 vdd vss clkgen_aoi wn=28 wp=56 wh=4 wr=4
-xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=28 wp=56 wh=4 wr=4
-xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=28 wp=56 wh=4 wr=4
+xb1 a1 b4 r b1 vdd vss clkgen_aoi wn=32 wp=64 wh=4 wr=4
+xb2 a2 b1 r b2 vdd vss clkgen_aoi wn=32 wp=64 wh=4 wr=4
+xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=32 wp=64 wh=4 wr=4
+xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=32 wp=64 wh=4 wr=4
 
 * PHASE DRIVERS
-* About 0.5 pF of switch gates and wiring per line. The pfet is five times the nfet, which
+* About 0.67 pF of switch gates and wiring per line. The pfet is four times the nfet, which
 * balances rise and fall at ss_cold, where the regular pfet is weakest. A wider nfet ends the
-* old phase sooner and widens the gap, so the nfet width trims the gap, about 2 ps per um.
-xc1 b1 ph1 vdd vss clkgen_invf wn=26 wp=132 nf=6
-xc2 b2 ph2 vdd vss clkgen_invf wn=26 wp=132 nf=6
-xc3 b3 ph3 vdd vss clkgen_invf wn=26 wp=132 nf=6
-xc4 b4 ph4 vdd vss clkgen_invf wn=26 wp=132 nf=6
+* old phase sooner and widens the gap, so the nfet width trims the gap (about 1.5 ps per um).
+xc1 b1 ph1 vdd vss clkgen_drive wn=41 wp=170 nf=6
+xc2 b2 ph2 vdd vss clkgen_drive wn=41 wp=170 nf=6
+xc3 b3 ph3 vdd vss clkgen_drive wn=41 wp=170 nf=6
+xc4 b4 ph4 vdd vss clkgen_drive wn=41 wp=170 nf=6
 
 .ends clkgen

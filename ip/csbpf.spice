@@ -17,23 +17,25 @@ xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves
-* I+ to Q+ to I- to Q-. W = 16 um keeps Ron near 200 ohm at ss_cold, tau under 60 ps.
-xs01 cr0 ph1 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs02 cr0 ph2 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs03 cr0 ph3 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs04 cr0 ph4 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs11 cr1 ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs12 cr1 ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs13 cr1 ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs14 cr1 ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs21 cr2 ph1 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs22 cr2 ph2 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs23 cr2 ph3 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs24 cr2 ph4 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs31 cr3 ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs32 cr3 ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* I+ to Q+ to I- to Q-. W = 28 um in two fingers keeps the sharing time constant near 35 ps
+* at ss_cold, where the gate clears the switch threshold only about 30 ps after mid-supply.
+* The rotating capacitor sits on the shared inner drain, so its junction does not grow.
+xs01 cr0 ph1 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs02 cr0 ph2 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs03 cr0 ph3 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs04 cr0 ph4 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs11 cr1 ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs12 cr1 ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs13 cr1 ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs14 cr1 ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs21 cr2 ph1 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs22 cr2 ph2 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs23 cr2 ph3 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs24 cr2 ph4 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs31 cr3 ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs32 cr3 ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
 
 * BANDWIDTH DUMP CAPACITORS
 * Every node shares with its dump capacitor in ph1 and ph3, all four at once so that the loss

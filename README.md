@@ -69,7 +69,7 @@ Both first make a Python virtual environment in `build/venv` with the packages o
 | outip, outin, outqp, outqn | output | history nodes of the fourth CS-BPF, to be loaded by at most 100 fF each |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 105 C |
 
-The duty of the input clock sets the phase widths, because the two divider latches update on opposite edges. At 50.5% duty ph1 and ph3 are about 6.5 ps longer than ph2 and ph4 (clock bench, tt, schematic), and the image bench runs at that end of the range.
+The duty of the input clock sets the phase widths, because the two divider latches update on opposite edges. At 50.5% duty ph1 and ph3 are about 5.4 ps longer than ph2 and ph4 (clock bench, tt, schematic), and the image bench runs at that end of the range.
 
 ## Design
 
@@ -97,7 +97,7 @@ The benches are plain ngspice decks in `benches/`. The source is a 50 ohm genera
 | chain | whole chain, 760 MHz at -50 dBm available, bw 00 | quadrature error, gain to the differential I output, return loss, power |
 | image | 760 MHz then 840 MHz on one mismatch sample, clkp duty 50.5% | image rejection on the differential I output, stage-1 offset of both runs |
 | pole | one charge impulse into each stage in place, node voltages sampled at the end of each phase | signed centre and radius of each stage |
-| clock | clock generator driving the real sampler and csbpf switches, en edge at eight positions in one clock period | start count per position, least gap, phase widths, line capacitance, power |
+| clock | clock generator driving the real sampler and csbpf switches, en edge at eight positions in one clock period | start count per position, least and largest gap, and per phase the width, gap to the next phase, top level, time above 90% of the supply and 10-90% rise and fall times, line capacitance, power |
 | clock_equal | the same, started with equal latch rails and en high | start count |
 | startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage |
 | lnta, gmcell | the blocks alone | transconductance, input and output conductance, power |

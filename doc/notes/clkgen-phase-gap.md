@@ -2,13 +2,17 @@
 
 ## Design
 
-Each phase is the AND of one I rail, one Q rail and the retimed enable, made by a NAND3 and three inverters. The phase that ends and the phase that starts are driven by the two rails of the same latch, so their timing is set by the decode and driver paths only. Every stage is skewed towards the edge that ends a phase, and the last stage (60 um nfet, 70 um pfet) falls faster than it rises.
+Each phase is decoded from one I rail and one Q rail by a NAND2 with low-Vt nfets, gated by en in a second NAND2, and driven through an interlocked predriver and a phase driver. The decode threshold sits well below mid-supply, so neighbouring decoded phases overlap. The predriver of a phase is an AOI gate that pulls low only when its decoded phase is high and the predriver of the previous phase is high, which means the previous phase driver has begun to pull its line down. The gap is therefore one gate delay plus the difference between the rise and fall delays of the phase drivers, and it cannot close at any corner.
 
 ## What was seen
 
-- The first sizing (weak predrivers, 90 um pfet) gave a gap of 184 ps at tt and phases only 130 ps wide. Rebalancing the taper (NAND3 3/2 um, then 3/5, 10/20 and 60/100 um) brought the gap to 17 ps.
-- After the latch was made faster, the same driver gave 4.5 ps at tt and -8 ps (overlap) at ff_hot. With the last pfet cut to 70 um the gap is 19.6 ps at tt, 2.1 ps at ff_hot and 83 ps at ss_cold.
+- The first sizing of the old skewed decode (weak predrivers, 90 um pfet) gave a gap of 184 ps at tt and phases only 130 ps wide. Rebalancing the taper brought the gap to 17 ps. After the latch was made faster, the skewed drivers gave 19.6 ps at tt, 2.1 ps at ff_hot and 83 ps at ss_cold, because the gap followed the ratio of rise to fall delay.
+- The first interlocked predriver had the reset pfet in series with the pull-up, so the end of every phase went through a two-high pfet stack. The predriver rose in 182 ps (10-90%) at tt and the gap was 58 ps.
+- Widening the rotation switches to 28 um raised each line from 0.48 to 0.67 pF. The phase drivers then fell more slowly than they rose at ff_hot, and neighbouring phases overlapped by 3 ps there.
 
-## Still open
+## Fix
 
-The gap misses the 5 ps budget at ff_hot, and at ss_cold the phases are only about 227 ps wide at mid-supply. The gap follows the ratio of rise to fall delay and does not track across corners, so more skew would only widen the ss_cold gap further. A non-overlap interlock, for example gating each NAND with the predriver of the previous phase, would make the gap hold by construction at the cost of some width.
+- The end of a phase goes through the decode pfet of the predriver alone. The reset cuts off only the small pfet that holds the predriver high while the previous phase is on, and en holds every decoded phase high, so the two never fight.
+- The phase driver nfet is regular-Vt. On the slow predriver edge it starts later at ss_cold than at ff_hot, which offsets part of the corner spread of the interlock delay. The driver is 41 um nfet and 170 um pfet, and the nfet width trims the gap by about 1.5 ps per um.
+
+The least gap is now 16.4 ps at tt (clock bench, schematic), within a window of 5 ps at ff_hot to 35 ps at ss_cold.

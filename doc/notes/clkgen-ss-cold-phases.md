@@ -2,12 +2,12 @@
 
 ## What was seen
 
-At ss_cold (1.62 V, -40 C) the phases are only 184 to 193 ps wide at mid-supply, against 312.5 ps for a quarter LO period, and the least gap is 113 ps (clock bench, schematic). The chain at ss_cold then reads 17.8 degrees of quadrature error and 26.9 and 27.4 dB of gain on I and Q. With the weakest keeper the divider did not start at all in the chain at ss_cold, although it started in the clock bench from the forced locked state.
+At ss_cold (1.62 V, -40 C) the phases were only 184 to 193 ps wide at mid-supply, against 312.5 ps for a quarter LO period, and peaked near 1.5 V. The least gap was 113 ps (clock bench, schematic). The chain at ss_cold read 17.8 degrees of quadrature error and the pole bench fitted 1.1 to 9.4 MHz, because the rotation switches barely conducted.
 
 ## Cause
 
-The divider latches, the NAND3 decode and the drivers use regular-Vt devices, and the pfet_01v8 threshold is near 1 V at -40 C, so every stage is slow at 1.62 V. The phase ends are skewed to fall fast, and the rising edges that start the next phase are slow, so the gap grows to a third of the phase. With phases that short, the charge sharing of a rotating capacitor does not finish, and small differences between the four phase widths turn into I/Q error.
+The divider latches, the decode and the drivers used regular-Vt devices. At ss_cold a regular nfet carries about 7 uA/um with its gate at mid-supply against 24 uA/um for the low-Vt nfet, and a regular pfet less than 1 uA/um, so every stage waited for a nearly full input swing. The latch took about 280 ps from the clock edge to mid-supply, close to the 312 ps half period. The phase ends were skewed to fall fast, and the slow rising edges that start the next phase made the gap a third of the phase.
 
-## Still open
+## Fix
 
-The fix belongs to the corner work on the clock generator: faster latches (wider devices or low-Vt nfets in the divider), a gap set by an interlock between neighbouring phases rather than by the rise and fall skew, and a check that the divider starts from its operating point at ss_cold in the chain. Until then the ss_cold rows that depend on the clock stand in the pending list.
+Every nfet in the clock path from the input buffers to the predrivers is low-Vt, and the latch input pfets went from 6 to 12 um. The latch now switches in about 110 ps at ss_cold. The gap is set by the interlock described in the note on the phase gap, not by skew. The charge sharing at ss_cold also needed wider rotation switches (see the note on charge sharing at ss_cold).

@@ -1,0 +1,15 @@
+# Charge sharing unfinished at ss_cold
+
+## What was seen
+
+With the rebuilt clock generator the phases reached the rail at ss_cold (1.68 V top, about 270 ps wide at mid-supply, 64 to 80 ps edges), but the pole bench still fitted stages 2 to 4 at 32.7 to 33.6 MHz and stage 1 at 38.5 MHz, with radii of 0.925 to 0.928 (pole bench, ss_cold, schematic, 16 um rotation switches).
+
+## Cause
+
+The 16 um switches share too slowly at ss_cold, so part of each share is left on the rotating capacitor. A bench of one switch between a rotating and a history capacitor at ss_cold, with both nodes near the 0.70 V that stages 2 to 4 sit at there, gave a time constant near 60 ps once the gate was at 1.62 V, and about 16% of the step was still left 200 ps after a gate edge of 74 ps. Stage 1 sits at 0.66 V and keeps more overdrive, so it moved less. The same chain with ideal phase sources (20 ps edges, 292.5 ps wide, full supply) fitted 40.2 to 41.7 MHz with the 16 um switches, so the clock edges alone decide the centre at that width.
+
+## Fix
+
+The rotation switches (xs.. in csbpf and sampler) are 28 um in two fingers, with the rotating capacitor on the shared inner drain, so the junction on the rotating node does not grow and the centres at tt stay put. The single-switch bench gives a time constant near 34 ps, and about 4% is left 200 ps after a 74 ps edge. The pole bench at ss_cold now fits 40.5 to 41.2 MHz with radii of 0.924 to 0.926.
+
+Each phase line carries about 0.67 pF instead of 0.48 pF, and the phase drivers grew with it (see the note on the phase gap).
