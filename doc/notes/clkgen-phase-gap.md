@@ -15,4 +15,12 @@ Each phase is decoded from one I rail and one Q rail by a NAND2 with low-Vt nfet
 - The end of a phase goes through the decode pfet of the predriver alone. The reset cuts off only the small pfet that holds the predriver high while the previous phase is on, and en holds every decoded phase high, so the two never fight.
 - The phase driver nfet is regular-Vt. On the slow predriver edge it starts later at ss_cold than at ff_hot, which offsets part of the corner spread of the interlock delay. The driver is 41 um nfet and 170 um pfet, and the nfet width trims the gap by about 1.5 ps per um.
 
-The least gap is now 16.4 ps at tt (clock bench, schematic), within a window of 5 ps at ff_hot to 35 ps at ss_cold.
+The clock bench (schematic, eight en positions) now gives:
+
+| corner | least gap | largest gap | width at mid-supply | 10-90% rise | 10-90% fall | time above 90% of the supply |
+|---|---|---|---|---|---|---|
+| ff_hot | 6.2 ps | 6.5 ps | 303 to 310 ps | 60 ps | 71 ps | 228 ps or more |
+| tt | 16.4 ps | 16.7 ps | 294 to 299 ps | 64 ps | 68 ps | 217 ps or more |
+| ss_cold | 33.1 ps | 33.6 ps | 277 to 282 ps | 79 ps | 75 ps | 186 ps or more |
+
+ph4 is 3 to 6 ps wider than the other phases at every corner. We have not traced where this comes from.
