@@ -203,6 +203,6 @@ and is entered here in the same form. These changes have not had a review of the
        1.5 V.
      - high
      - Low-Vt nfets in the divider and decode, predrivers interlocked with the predriver of the
-       previous phase, phase drivers balanced within a few ps of rise and fall.
+       previous phase, phase drivers whose rise and fall times differ by at most 12 ps.
      - The clock bench prints the gap after each phase, its top level, the time above 90% of the
        supply and the 10-90% rise and fall times at every corner.
