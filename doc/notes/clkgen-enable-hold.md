@@ -6,7 +6,7 @@ In the first run of the interlocked clock generator at ss_cold, the clock measur
 
 ## Cause
 
-The clock bench starts from the operating point with the enable flip-flop forced into its enabled state, and en low must clear it. The reset of the predrivers then came from the flip-flop through three inverters (enn, enp and a two-stage buffer), and at ss_cold the chain took most of the first half period before en.
+The clock bench starts from the operating point with the enable flip-flop forced into its enabled state, and en low must clear it. The reset of the predrivers then came from the flip-flop through four inverters (to enn, to enp and a two-stage buffer), and at ss_cold the chain took most of the first half period before en.
 
 ## Fix
 
