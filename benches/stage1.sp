@@ -7,9 +7,9 @@ Iniphase sampler alone, one charge impulse into stage 1
 vsupply vdd 0 {vdd}
 
 * PHASES
-* Four 25% phases with 30 ps edges through 30 ohm, about the final driver of the clock
-* generator, and 20 ps of gap at mid-supply
-.param tphase=312.5p tedge=30p tgap=20p
+* Four 25% phases with 80 ps edges (64 ps from 10 to 90%) through 30 ohm and 16 ps of gap at
+* mid-supply, about what the clock generator gives at tt
+.param tphase=312.5p tedge=80p tgap=16p
 vphase1 phase1 0 pulse(0 {vdd} {0*tphase} {tedge} {tedge} {tphase-tedge-tgap} {4*tphase})
 vphase2 phase2 0 pulse(0 {vdd} {1*tphase} {tedge} {tedge} {tphase-tedge-tgap} {4*tphase})
 vphase3 phase3 0 pulse(0 {vdd} {2*tphase} {tedge} {tedge} {tphase-tedge-tgap} {4*tphase})

@@ -8,12 +8,13 @@ xch2 in vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 xch3 qn vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * ROTATING CAPACITORS
-* 290 fF of MIM plus about 44 fF of switch junction and overlap on each top plate gives
-* CH/CR near 12.7 with the node loads, a = 0.927, 40 MHz at 3.2 GS/s
-xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+* About 280 fF of MIM plus the junctions and overlap of four 28 um switches on each top plate
+* gives CH/CR near 12.7 with the node loads, a = 0.927, 40 MHz at 3.2 GS/s. Trimmed on the
+* fitted centres of stages 2 to 4.
+xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -69,6 +70,14 @@ def phase_events(waves, level):
     return sorted(events)
 
 
+class NotStarted(MeasureError):
+    """The phases never run in order; cycles is the record after en, a lower bound on the start."""
+
+    def __init__(self, message, cycles=0.0):
+        super().__init__(message)
+        self.cycles = cycles
+
+
 def ordered_run(events, period, end):
     """The pulses from which the phases follow each other in order, without overlap or runts, to the end."""
     quarter = period / 4
@@ -84,7 +93,7 @@ def ordered_run(events, period, end):
         first = index
     run = events[first:]
     if len(run) < 4 * RUN_CYCLES:
-        raise MeasureError(f"phases run in order for only {len(run)} pulses, need {4 * RUN_CYCLES}")
+        raise NotStarted(f"phases run in order for only {len(run)} pulses, need {4 * RUN_CYCLES}")
     if end - run[-1][1] > period:
         raise MeasureError("phases stop before the end of the record")
     return run
@@ -211,7 +220,11 @@ def analyse(waves):
         if np.any(column(waves, name)[before] < level / 2):
             raise MeasureError(f"ph{index + 1} is not held high while en is low")
     events = [event for event in phase_events(waves, level) if event[0] >= start]
-    run = ordered_run(events, period, float(waves["time"][-1]))
+    end = float(waves["time"][-1])
+    try:
+        run = ordered_run(events, period, end)
+    except NotStarted as error:
+        raise NotStarted(str(error), (end - start) / period) from None
     gaps = [later[0] - earlier[1] for earlier, later in zip(run[:-1], run[1:])]
     widths = []
     for phase in range(4):
@@ -236,6 +249,8 @@ def analyse(waves):
 def labelled(label, waves):
     try:
         return analyse(waves)
+    except NotStarted as error:
+        raise NotStarted(f"{label}: {error}", error.cycles) from None
     except MeasureError as error:
         raise MeasureError(f"{label}: {error}") from None
 
@@ -245,7 +260,13 @@ def figures(position_waves, duty_waves):
     if len(position_waves) != POSITIONS:
         raise MeasureError(f"expected {POSITIONS} en positions, got {len(position_waves)}")
     result = {}
-    analyses = [labelled(f"en position {position}", waves) for position, waves in enumerate(position_waves)]
+    try:
+        analyses = [labelled(f"en position {position}", waves) for position, waves in enumerate(position_waves)]
+    except NotStarted as error:
+        # A clock that never runs in order has not started within the record, so the record
+        # length after en stands as the start count and no other figure exists.
+        print(f"measure note: {error}", file=sys.stderr)
+        return {"start_cycles": error.cycles}
     for position, item in enumerate(analyses):
         result[f"start_cycles_{position}"] = item["start_cycles"]
     result["start_cycles"] = max(item["start_cycles"] for item in analyses)
@@ -286,7 +307,11 @@ def figures(position_waves, duty_waves):
 
 def equal_figures(waves):
     """Start of the run whose latches begin with equal rails and en high."""
-    return {"start_cycles": labelled("equal-rails run", waves)["start_cycles"]}
+    try:
+        return {"start_cycles": labelled("equal-rails run", waves)["start_cycles"]}
+    except NotStarted as error:
+        print(f"measure note: {error}", file=sys.stderr)
+        return {"start_cycles": error.cycles}
 
 
 def main(argv):
