@@ -3,14 +3,15 @@
 * MIXER
 * 32 um keeps Ron under 100 ohm at ss_cold with the nodes at VM. The p side visits I+ Q+ I- Q-
 * in ph1 to ph4, the n side the opposite nodes, so the LNTA current is commutated differentially.
-xm1p inp ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2p inp ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm3p inp ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm4p inp ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm1n inn ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm2n inn ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm3n inn ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm4n inn ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Four fingers with the LNTA node on the two inner drains halve its junction area.
+xm1p inp ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm2p inp ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm3p inp ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm4p inp ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm1n inn ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm2n inn ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm3n inn ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm4n inn ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * COMMON-MODE HOLD
 * Charge rotation keeps the common-mode charge, so each node needs its own hold. Five units
@@ -51,23 +52,25 @@ xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves
-* I+ to Q+ to I- to Q-. W = 16 um keeps Ron near 200 ohm at ss_cold, tau under 60 ps.
-xs01 cr0 ph1 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs02 cr0 ph2 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs03 cr0 ph3 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs04 cr0 ph4 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs11 cr1 ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs12 cr1 ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs13 cr1 ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs14 cr1 ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs21 cr2 ph1 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs22 cr2 ph2 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs23 cr2 ph3 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs24 cr2 ph4 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs31 cr3 ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs32 cr3 ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* I+ to Q+ to I- to Q-. W = 28 um in two fingers keeps the sharing time constant near 35 ps
+* at ss_cold, where the gate clears the switch threshold only about 30 ps after mid-supply.
+* The rotating capacitor sits on the shared inner drain, so its junction does not grow.
+xs01 cr0 ph1 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs02 cr0 ph2 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs03 cr0 ph3 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs04 cr0 ph4 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs11 cr1 ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs12 cr1 ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs13 cr1 ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs14 cr1 ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs21 cr2 ph1 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs22 cr2 ph2 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs23 cr2 ph3 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs24 cr2 ph4 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs31 cr3 ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs32 cr3 ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
 
 * BANDWIDTH DUMP CAPACITORS
 * Each bit dumps all four nodes at once, so I and Q lose alike and no image is added. bw1
