@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the measurements run under signoff as python3, so the venv goes first on the path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test unit signoff codes lock clean crossed mismatch
+.PHONY: sim test unit signoff codes lock clean crossed mismatch layout
 
 # chain at typical, figures only
 sim: $(VENV)/done
@@ -17,7 +17,7 @@ unit: $(VENV)/done
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # every configuration, whole; the last line of each is its verdict
-signoff: $(VENV)/done
+signoff: $(VENV)/done layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -35,6 +35,19 @@ codes: $(VENV)/done
 		$(SIGNOFF) sim signoff/iniphase.toml $$bench --corner $$corner --samples $(CODE_SAMPLES) >$$log 2>&1 || status=1; \
 		cat $$log; \
 	done; done; exit $$status
+
+# SAMPLER LAYOUT
+# The GDS is built, never committed; the PNG in doc/ is drawn from it
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+
+layout: build/layout/sampler.gds
+
+build/layout/sampler.gds: layout/sampler.tcl layout/render.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/sampler.tcl $@ < /dev/null > build/layout/sampler.log 2>&1 || (cat build/layout/sampler.log; exit 1)
+	$(PYTHON_EXE) layout/render.py $@ doc/sampler-layout.png
 
 $(VENV)/done: requirements.txt
 	rm -rf $(VENV)

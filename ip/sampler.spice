@@ -36,19 +36,45 @@ xccnqn qn qp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.5
 xccpqn qn qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * HISTORY CAPACITORS
-* 4 pF sets the IF gain of 1.03 per mS of gm-cell and the kT/C share
-xch0 ip vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xch1 qp vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xch2 in vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xch3 qn vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* 4 pF sets the IF gain of 1.03 per mS of gm-cell and the kT/C share. Each is four 22.2 um
+* units of the drawn common-centroid array, whose shorted dummy ring is left out.
+xch0a ip vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch0b ip vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch0c ip vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch0d ip vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch1a qp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch1b qp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch1c qp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch1d qp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch2a in vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch2b in vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch2c in vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch2d in vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch3a qn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch3b qn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch3c qn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xch3d qn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ROTATING CAPACITORS
 * Smaller than in csbpf because the mixer output node (Cx, LNTA drains and mixer junctions)
-* rotates with them in the same order; trimmed on the fitted stage-1 centre
-xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
-xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+* rotates with them in the same order; trimmed on the fitted stage-1 centre. Each is four
+* 5.21 um units of the drawn array.
+xcr0a cr0 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr0b cr0 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr0c cr0 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr0d cr0 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr1a cr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr1b cr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr1c cr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr1d cr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr2a cr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr2b cr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr2c cr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr2d cr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr3a cr3 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr3b cr3 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr3c cr3 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+xcr3d cr3 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves
@@ -132,30 +158,5 @@ xr0ia d0ip ph3 d0in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 xr0ib d0ip ph1 d0in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0qa d0qp ph3 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0qb d0qp ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRING
-* history node routing to the switches and the gm-cells
-cw0 ip vss 15f
-cw1 qp vss 15f
-cw2 in vss 15f
-cw3 qn vss 15f
-* rotating capacitor top plate to its four switches
-cw4 cr0 vss 6f
-cw5 cr1 vss 6f
-cw6 cr2 vss 6f
-cw7 cr3 vss 6f
-* dump capacitor plate to its switches
-cwd1ip d1ip vss 2f
-cwd1qp d1qp vss 2f
-cwd1in d1in vss 2f
-cwd1qn d1qn vss 2f
-cwd0ip d0ip vss 1f
-cwd0qp d0qp vss 1f
-cwd0in d0in vss 1f
-cwd0qn d0qn vss 1f
-
-* mixer output wiring, part of Cx
-cw8 inp vss 10f
-cw9 inn vss 10f
 
 .ends
