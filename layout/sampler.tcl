@@ -8,13 +8,12 @@ set short_gate 0.15
 set long_gate 1.0
 
 # array pitch
-# The column gap holds four m3 tracks with vss shields between them, all 1.34 um from every
-# MIM edge (capm.11).
+# The column gap holds four m3 tracks, all 1.34 um from every MIM edge (capm.11).
 set track_offset 1.34
 set track_pitch 2.0
 set track_width 0.4
 set gap_x [expr {2 * $track_offset + 3 * $track_pitch + $track_width}]
-set gap_y 1.6
+set gap_y 1.2
 
 # bus pitch above and below the device row
 set bus_pitch 0.8
@@ -68,8 +67,8 @@ proc via3 {x y} {
 # nets under the dump capacitors, rotating and mixer nets to the right). Buses named shield
 # are vss lines between the rotating, history and phase buses.
 set top_levels {
-    {shield d0ip} {cr0 d0qp} {shield d0in} {cr1 d0qn} {shield e0ip} {cr2 e0qp} {shield e0in}
-    {cr3 e0qn} {shield d1ip} {inp d1qp} {inn d1in} {d1qn} {e1ip} {e1qp} {e1in} {e1qn}
+    {inp d0ip} {inn d0qp} {shield d0in} {cr0 d0qn} {shield e0ip} {cr1 e0qp} {shield e0in}
+    {cr2 e0qn} {shield d1ip} {cr3 d1qp} {shield d1in} {d1qn} {e1ip} {e1qp} {e1in} {e1qn}
     {shield} {ip} {shield} {qp} {shield} {in} {shield} {qn} {shield} {vdd} {vss}
 }
 set gate_levels {
@@ -102,7 +101,12 @@ set stub_end [expr {$gate_y(ph4) - 0.3}]
 proc top_tap {net x y} {
     global top_y top_span
     lappend top_span($net) $x
-    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $top_y($net)
+    # The strips of the four rotating nodes, and of the two mixer nodes, all rise to the
+    # highest bus of their group, so each group sees equal wire.
+    set end $top_y($net)
+    if {[regexp {^cr.$} $net]} { set end [expr {$top_y(cr3) + 0.2}] }
+    if {[regexp {^in[pn]$} $net]} { set end [expr {$top_y(inn) + 0.2}] }
+    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $end
     via1 $x $top_y($net)
 }
 proc gate_tap {net x y} {
@@ -153,9 +157,9 @@ proc mos {type x w l nets gate} {
 }
 
 # substrate or well tap column
-proc tap {type x} {
-    if {$type eq "n"} { set diff psd; set contact psc; set net vss } else { set diff nsd; set contact nsc; set net vdd }
+proc tap {kind x} {
     global row_top
+    if {$kind eq "substrate"} { set diff psd; set contact psc; set net vss } else { set diff nsd; set contact nsc; set net vdd }
     set y [expr {$row_top - 2.0}]
     rect $diff $x $y [expr {$x + 0.41}] $row_top
     rect $contact [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + 0.29}] [expr {$row_top - 0.12}]
@@ -215,8 +219,8 @@ set row_start 10.0
 set x $row_start
 foreach item $row {
     switch -- [lindex $item 0] {
-        ntap { set x [expr {[tap p $x] + $device_gap}] }
-        ptap { set x [expr {[tap n $x] + $device_gap}] }
+        ntap { set x [expr {[tap well $x] + $device_gap}] }
+        ptap { set x [expr {[tap substrate $x] + $device_gap}] }
         wellstart {
             set well_start $x
             set x [expr {$x + 0.6}]
@@ -234,7 +238,6 @@ foreach item $row {
         }
     }
 }
-set row_end $x
 
 # history nodes from the drain buses to the gate buses, left of the row, with vss between
 set index 0
@@ -291,7 +294,8 @@ proc dump_row {x0 y0} {
 # Four capacitors of four units each in a Latin square, so every row and column holds each
 # capacitor once and all four share one centroid, inside a ring of dummies. Bottom plates are
 # m3 column stripes on vss. Each unit reaches its own m3 track in the gap on its right, and
-# every dummy top plate is shorted to its stripe.
+# every dummy top plate is shorted to its stripe. The track order turns by one slot from gap
+# to gap, so every pair of neighbouring capacitors runs side by side equally often.
 set square {{0 1 2 3} {2 3 0 1} {3 2 1 0} {1 0 3 2}}
 
 proc cap_array {ax ay unit nets} {
@@ -316,7 +320,8 @@ proc cap_array {ax ay unit nets} {
                 via3 $mx $vy
             } else {
                 set k [lindex $square [expr {$i - 1}] [expr {$j - 1}]]
-                set tx [expr {$cx + $unit + $track_offset + $k * $track_pitch + $track_width / 2}]
+                set slot [expr {($k + $j) % 4}]
+                set tx [expr {$cx + $unit + $track_offset + $slot * $track_pitch + $track_width / 2}]
                 rect m4 $mx [expr {$my - 0.25}] [expr {$tx + 0.25}] [expr {$my + 0.25}]
                 via3 $tx $my
                 set net [lindex $nets $k]
@@ -327,14 +332,6 @@ proc cap_array {ax ay unit nets} {
         }
     }
     rect m3 [expr {$ax - 0.14}] [expr {$top + 1.5}] [expr {$ax + 5 * $pitch_x + $unit + 0.14}] [expr {$top + 2.5}]
-
-    # shields between the tracks, hung from the top strap
-    for {set j 1} {$j < 5} {incr j} {
-        for {set k 0} {$k < 3} {incr k} {
-            set sx [expr {$ax + $j * $pitch_x + $unit + $track_offset + ($k + 0.5) * $track_pitch + $track_width / 2}]
-            rect m3 [expr {$sx - $track_width / 2}] $bottom [expr {$sx + $track_width / 2}] [expr {$top + 2.5}]
-        }
-    }
 
     # stripe of the left dummy column down to vss
     set vx [expr {$ax + $unit / 2}]
@@ -347,7 +344,7 @@ proc cap_array {ax ay unit nets} {
 
 set vss_links {0}
 set bus_floor [expr {$top_y([lindex $top_buses 0]) - 0.25}]
-set array_y [expr {$top_y([lindex $top_buses end]) + 4.0 + $gap_y}]
+set array_y [expr {$top_y([lindex $top_buses end]) + 1.5 + $gap_y}]
 set dump_end [dump_row $row_start $array_y]
 set cr_end [cap_array [expr {$dump_end + 3.0}] $array_y $cr_unit {cr0 cr1 cr2 cr3}]
 cap_array [expr {$cr_end + 8.0}] $array_y $ch_unit {ip qp in qn}
