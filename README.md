@@ -40,7 +40,7 @@ The project adds rows of its own for the design review:
 | image_same_sample (stage-1 offset, wanted run against image run) | at most 0.01 uV | 0 | 0 | 0 |
 | clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.72 | 3.89 | 0.49 |
 
-The main function works at tt and ff_hot. At ss_cold the clock generator gives phases of only 184 to 193 ps that peak near 1.5 V, so the rotation switches barely conduct and the filters hardly rotate. This is the first item of the corner work. The noise bench, the Python model, the sampler layout and the planted faults are not built yet.
+The main function works at tt and ff_hot. At ss_cold the clock generator gives phases of only 184 to 193 ps that peak near 1.5 V, so the rotation switches barely conduct and the filters hardly rotate. This is the first item of the corner work. The noise bench, the Python model and the planted faults are not built yet. The sampler is drawn (see Layout), and its extracted wiring moves the stage-1 centre above the 42 MHz limit until CR is trimmed again.
 
 ## Sign-off
 
@@ -55,6 +55,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 | `make sim` | runs the chain bench at tt and prints its figures (about 5 minutes) |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
+| `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |
 
 Both first make a Python virtual environment in `build/venv` with the packages of `requirements.txt` (numpy and pytest), which the measurements need. The machine must have ngspice, the sky130A PDK in `$PDK_ROOT` and `signoff`. `.ci/run` checks for them, installs python3-venv if it is missing, and runs `make test`.
 
@@ -111,6 +112,36 @@ The figures below come from single `signoff sim` runs on the schematic and have 
 | csbpf | `ip/csbpf.spice` | CS-BPF stages 2 to 4 |
 | gmcell | `ip/gmcell.spice` | inverter gm-cell between tail current sources, with output common-mode inverters |
 | iniphase | `ip/iniphase.spice` | top level |
+
+## Layout
+
+The sampler is drawn by `layout/sampler.tcl`, one Magic script that paints the kit's layers with explicit placement and wires, and `make layout` runs it. `make signoff` builds the layout first, because the GDS is never committed. The picture below is drawn from the GDS by `layout/render.py`.
+
+![sampler layout](doc/sampler-layout.png)
+
+All switches stand in one row with their diffusion tops lined up. Drains and sources rise on m1 to m2 buses above the row, and gates fall to m2 buses below it. From the left the row holds the dump switches under their capacitors, the common-mode inverters, the rotation switches under the CR array and the mixer. Rotation and mixer switches are grouped by history node between substrate taps, and the LNTA node sits on the inner drains of every mixer switch. CH and CR are 4 x 4 unit arrays in a Latin square, so every row and column holds each capacitor once and all four share one centroid, inside a ring of dummies whose top plates are shorted to vss. Each phase drives two mixer switches, four rotation switches, four dump shares and two dump resets, and the four phase buses and their stubs have exactly the same length.
+
+| item | size |
+|---|---|
+| CH unit | 22.2 um square, four per CH (4.01 pF) |
+| CR unit | 5.21 um square, four per CR (233 fF) |
+| mixer switch | four fingers of 8 um |
+| rotation switch | two fingers of 14 um |
+| cell | 336 x 196 um |
+
+The sizes are constants at the top of the script, and the unit sizes of CH and CR in `ip/sampler.spice` must follow them. The schematic lists every capacitor unit and carries no wire loads, since the extraction now gives them.
+
+`signoff run signoff/sampler.toml` passes DRC (Magic and KLayout), LVS (112 devices and 14 ports) and extraction (capacitance only, 1260 fF of wiring), and ends SIGNOFF OPEN on the IF centre. The extracted wiring per net is:
+
+| nets | wiring |
+|---|---|
+| history nodes ip, qp, in, qn | 213 to 218 fF |
+| rotating nodes of CR | 63 to 65 fF |
+| mixer nodes inp, inn | 31 fF |
+| phases ph1 to ph4 | 51.2 to 51.4 fF |
+| dump nodes | 9 to 19 fF |
+
+On the extracted sampler the stage1 bench fits 47.3 to 47.5 MHz over the three corners, against 40.5 MHz for the schematic at tt. The rotating nodes and the mixer nodes carry about 55 fF and 20 fF more than the schematic's wire loads, most of it the drain-to-source coupling inside the fingered switches. A trial with 4.4 um CR units (168 fF) gave 40.3 MHz at tt, so stage 1 needs its CR about 28% smaller (see the note on sampler wiring).
 
 ## Benches
 

@@ -1,0 +1,24 @@
+# Sampler wiring moves the stage-1 centre up
+
+## What was seen
+
+The first drawn sampler passed DRC and LVS, but its extraction held 1.9 pF of wiring: about 240 fF on every history node, 80 fF on every rotating node and 64 fF on each mixer node, against the 15, 6 and 10 fF wire loads that the schematic carried. The stage1 bench on the extracted sampler fitted 49.4 MHz at tt, where the schematic gives 40.5 MHz.
+
+## Cause
+
+- The top-plate contact covered the whole MIM unit. Magic extracts m4 over the m3 bottom plate as wiring even where the MIM lies between them, about 40 fF for each 22 um unit.
+- Every drain and source strip rose on m1 through a stack of 28 buses. The drain strips of the rotation and mixer switches ran beside their source strips, 0.18 um apart, far above the devices.
+- The CR tracks crossed the whole stack to reach their buses at its bottom.
+
+Charge on the rotating and mixer nodes rotates with CR, so their wiring raises the centre, while the history-node wiring lowers it by much less.
+
+## Fix
+
+- Each unit has a 2 um top-plate contact in its middle, with one m4 stub to its track.
+- All device tops line up, so the strips leave the devices at one height, and the mixer and rotating buses are the lowest of the stack.
+- Nets that never meet share bus levels (dump nets under the dump capacitors, rotating and mixer nets to the right), which shortens the stack to 27 levels.
+- The array tracks lost their shields, and the gaps between arrays and buses shrank.
+
+The wiring is now 1260 fF: 213 to 218 fF per history node, 63 to 65 fF per rotating node and 31 fF per mixer node. Most of what is left on the rotating and mixer nodes lies inside the fingered switches, in the li and m1 strips of drain and source. Moving the inner drain to m2 with m1 only at contact pads saved under 1 fF per node in Magic's extraction, so that was not kept.
+
+The stage1 bench now fits 47.3 to 47.5 MHz over the three corners. A trial with 4.4 um CR units (168 fF per CR, 28% less than 233 fF) gave 40.3 MHz and a radius of 0.928 at tt, so the stage-1 trim must take CR down by more than the 20% that was planned for it.
