@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first extraction of the sampler coupled I+ to Q+ with 62 fF, Q+ to I- with 58 fF and I- to Q- with 63 fF, but Q- to I+ with only 14 fF. The rotating nodes showed the same pattern (CR0 to CR1 11 fF, CR3 to CR0 almost nothing). Such an open chain is not symmetric under the rotation I+, Q+, I-, Q-, so it acts as an I/Q imbalance in stage 1.
+The first extraction of the sampler coupled I+ to Q+ with 62 fF, Q+ to I- with 58 fF and I- to Q- with 63 fF, but Q- to I+ with only 14 fF. A later layout showed the same pattern on the rotating nodes: CR0 to CR1, CR1 to CR2 and CR2 to CR3 were 6.7 to 7.3 fF, and CR3 to CR0 under 2 fF. Such an open chain is not symmetric under the rotation I+, Q+, I-, Q-, so it acts as an I/Q imbalance in stage 1.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The first drawn sampler passed DRC and LVS, but its extraction held 1.9 pF of wiring: about 240 fF on every history node, 80 fF on every rotating node and 64 fF on each mixer node, against the 15, 6 and 10 fF wire loads that the schematic carried. The stage1 bench on the extracted sampler fitted 49.4 MHz at tt, where the schematic gives 40.5 MHz.
+The first extraction of the drawn sampler held 1.9 pF of wiring, with 241 to 249 fF from each history node to vss alone. With small top-plate contacts (see below) it still held 1.66 pF: 260 to 287 fF on each history node, 70 to 80 fF on each rotating node and 54 fF on each mixer node, against the 15, 6 and 10 fF wire loads that the schematic carried. On that layout the stage1 bench fitted 49.4 MHz at tt, where the schematic gives 40.5 MHz.
 
 ## Cause
 
@@ -17,8 +17,8 @@ Charge on the rotating and mixer nodes rotates with CR, so their wiring raises t
 - Each unit has a 2 um top-plate contact in its middle, with one m4 stub to its track.
 - All device tops line up, so the strips leave the devices at one height, and the mixer and rotating buses are the lowest of the stack.
 - Nets that never meet share bus levels (dump nets under the dump capacitors, rotating and mixer nets to the right), which shortens the stack to 27 levels.
-- The array tracks lost their shields, and the gaps between arrays and buses shrank.
+- The array tracks run unshielded 1.6 um apart, and the gaps between the arrays and the buses are smaller.
 
-The wiring is now 1260 fF: 213 to 218 fF per history node, 63 to 65 fF per rotating node and 31 fF per mixer node. Most of what is left on the rotating and mixer nodes lies inside the fingered switches, in the li and m1 strips of drain and source. Moving the inner drain to m2 with m1 only at contact pads saved under 1 fF per node in Magic's extraction, so that was not kept.
+The wiring is now 1260 fF: 213 to 218 fF per history node, 63 to 65 fF per rotating node and 31 fF per mixer node. Most of what is left on the rotating and mixer nodes lies inside the fingered switches, in the li and m1 strips of drain and source. Moving the inner drain to m2, with m1 only at contact pads, saved at most 2 fF per node in Magic's extraction, so it was not kept.
 
 The stage1 bench now fits 47.3 to 47.5 MHz over the three corners. A trial with 4.4 um CR units (168 fF per CR, 28% less than 233 fF) gave 40.3 MHz and a radius of 0.928 at tt, so the stage-1 trim must take CR down by more than the 20% that was planned for it.
