@@ -7,7 +7,7 @@ The first extraction of the drawn sampler held 1.9 pF of wiring, with 241 to 249
 ## Cause
 
 - The top-plate contact covered the whole MIM unit. Magic extracts m4 over the m3 bottom plate as wiring even where the MIM lies between them, about 40 fF for each 22 um unit.
-- Every drain and source strip rose on m1 through a stack of 28 buses. The drain strips of the rotation and mixer switches ran beside their source strips, 0.18 um apart, far above the devices.
+- Every drain and source strip rose on m1 through the whole stack of buses. The drain strips of the rotation and mixer switches ran beside their source strips, 0.18 um apart, far above the devices.
 - The CR tracks crossed the whole stack to reach their buses at its bottom.
 
 Charge on the rotating and mixer nodes rotates with CR, so their wiring raises the centre, while the history-node wiring lowers it by much less.
