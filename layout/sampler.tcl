@@ -121,8 +121,10 @@ proc gate_tap {net x y} {
 # DEVICES
 # One fingered MOSFET with its diffusion top on the row top, drains and sources strapped up,
 # the gate bar and its contact below. Aligning the tops keeps the drain and source strips short.
-proc mos {type x w l nets gate} {
-    global sd row_top
+# With spread set, the outer strips step out to the middle of the device gap just above the
+# diffusion, away from the inner drain, and merge with the neighbour's strip of the same node.
+proc mos {type x w l nets gate {spread 0}} {
+    global sd row_top device_gap
     set nf [expr {[llength $nets] - 1}]
     set width [expr {$nf * $l + ($nf + 1) * $sd}]
     set y [expr {$row_top - $w}]
@@ -150,7 +152,17 @@ proc mos {type x w l nets gate} {
         rect $contact [expr {$sx + 0.06}] [expr {$y + 0.06}] [expr {$sx + 0.23}] [expr {$row_top - 0.06}]
         rect li [expr {$sx + 0.06}] [expr {$y - 0.02}] [expr {$sx + 0.23}] [expr {$row_top + 0.02}]
         rect mcon [expr {$sx + 0.06}] [expr {$y + 0.06}] [expr {$sx + 0.23}] [expr {$row_top - 0.06}]
-        top_tap $net [expr {$sx + 0.145}] $y
+        set mx [expr {$sx + 0.145}]
+        set to $mx
+        if {$spread && $k == 0} { set to [expr {$x - $device_gap / 2}] }
+        if {$spread && $k == $nf} { set to [expr {$x + $width + $device_gap / 2}] }
+        if {$to == $mx} {
+            top_tap $net $mx $y
+        } else {
+            rect m1 [expr {$mx - 0.13}] $y [expr {$mx + 0.13}] [expr {$row_top + 0.46}]
+            rect m1 [expr {min($mx, $to) - 0.13}] [expr {$row_top + 0.2}] [expr {max($mx, $to) + 0.13}] [expr {$row_top + 0.46}]
+            top_tap $net $to [expr {$row_top + 0.2}]
+        }
         incr k
     }
     return [expr {$x + $width}]
@@ -231,10 +243,11 @@ foreach item $row {
         }
         default {
             lassign $item type w l nets gate
+            set spread 0
             if {$w eq "mixer"} { set w $mixer_finger }
-            if {$w eq "rotation"} { set w $rotation_finger }
+            if {$w eq "rotation"} { set w $rotation_finger; set spread 1 }
             if {$l eq "long"} { set l $long_gate } else { set l $short_gate }
-            set x [expr {[mos $type $x $w $l $nets $gate] + $device_gap}]
+            set x [expr {[mos $type $x $w $l $nets $gate $spread] + $device_gap}]
         }
     }
 }

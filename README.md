@@ -131,17 +131,17 @@ All switches stand in one row with their diffusion tops lined up. Drains and sou
 
 The sizes are constants at the top of the script, and the unit sizes of CH and CR in `ip/sampler.spice` must follow them. The schematic lists every capacitor unit and carries no wire loads, since the extraction now gives them.
 
-`signoff run signoff/sampler.toml` passes DRC (Magic and KLayout), LVS (112 devices and 14 ports) and extraction (capacitance only, 1260 fF of wiring), and ends SIGNOFF OPEN on the IF centre. The extracted wiring per net is:
+`signoff run signoff/sampler.toml` passes DRC (Magic and KLayout), LVS (112 devices and 14 ports) and extraction (capacitance only, 1247 fF of wiring), and ends SIGNOFF OPEN on the IF centre. The extracted wiring per net is:
 
 | nets | wiring |
 |---|---|
-| history nodes ip, qp, in, qn | 213 to 218 fF |
-| rotating nodes of CR | 63 to 65 fF |
+| history nodes ip, qp, in, qn | 209 to 214 fF |
+| rotating nodes of CR | 60 to 62 fF |
 | mixer nodes inp, inn | 31 fF |
 | phases ph1 to ph4 | 51.2 to 51.4 fF |
 | dump nodes | 9 to 19 fF |
 
-On the extracted sampler the stage1 bench fits 47.3 to 47.5 MHz over the three corners, against 40.5 MHz for the schematic at tt. The rotating nodes and the mixer nodes carry about 55 fF and 20 fF more than the schematic's wire loads, most of it the drain-to-source coupling inside the fingered switches. A trial with 4.4 um CR units (168 fF) gave 40.3 MHz at tt, so stage 1 needs its CR about 28% smaller (see the note on sampler wiring).
+On the extracted sampler the stage1 bench fits 46.9 to 47.3 MHz over the three corners, against 40.5 MHz for the schematic at tt. The rotating nodes and the mixer nodes carry about 55 fF and 20 fF more than the schematic's wire loads, most of it the drain-to-source coupling inside the fingered switches. A trial with 4.4 um CR units (168 fF) gave 39.7 to 40.0 MHz over the three corners, so stage 1 needs its CR about 28% smaller (see the note on sampler wiring).
 
 ## Benches
 
