@@ -14,4 +14,4 @@ Every group of four lines ran in the order ip, qp, in, qn (or cr0 to cr3): the m
 - Rotation and mixer switches are grouped by history node, with a substrate tap between groups, so no two history-node strips run side by side.
 - In the arrays the track order turns by one slot from gap to gap, so each pair of neighbouring capacitors is side by side in three of the four gaps.
 
-The couplings between neighbouring history nodes are now 9.3 to 10.3 fF, and 4.6 to 5.7 fF between opposite nodes. Between the rotating nodes they are 4.2 to 4.6 fF for every neighbouring pair.
+The couplings between neighbouring history nodes are now 9.1 to 10.1 fF, and 4.5 to 5.6 fF between opposite nodes. Between the rotating nodes they are 4.3 to 4.7 fF for every neighbouring pair and 1.3 to 1.7 fF across.
