@@ -1,9 +1,11 @@
 # SIZES
-set ch_unit 22.2          ;# CH unit side in um, four units per CH
+set ch_unit 22.2          ;# CH unit side in um, four units per CH (set by the 4 x 4 square)
 set cr_unit 5.21          ;# CR unit side in um, four units per CR
 set plate_contact 2.0     ;# top-plate contact square on every unit
-set mixer_finger 8        ;# mixer switch, four fingers
-set rotation_finger 14    ;# rotation switch, two fingers
+set mixer_finger 8        ;# mixer switch finger width in um
+set mixer_fingers 4
+set rotation_finger 14    ;# rotation switch finger width in um
+set rotation_fingers 2
 set short_gate 0.15
 set long_gate 1.0
 
@@ -181,11 +183,22 @@ proc tap {kind x} {
     return [expr {$x + 0.41}]
 }
 
+# outer and inner strips of a fingered switch, the inner ones being its shared drains
+proc fingers {pair count} {
+    lassign $pair outer inner
+    set strips [list $outer]
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k % 2 == 0} { lappend strips $inner } else { lappend strips $outer }
+    }
+    return $strips
+}
+
 # ROW
 # Dump switches first, under their capacitors, then the common-mode inverters, the rotation
 # switches under the CR array and the mixer. Rotation and mixer switches are grouped by
 # history node between taps, so no two history nodes run side by side up to their buses.
 # Fields: type, finger width, gate length, drain and source strips from left to right, gate.
+# Mixer and rotation switches give only their source and shared drain.
 set row {
     {ptap}
     {n 12 short {e1ip ip} bw1} {n 6 short {ip e0ip} bw0} {n 12 short {e1qp qp} bw1} {n 6 short {qp e0qp} bw0}
@@ -209,21 +222,21 @@ set row {
     {ntap}
     {wellend}
     {ptap}
-    {n rotation short {ip cr0 ip} ph4} {n rotation short {ip cr1 ip} ph3} {n rotation short {ip cr2 ip} ph2} {n rotation short {ip cr3 ip} ph1}
+    {n rotation short {ip cr0} ph4} {n rotation short {ip cr1} ph3} {n rotation short {ip cr2} ph2} {n rotation short {ip cr3} ph1}
     {ptap}
-    {n rotation short {qp cr0 qp} ph1} {n rotation short {qp cr1 qp} ph4} {n rotation short {qp cr2 qp} ph3} {n rotation short {qp cr3 qp} ph2}
+    {n rotation short {qp cr0} ph1} {n rotation short {qp cr1} ph4} {n rotation short {qp cr2} ph3} {n rotation short {qp cr3} ph2}
     {ptap}
-    {n rotation short {in cr0 in} ph2} {n rotation short {in cr1 in} ph1} {n rotation short {in cr2 in} ph4} {n rotation short {in cr3 in} ph3}
+    {n rotation short {in cr0} ph2} {n rotation short {in cr1} ph1} {n rotation short {in cr2} ph4} {n rotation short {in cr3} ph3}
     {ptap}
-    {n rotation short {qn cr0 qn} ph3} {n rotation short {qn cr1 qn} ph2} {n rotation short {qn cr2 qn} ph1} {n rotation short {qn cr3 qn} ph4}
+    {n rotation short {qn cr0} ph3} {n rotation short {qn cr1} ph2} {n rotation short {qn cr2} ph1} {n rotation short {qn cr3} ph4}
     {ptap}
-    {n mixer short {ip inp ip inp ip} ph1} {n mixer short {ip inn ip inn ip} ph3}
+    {n mixer short {ip inp} ph1} {n mixer short {ip inn} ph3}
     {ptap}
-    {n mixer short {qp inp qp inp qp} ph2} {n mixer short {qp inn qp inn qp} ph4}
+    {n mixer short {qp inp} ph2} {n mixer short {qp inn} ph4}
     {ptap}
-    {n mixer short {in inp in inp in} ph3} {n mixer short {in inn in inn in} ph1}
+    {n mixer short {in inp} ph3} {n mixer short {in inn} ph1}
     {ptap}
-    {n mixer short {qn inp qn inp qn} ph4} {n mixer short {qn inn qn inn qn} ph2}
+    {n mixer short {qn inp} ph4} {n mixer short {qn inn} ph2}
     {ptap}
 }
 
@@ -244,8 +257,8 @@ foreach item $row {
         default {
             lassign $item type w l nets gate
             set spread 0
-            if {$w eq "mixer"} { set w $mixer_finger }
-            if {$w eq "rotation"} { set w $rotation_finger; set spread 1 }
+            if {$w eq "mixer"} { set w $mixer_finger; set nets [fingers $nets $mixer_fingers] }
+            if {$w eq "rotation"} { set w $rotation_finger; set nets [fingers $nets $rotation_fingers]; set spread 1 }
             if {$l eq "long"} { set l $long_gate } else { set l $short_gate }
             set x [expr {[mos $type $x $w $l $nets $gate $spread] + $device_gap}]
         }
