@@ -141,7 +141,7 @@ The sizes are constants at the top of the script, and the unit sizes of CH and C
 | phases ph1 to ph4 | 51.2 to 51.4 fF |
 | dump nodes | 9 to 19 fF |
 
-On the extracted sampler the stage1 bench fits 46.9 to 47.3 MHz over the three corners, against 40.5 MHz for the schematic at tt. The rotating nodes and the mixer nodes carry about 55 fF and 20 fF more than the schematic's wire loads, most of it the drain-to-source coupling inside the fingered switches. A trial with 4.4 um CR units (168 fF) gave 39.7 to 40.0 MHz over the three corners, so stage 1 needs its CR about 28% smaller (see the note on sampler wiring).
+On the extracted sampler the stage1 bench fits 46.9 to 47.3 MHz over the three corners, against 40.5 MHz for the schematic at tt. The rotating nodes and the mixer nodes carry about 55 fF and 20 fF more than the schematic's wire loads. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches. On the rotating nodes that coupling is about a third, and the CR tracks and buses give most of the rest. A trial with 4.4 um CR units (168 fF) gave 39.7 to 40.0 MHz over the three corners, so stage 1 needs its CR about 28% smaller (see the note on sampler wiring).
 
 ## Benches
 

@@ -20,6 +20,6 @@ Charge on the rotating and mixer nodes rotates with CR, so their wiring raises t
 - The array tracks run unshielded 1.6 um apart, and the gaps between the arrays and the buses are smaller.
 - Above each rotation switch the two source strips step out to the middle of the device gap, away from the drain strip of the rotating node.
 
-The wiring is now 1247 fF: 209 to 214 fF per history node, 60 to 62 fF per rotating node and 31 fF per mixer node. Most of what is left on the rotating and mixer nodes lies inside the fingered switches, in the li and m1 strips of drain and source. Moving the inner drain to m2, with m1 only at contact pads, saved at most 2 fF per node in Magic's extraction, so it was not kept.
+The wiring is now 1247 fF: 209 to 214 fF per history node, 60 to 62 fF per rotating node and 31 fF per mixer node. On each mixer node about 21 fF of this lies inside the fingered switches, in the li and m1 strips of drain and source. On each rotating node that part is about 18 fF, and the CR tracks with their top-plate stubs add about 16 fF inside the array and 8 fF below it. Moving the inner drain to m2, with m1 only at contact pads, saved at most 2 fF per node in Magic's extraction, so it was not kept.
 
 The stage1 bench now fits 46.9 to 47.3 MHz over the three corners. A trial with 4.4 um CR units (168 fF per CR, 28% less than 233 fF) gave 39.7 to 40.0 MHz and radii of 0.927 to 0.930 over the three corners, so the stage-1 trim must take CR down by more than the 20% that was planned for it.
