@@ -57,24 +57,24 @@ xch3d qn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ROTATING CAPACITORS
 * Smaller than in csbpf because the mixer output node (Cx, LNTA drains and mixer junctions)
-* rotates with them in the same order; trimmed on the fitted stage-1 centre. Each is four
-* 5.21 um units of the drawn array.
-xcr0a cr0 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr0b cr0 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr0c cr0 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr0d cr0 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr1a cr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr1b cr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr1c cr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr1d cr1 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr2a cr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr2b cr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr2c cr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr2d cr2 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr3a cr3 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr3b cr3 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr3c cr3 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
-xcr3d cr3 vss sky130_fd_pr__cap_mim_m3_1 w=5.21 l=5.21
+* rotates with them in the same order, and the drawn wiring adds about 60 fF to each. Trimmed
+* on the stage-1 centre of the extracted sampler. Each is four 4.6 um units of the drawn array.
+xcr0a cr0 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr0b cr0 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr0c cr0 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr0d cr0 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr1a cr1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr1b cr1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr1c cr1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr1d cr1 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr2a cr2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr2b cr2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr2c cr2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr2d cr2 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr3a cr3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr3b cr3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr3c cr3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcr3d cr3 vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves

@@ -1,6 +1,6 @@
 # SIZES
 set ch_unit 22.2          ;# CH unit side in um, four units per CH (set by the 4 x 4 square)
-set cr_unit 5.21          ;# CR unit side in um, four units per CR
+set cr_unit 4.6           ;# CR unit side in um, four units per CR
 set plate_contact 2.0     ;# top-plate contact square on every unit
 set mixer_finger 8        ;# mixer switch finger width in um
 set mixer_fingers 4
