@@ -66,9 +66,9 @@ crossed: $(VENV)/done
 	rm -rf build/crossed
 	mkdir -p build/crossed
 	$(SIGNOFF) sim signoff/crossed/crossed_chain.toml lnta gmcell clock pole noise --corner $(CROSSED_LIST) \
-		-j 6 --out build/crossed/chain > build/crossed/chain.log 2>&1 || echo "FAILED chain benches" >> build/crossed/chain.log
+		-j 4 --out build/crossed/chain > build/crossed/chain.log 2>&1 || echo "FAILED chain benches" >> build/crossed/chain.log
 	$(SIGNOFF) sim signoff/crossed/crossed_sampler.toml stage1 --corner $(CROSSED_LIST) \
-		-j 6 --out build/crossed/sampler > build/crossed/sampler.log 2>&1 || echo "FAILED sampler bench" >> build/crossed/sampler.log
+		-j 4 --out build/crossed/sampler > build/crossed/sampler.log 2>&1 || echo "FAILED sampler bench" >> build/crossed/sampler.log
 	python3 -m measure.crossed build/crossed > doc/notes/crossed-corners-results.md
 
 # MISMATCH
