@@ -65,6 +65,7 @@ CROSSED_LIST := $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS)))
 crossed: $(VENV)/done
 	rm -rf build/crossed
 	mkdir -p build/crossed
+	git rev-parse --short HEAD > build/crossed/commit.txt
 	$(SIGNOFF) sim signoff/crossed/crossed_chain.toml lnta gmcell clock pole noise --corner $(CROSSED_LIST) \
 		-j 4 --out build/crossed/chain > build/crossed/chain.log 2>&1 || echo "FAILED chain benches" >> build/crossed/chain.log
 	$(SIGNOFF) sim signoff/crossed/crossed_sampler.toml stage1 --corner $(CROSSED_LIST) \
@@ -76,6 +77,7 @@ crossed: $(VENV)/done
 mismatch: $(VENV)/done
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
+	git rev-parse --short HEAD > build/mismatch/commit.txt
 	$(SIGNOFF) sim signoff/iniphase.toml image --corner tt --samples 30 -j 8 --out build/mismatch/run \
 		> build/mismatch/image.log 2>&1 || echo "FAILED image samples" >> build/mismatch/image.log
 	python3 -m measure.samples build/mismatch/run image irr_db > doc/notes/image-mismatch-results.md
