@@ -20,9 +20,17 @@ def offset_mv(waves):
     return float(column(waves, "v(xdut.s1ip)")[0] - column(waves, "v(xdut.s1in)")[0]) * 1e3
 
 
+def stage1_common_mode(waves, window=WINDOW):
+    """Mean of the stage-1 I nodes over the tone window, which the rotation shares with the Q nodes."""
+    time = waves["time"]
+    level = (column(waves, "v(xdut.s1ip)") + column(waves, "v(xdut.s1in)")) / 2.0
+    return tone.average(time, level, *tone.last_window(time, window))
+
+
 def figures(wanted, image, window=WINDOW):
     offsets = offset_mv(wanted), offset_mv(image)
     return {
+        "stage1_cm_v": stage1_common_mode(wanted, window),
         "irr_db": tone.ratio_db(output_gain(wanted, WANTED_HZ, window), output_gain(image, IMAGE_HZ, window)),
         "offset_wanted_mv": offsets[0],
         "offset_image_mv": offsets[1],

@@ -81,3 +81,9 @@ def test_image_short_run_fails_the_long_window(tmp_path):
     signals.write(tmp_path / "image.dat", signals.chain_waves(rf_hz=840e6, length=86e-9))
     with pytest.raises(MeasureError):
         image.main(["image", str(tmp_path)])
+
+
+def test_image_stage1_common_mode_is_the_mean_of_the_i_nodes():
+    wanted = signals.chain_waves()
+    wanted["v(xdut.s1ip)"] = wanted["v(xdut.s1ip)"] + 0.05
+    assert image.figures(wanted, signals.chain_waves(rf_hz=840e6))["stage1_cm_v"] == pytest.approx(0.795, abs=1e-6)
