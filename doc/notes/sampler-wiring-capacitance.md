@@ -23,3 +23,5 @@ Charge on the rotating and mixer nodes rotates with CR, so their wiring raises t
 The wiring is now 1247 fF: 209 to 214 fF per history node, 60 to 62 fF per rotating node and 31 fF per mixer node. On each mixer node about 21 fF of this lies inside the fingered switches, in the li and m1 strips of drain and source. On each rotating node that part is about 18 fF, and the CR tracks with their top-plate stubs add about 16 fF inside the array and 8 fF below it. Moving the inner drain to m2, with m1 only at contact pads, saved at most 2 fF per node in Magic's extraction, so it was not kept.
 
 The stage1 bench now fits 46.9 to 47.3 MHz over the three corners. A trial with 4.4 um CR units (168 fF per CR, 28% less than 233 fF) gave 39.7 to 40.0 MHz and radii of 0.927 to 0.930 over the three corners, so the stage-1 trim must take CR down by more than the 20% that was planned for it.
+
+The stage1 bench was then given phases with 80 ps edges and 16 ps of gap, about what the clock generator gives at tt, instead of 30 ps edges and 20 ps. The slower edges leave the shares a little less finished, and 4.4 um units fitted 38.8 to 39.2 MHz. The CR units are now 4.6 um (about 184 fF per CR): the stage1 bench fits 40.5 to 40.8 MHz over the three corners, and the pole bench at tt fits stage 1 of the chain, with the extracted sampler, at 40.03 MHz.
