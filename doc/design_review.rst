@@ -208,3 +208,101 @@ and is entered here in the same form. These changes have not had a review of the
        previous phase, phase drivers whose rise and fall times differ by at most 12 ps.
      - The clock bench prints the gap after each phase, its top level, the time above 90% of the
        supply and the 10-90% rise and fall times at every corner.
+
+Review after the first cut
+--------------------------
+
+The plan was revised after the first cut and read again by a reviewer who had no part in it.
+Its cases are entered here with the project's own numbers. Figures name the run that made
+them, and come from the schematic except where the extracted sampler is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - The first-cut LNTA alone read 7.3 dB at tt and 9.1 dB at ff_hot, and the current of its
+       pfet half went into the bottom resistor and never reached the output.
+     - high
+     - The nfet gm fingers take the top node and the pfet gm fingers the bottom node, so both
+       halves reach the output. Larger input pair, 720 ohm top loads, and a 0.12 pF MIM from each
+       crossed gate to the opposite top node against the Miller capacitance.
+     - The noise bench at every corner (row noise_figure) and the lnta bench, which prints the
+       LNTA alone and its largest contributors. Open: the LNTA alone reads 5.7 dB at tt and
+       7.3 dB at ff_hot, where its gm falls to 27.6 mS, and the chain estimate misses 7 dB at
+       ff_hot (see the pending list).
+   * - 20
+     - At ff_hot the input pfets and pfet gm fingers were in triode, at ss_cold the replica
+       current sources.
+     - high
+     - Four parallel bottom loads, standard-Vt pfet gm fingers with their own reference, and a
+       lower drop across the nfet gm fingers.
+     - The lnta bench prints the least vds - vdsat over all LNTA devices: +89 mV at tt and +11 mV
+       at ff_hot. Open: the replica sources at ss_cold read -32 mV.
+   * - 21
+     - A 270 ps phase and an interlocked gap cannot both hold at ss_cold with skewed drivers.
+     - high
+     - Rows 17 and 18: low-Vt divider and decode, predrivers interlocked with the previous
+       phase, balanced final drivers.
+     - The clock bench prints width, top level, time above 90% of the supply, rise and fall and
+       the gap after every phase at every corner (rows clock_start and clock_overlap). The gap
+       is 16.4 ps at tt, 33.1 ps at ss_cold and 6.2 ps at ff_hot.
+   * - 22
+     - Charge sharing left unfinished at ss_cold moves the centre out of band.
+     - high
+     - Rotation switches of 28 um in two fingers, which gives a sharing time constant of about
+       34 ps at ss_cold against 186 ps above 90% of the supply, about 5.5 time constants.
+     - The pole bench at every corner (rows if_centre and filter_stability).
+   * - 23
+     - A code 11 that widens the band by 30% cannot hold 25 dB.
+     - high
+     - The dump capacitors are capped at 12.5% of widening for code 11 (1.85% of loss per pair of
+       phases), with the bits weighted 1 to 2.
+     - The pole_codes bench at every corner (rows if_centre_code01 to filter_stability_code11) and
+       the image_code11 bench, nominal, at every corner (row image_rejection_code11). Open: the
+       dump shares do not settle within a fifth of the on-time at ss_cold, and the mismatch runs
+       of the codes (make codes) are not recorded.
+   * - 24
+     - Code-11 image runs with mismatch break the CI time.
+     - high
+     - CI runs the codes by the pole_codes bench and one nominal code-11 image run per corner. The
+       mismatch runs of the codes are the make target codes.
+     - The recorded time of the last CI run in the note on sign-off run time.
+   * - 25
+     - The mixer switches alone fill the Cx budget, and junction capacitance does not track MIM
+       across the crossed corners.
+     - medium
+     - Mixer switches in four fingers with the LNTA node on the inner drains, LNTA output
+       capacitance of 52 to 59 fF. Stage 1 is trimmed on the extracted sampler.
+     - The stage1 bench of the sampler configuration, and the pole and stage1 benches at the
+       crossed corners (make crossed, recorded in the crossed-corner results note).
+   * - 26
+     - Folding only from the 3rd, 5th and 7th harmonics reads about 0.2 dB low.
+     - low
+     - The noise bench reads the front end at every folding harmonic up to the 15th and adds the
+       rest of the series in closed form.
+     - The unit tests of the folding weights against 1/k^2, against a sampled 25% window and
+       against the closed-form sum, in tests/test_noise.py.
+   * - 27
+     - The noise estimate shows that the back end (stage-1 common-mode inverters, kT/C and the
+       gm-cell stages) adds about 2.4 times the source noise at ff_hot, because the LNTA gm and
+       the gain of each gm-cell stage are low. A noiseless LNTA would still leave the chain near
+       5.3 dB.
+     - high
+     - The share of the back end falls with the square of the LNTA gm, so the LNTA must hold its
+       40 mS at ff_hot.
+     - The noise bench prints the share of every block at every corner. Open with row
+       noise_figure.
+   * - 28
+     - The drawn sampler carries about 210 fF of wiring on each history node, 60 fF on each
+       rotating node and 31 fF on each mixer node, and its first extraction put stage 1 at 47 MHz.
+     - high
+     - Small top-plate contacts, device tops in one line, shared bus levels, and CR units cut
+       from 5.21 to 4.6 um.
+     - The stage1 bench on the extracted sampler (sampler configuration, row if_centre) and the
+       pole bench, which simulates the extracted sampler in the chain.

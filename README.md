@@ -56,6 +56,8 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 | `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |
+| `make crossed` | runs the lnta, gmcell, clock, pole, noise and stage1 benches once at seven crossed corners and writes `doc/notes/crossed-corners-results.md` (long, not part of CI) |
+| `make mismatch` | runs 30 mismatch samples of the image bench at tt and writes their least, mean and standard deviation to `doc/notes/image-mismatch-results.md` (long, not part of CI) |
 
 Both first make a Python virtual environment in `build/venv` with the packages of `requirements.txt` (numpy and pytest), which the measurements need. The machine must have ngspice, the sky130A PDK in `$PDK_ROOT` and `signoff`. `.ci/run` checks for them, installs python3-venv if it is missing, and runs `make test`.
 
@@ -124,14 +126,14 @@ All switches stand in one row with their diffusion tops lined up. Drains and sou
 | item | size |
 |---|---|
 | CH unit | 22.2 um square, four per CH (4.01 pF) |
-| CR unit | 5.21 um square, four per CR (233 fF) |
+| CR unit | 4.6 um square, four per CR (about 184 fF) |
 | mixer switch | four fingers of 8 um |
 | rotation switch | two fingers of 14 um |
-| cell | 336 x 196 um |
+| cell | 336 x 196 um, 65,316 um2 |
 
 The sizes are constants at the top of the script, and the unit sizes of CH and CR in `ip/sampler.spice` must follow them. The schematic lists every capacitor unit and carries no wire loads, since the extraction now gives them.
 
-`signoff run signoff/sampler.toml` passes DRC (Magic and KLayout), LVS (112 devices and 14 ports) and extraction (capacitance only, 1247 fF of wiring), and ends SIGNOFF OPEN on the IF centre. The extracted wiring per net is:
+`signoff run signoff/sampler.toml` at commit 04e4fab passed DRC (Magic and KLayout), LVS (112 devices and 14 ports), extraction (capacitance only, 1239 fF of wiring), its planted LVS fault and the stage-1 row. The extracted wiring per net is:
 
 | nets | wiring |
 |---|---|
@@ -141,7 +143,7 @@ The sizes are constants at the top of the script, and the unit sizes of CH and C
 | phases ph1 to ph4 | 51.2 to 51.4 fF |
 | dump nodes | 9 to 19 fF |
 
-On the extracted sampler the stage1 bench fits 46.9 to 47.3 MHz over the three corners, against 40.5 MHz for the schematic at tt. The rotating nodes and the mixer nodes carry about 55 fF and 20 fF more than the schematic's wire loads. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches. On the rotating nodes that coupling is about a third, and the CR tracks and buses give most of the rest. A trial with 4.4 um CR units (168 fF) gave 39.7 to 40.0 MHz over the three corners, so stage 1 needs its CR about 28% smaller (see the note on sampler wiring).
+The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring). The stage1 bench on the extracted sampler then fits 40.50 MHz at tt, 40.56 MHz at ss_cold and 40.82 MHz at ff_hot, and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain.
 
 ## Benches
 
@@ -157,7 +159,9 @@ The benches are plain ngspice decks in `benches/`. The source is a 50 ohm genera
 | pole_codes | the pole bench at codes 01, 10 and 11 in turn | centre, radius and widening of each stage at each code |
 | image_code01, image_code10, image_code11 | the image bench at one code, 86 ns per tone with a window of one IF period | image rejection at that code |
 | startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage |
-| lnta, gmcell | the blocks alone | transconductance, input and output conductance, power |
+| noise | command bench (`model/noise_bench.py`): .noise and .ac of the LNTA loaded by the sampler, and of the gm-cell and CS-BPF stages, folded from the odd LO harmonics, with the kT/C of every share | noise figure estimate, the LNTA alone, the share of every block |
+| stage1 | the sampler alone (sampler configuration), driven by the LNTA and by phase sources with 80 ps edges through 30 ohm, loaded by the stage-2 gm-cells, one charge impulse | centre and radius of stage 1 |
+| lnta, gmcell | the blocks alone | transconductance, input and output conductance, power, and for the LNTA its noise figure alone and least saturation margin |
 
 The gain is referred to the available source voltage, the voltage that the source delivers into a matched 100 ohm port.
 
