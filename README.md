@@ -165,6 +165,18 @@ The benches are plain ngspice decks in `benches/`. The source is a 50 ohm genera
 
 The gain is referred to the available source voltage, the voltage that the source delivers into a matched 100 ohm port.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| fault | slip | caught by |
+|---|---|---|
+| reversed_rotation | the CS-BPF rotation switches take Q+ and Q- in each other's place | row if_centre (pole bench) |
+| swapped_phases | the decode of ph2 and ph4 take each other's latch outputs | row clock_start (clock bench) |
+| cr_unit_wrong_node | one unit of the drawn CR array goes up to the bus of the next rotating capacitor (built with `make layout`) | LVS of the sampler configuration |
+
+The fault that moves a figure of the model (a smaller LNTA load resistor against the noise bench) is not built yet. The IP has no logic, so it has no logic bench, flow or logic fault.
+
 ## Notes
 
 Design failures met on the way, with their cause and fix, are in `doc/notes/`. The design review of the plan is in `doc/design_review.rst`.
