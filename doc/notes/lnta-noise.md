@@ -31,3 +31,15 @@ The start-up fixes (see the note on LNTA start-up) cost about 0.2 dB. The noise 
 ## What is left
 
 The 4.5 dB at ff_hot is not reached. Device noise scales with absolute temperature while the source stays at 290 K, so ff_hot costs about 1.3 times the excess noise of tt, and the gm falls there (see the note on the LNTA gm spread), which raises the share of the gm-stage. The input-pair floor alone is then about 3.5 dB at ff_hot. The noise-cancelling core of the reference thesis (Madadi, "Fully Integrated SAW-Less Discrete-Time Superheterodyne Receiver", section 3.1.4) cancels the input pair, but its gm-stage term 2γ/(gm,tot RS) is about 1.6 at 40 mS per side with this γ, which is worse. Either the 40 mS per side goes up (the thesis needs 100 to 200 mS), or the 4.5 dB budget is moved.
+
+## Recorded attempts on the noise row
+
+The whole-chain estimate (noise bench) is the figure that the noise_figure row judges. Each attempt below is a change of the LNTA measured with the noise bench at the three corners, on the schematic.
+
+| attempt | LNTA | chain tt | chain ss_cold | chain ff_hot | LNTA alone, ff_hot |
+|---|---|---|---|---|---|
+| first cut | 27 mS per side at tt, 18 mS at ff_hot | 9.18 dB | 7.62 dB | 11.93 dB | 9.26 dB |
+| 1 | both halves to the gm-stage, 720 ohm top loads (this note) | 6.90 dB | not run | 9.13 dB | 7.30 dB |
+| 2 | as 1 with a 140 um input nfet, 2.1 pF crossing capacitors, about 0.22 pF against the Miller capacitance, the nfet gm gates coupled through 1.0 pF, and the replica sources on their own short diode from ibias | 6.35 dB | 5.71 dB | 8.00 dB | 6.33 dB |
+
+Attempt 2 holds 35.2 to 44.2 mS per side over the corners, 17.2 dB of return loss or more, no device in triode (least margin 6.9 mV at ff_hot) and 5.7 mW at tt, and gives 33.15 dB of conversion gain at tt. It is not in the design yet, because it slows the stage-1 common mode at ss_cold from about 130 ns to 151 ns (the row allows 100 ns), and because no whole sign-off run has been made with it. At ff_hot the LNTA then adds 3.6 times the source noise and the back end 1.7 times, where 7 dB allows 4.0 in all. A single-device .noise run at 0.9 mA and 105 C gives the input nfet a channel noise factor of about 1.8 to 2.2, which alone sets a floor of about 3.4 to 3.8 dB for the input pair at ff_hot. The row stays open after two attempts. The third must either raise the LNTA gm well above 40 mS per side at ff_hot or lower the back end (stage-1 common-mode inverters, gm-cell noise).
