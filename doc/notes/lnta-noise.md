@@ -44,4 +44,4 @@ The whole-chain estimate (noise bench) is the figure that the noise_figure row j
 
 Attempt 2 holds 35.2 to 44.2 mS per side over the corners, 17.2 dB of return loss or more, no device in triode (least margin 6.9 mV at ff_hot) and 5.7 mW at tt, and gives 33.15 dB of conversion gain at tt. It is not in the design yet, because it slows the stage-1 common mode at ss_cold from about 130 ns to 151 ns (the row allows 100 ns), and because no whole sign-off run has been made with it. At ff_hot the LNTA then adds 3.6 times the source noise and the back end 1.7 times, where 7 dB allows 4.0 in all. A single-device .noise run at 0.9 mA and 105 C gives the input nfet a channel noise factor of about 1.8 to 2.2, which alone sets a floor of about 3.4 to 3.8 dB for the input pair at ff_hot. The row stays open after two attempts. The third must either raise the LNTA gm well above 40 mS per side at ff_hot or lower the back end (stage-1 common-mode inverters, gm-cell noise).
 
-With the extracted sampler in place of its schematic, attempt 1 reads 6.98 dB at tt, 5.81 dB at ss_cold and 9.23 dB at ff_hot (noise bench, commit 04e4fab).
+With the extracted sampler in place of its schematic, attempt 1 reads 6.98 dB at tt, 5.81 dB at ss_cold and 9.23 dB at ff_hot (noise bench, circuits as at commit 04e4fab).
