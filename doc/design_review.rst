@@ -86,7 +86,10 @@ First review
      - medium
      - Noise figure budgeted at ff_hot, source resistor held at 290 K, kT/C at the corner
        temperature.
-     - Open. The noise bench and its tests are not built yet and stand in the pending list.
+     - The noise bench holds the source resistors at 290 K with dtemp and takes kT/C at the
+       corner temperature. Its tests read a matched 3 dB pad at 3.01 dB at 290 K, 3.62 dB at
+       105 C and 2.56 dB at -40 C, which is the closed form 1 + (L - 1) T/T0 (the plan's review
+       quoted 2.9 dB at -40 C, which does not follow from it), and a noiseless gain block at 0 dB.
    * - 9
      - A reset in plain ngspice could draw a new mismatch sample for the image tone.
      - low
@@ -134,7 +137,8 @@ with that pending entry. Case 13 held in a recorded run. Its benches are built a
      - medium
      - The noise estimate must add source and LNTA noise from .noise around 2.4, 4.0 and 5.6 GHz,
        weighted by the mixer's conversion gain there, and the sampler's common-mode inverters.
-     - Open. The noise bench is not built yet; the rule stands with its pending entry.
+     - The noise bench reads the LNTA, loaded by the sampler, at every folding harmonic up to the
+       15th and the node current noise of the sampler's common-mode inverters (row 26).
    * - 13
      - The bandwidth codes 01, 10 and 11 add loss per phase and can miss 25 dB, and no bench runs
        them.
