@@ -101,8 +101,8 @@ Second review
 -------------
 
 The second review worked four cases through the plan. Cases 10 and 11 held and were fixed in the
-circuit and benches. Case 12 concerns the noise bench, which is not built yet, so its rule stands
-with that pending entry. Case 13 held in a recorded run. Its benches are built and its ss_cold part is still open.
+circuit and benches. Case 12 is covered by the noise bench. Case 13 held in a recorded run, and
+its benches are built (row 23).
 
 .. list-table::
    :header-rows: 1
