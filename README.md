@@ -1,6 +1,6 @@
 # Iniphase
 
-Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band receiver. A complementary common-gate LNTA turns the 760 MHz input into current, a passive mixer commutates that current with four 25% phases of an 800 MHz LO, and four complex charge-sharing bandpass filters (CS-BPF) with inverter gm-cells between them select the 40 MHz IF and reject the 840 MHz image. The outputs are the I/Q history nodes of the last stage. Every block is hand-written SPICE on the kit's devices, and every figure below comes from a transient with real clock edges.
+Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band receiver. A complementary common-gate LNTA turns the 760 MHz input into current, a passive mixer commutates that current with four 25% phases of an 800 MHz LO, and four complex charge-sharing bandpass filters (CS-BPF) with inverter gm-cells between them select the 40 MHz IF and reject the 840 MHz image. The outputs are the I/Q history nodes of the last stage. Every block is hand-written SPICE on the kit's devices. Every figure below comes from a transient with real clock edges, except the noise figure, which is an estimate from .noise and kT/C.
 
 ```
  rfp,rfn ─► lnta ─► sampler (mixer + CS-BPF 1) ─► gmcell I,Q ─► csbpf 2 ─► gmcell I,Q ─► csbpf 3 ─► gmcell I,Q ─► csbpf 4 ─► outip,outin,outqp,outqn
@@ -11,36 +11,39 @@ Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band 
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the last sign-off run: `.ci/run` in a clean clone at commit d2ba7c2, which ran `signoff run signoff/iniphase.toml` and ended SIGNOFF OPEN (the runs at ba1d900 printed the same figures). Where a row holds several values (four mismatch samples, four stages), the range is given. Missed figures are in bold, and every one of them stands in `signoff/pending` with its reason.
+The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from single `signoff sim` runs of each bench at the three corners, with the circuits of commit 04e4fab, nominal sample. No whole sign-off run has been completed on this design yet: the last one was stopped after 45 minutes (see the note on sign-off run time), so the mismatch samples of the image bench are not in this table. Where a row holds several values (four stages), the range is given. Missed figures are in bold, and every one of them stands in `signoff/pending` with its reason.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical (quadrature error) | at most 5 deg | 0.013 | | |
-| function (quadrature error) | at most 5 deg | 0.013 | **17.8** | 0.002 |
-| image_rejection (four samples) | at least 25 dB | 29.9 to 32.4 | **0.6 to 7.6** | 29.5 to 31.1 |
-| if_centre (four stages) | 38 to 42 MHz | 39.2 to 39.8 | **1.1 to 9.4** | 39.4 to 40.3 |
-| conversion_gain | at least 20 dB | 28.5 | 26.9 | 26.9 |
-| return_loss | at least 10 dB | 18.1 | 17.4 | 15.8 |
-| noise_figure (estimate) | at most 7 dB | not built | not built | not built |
-| clock_start | at most 10 LO cycles | 1.07 | 1.24 | 1.00 |
-| clock_overlap | at least 0 ps | 40.5 | 113.4 | 17.7 |
-| power | at most 36 mW | 20.8 | | |
-| filter_stability (four stages) | at most 0.98 | 0.925 to 0.929 | **0.9522 to 0.9803** | 0.926 to 0.929 |
-| startup | at most 200 ns | 93 | 125 | 80 |
+| function_typical, function (quadrature error) | at most 5 deg | 0.010 | 0.019 | 0.007 |
+| image_rejection (nominal sample only) | at least 25 dB | not run | 30.76 | 30.00 |
+| if_centre (four stages) | 38 to 42 MHz | 39.88 to 40.21 | 39.17 to 39.75 | 39.38 to 40.60 |
+| conversion_gain | at least 20 dB | 31.38 | 30.19 | 29.87 |
+| return_loss | at least 10 dB | 24.70 | 27.86 | 26.59 |
+| noise_figure (estimate) | at most 7 dB | 6.98 | 5.81 | **9.23** |
+| clock_start | at most 10 LO cycles | 1.08 | 1.21 | 1.03 |
+| clock_overlap | at least 0 ps | 15.7 | 33.1 | 5.3 |
+| power | at most 36 mW | 28.74 | | |
+| filter_stability (four stages) | at most 0.98 | 0.9252 to 0.9292 | 0.9263 to 0.9280 | 0.9227 to 0.9295 |
+| startup | at most 200 ns | not run | 139.5 | not run |
 | model_agreement | at most 3 dB | not built | not built | not built |
-| image_rejection_stretch (stretch) | at least 30 dB | 30.4 | **2.6** | 30.2 |
-| noise_figure_stretch (stretch) | at most 6 dB | not built | not built | not built |
+| image_rejection_stretch (stretch) | at least 30 dB | not run | 30.76 | 30.00 |
+| noise_figure_stretch (stretch) | at most 6 dB | **6.98** | 5.81 | **9.23** |
 
-The project adds rows of its own for the design review:
+The project adds rows of its own for the design review and the bandwidth codes:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 80 | **125** | 62 |
-| startup_no_latch (settled level against the operating point) | at most 50 mV | 2.4 | 11.7 | 1.8 |
-| image_same_sample (stage-1 offset, wanted run against image run) | at most 0.01 uV | 0 | 0 | 0 |
-| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.72 | 3.89 | 0.49 |
+| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | not run | **131.5** | not run |
+| startup_no_latch (settled level against the operating point) | at most 50 mV | not run | 18.8 | not run |
+| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.52 | 1.28 | 0.42 |
+| image_rejection_code11 (nominal sample) | at least 25 dB | not run | 27.66 | not run |
+| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | not run | 39.06 to 39.75 | not run |
+| filter_stability_code01, 10, 11 | at most 0.98 | not run | 0.9171 to 0.9256 | not run |
 
-The main function works at tt and ff_hot. At ss_cold the clock generator gives phases of only 184 to 193 ps that peak near 1.5 V, so the rotation switches barely conduct and the filters hardly rotate. This is the first item of the corner work. The noise bench, the Python model and the planted faults are not built yet. The sampler is drawn (see Layout), and its extracted wiring moves the stage-1 centre above the 42 MHz limit until CR is trimmed again.
+The pole bench (if_centre, filter_stability) at tt ran at commit bd72444, which has the same circuits. On the schematic sampler before its layout (commits of the corner work), the startup bench read 88 ns at tt for the stage-1 common mode, and the bandwidth-code benches read 26.98 dB (tt) and 27.00 dB (ff_hot) at code 11. The stage-1 common mode sits at 0.753 V at tt, 0.665 V at ss_cold and 0.850 V at ff_hot (chain bench).
+
+The noise figure misses 7 dB at ff_hot. The LNTA alone reads 7.3 dB there, where its gm falls to 27.6 mS per side, and the back end (stage-1 common-mode inverters, kT/C and the gm-cell stages) adds about twice the source noise. Two attempts on the LNTA are recorded in the note on LNTA noise. The Python model's error part is not built yet.
 
 ## Sign-off
 
@@ -52,7 +55,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the chain bench at tt and prints its figures (about 5 minutes) |
+| `make sim` | runs the chain bench at tt and prints its figures (15 minutes on this 8-core machine while it ran about ten other ngspice runs; not timed on an idle machine) |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 | `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |

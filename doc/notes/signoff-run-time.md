@@ -43,3 +43,21 @@ We timed them with `signoff sim` on a machine shared with five to six other ngsp
 | image_code11 (151 ns, earlier dump sizes) | tt | 19 min 47 s |
 
 Scaled by the pole bench (about 0.44), the two benches should add about 10 CPU minutes per corner, about 31 over the three corners, which takes the sign-off from 156 to about 187 CPU minutes. That leaves little room for the noise bench, the model and the drawn sampler. No whole sign-off has been run with them yet.
+
+## After the corner work
+
+The clock rework, the 28 um rotation switches, the reworked LNTA and the extracted sampler made every transient slower. These single runs (`signoff sim`, circuits of commit 04e4fab, nominal) shared the 8-core machine with about ten other ngspice runs, so each had about 0.7 of a core:
+
+| bench | corner | wall time |
+|---|---|---|
+| chain | tt, ss_cold, ff_hot | 15 min 0 s to 15 min 19 s |
+| image | ss_cold, ff_hot | 27 min 43 s to 28 min 0 s |
+| image_code11 | ss_cold | 17 min 35 s |
+| pole | ss_cold, ff_hot | 7 min 50 s to 8 min 0 s |
+| pole_codes | ss_cold | 16 min 37 s |
+| startup | ss_cold | 19 min 9 s |
+| clock | tt, ss_cold, ff_hot | 4 min 11 s to 5 min 42 s |
+| clock_equal | tt, ss_cold, ff_hot | 38 to 45 s |
+| noise | tt, ss_cold, ff_hot | about 20 s |
+
+Scaled to a whole core, a whole sign-off (15 image runs, three each of the other benches, and the two faults of the chain, which rerun the pole and clock benches) comes to about 490 CPU minutes, about 65 to 70 minutes on 8 cores. That is an estimate, not a measured run, and it is more than twice the 200 CPU minutes and 30 minutes that the plan allows; the image runs alone take about 285 of the 490. A whole `signoff run signoff/iniphase.toml -j 6` at commit 04e4fab was stopped after 45 minutes, with its chain runs at about 30 minutes each and its first image runs at 43 minutes, because it shared the machine with the crossed-corner run and a design run. The bench time limits were raised so that no run of a full machine times out (image 90 minutes, chain, pole_codes, the code image benches and startup 60, pole and clock 40). Why each transient got slower has not been traced yet, and the CI time of the sign-off is open.
