@@ -255,7 +255,8 @@ them, and come from the schematic except where the extracted sampler is named.
        phase, balanced final drivers.
      - The clock bench prints width, top level, time above 90% of the supply, rise and fall and
        the gap after every phase at every corner (rows clock_start and clock_overlap). The gap
-       is 16.4 ps at tt, 33.1 ps at ss_cold and 6.2 ps at ff_hot.
+       is 15.7 ps at tt, 33.1 ps at ss_cold and 5.3 ps at ff_hot (clock bench with the extracted
+       sampler).
    * - 22
      - Charge sharing left unfinished at ss_cold moves the centre out of band.
      - high
