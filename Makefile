@@ -61,26 +61,30 @@ comma := ,
 space := $(empty) $(empty)
 CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_low_supply ss_cold_rc_low ff_hot_rc_high
 CROSSED_LIST := $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS)))
+CROSSED_JOBS ?= 4
 
 crossed: $(VENV)/done
 	rm -rf build/crossed
 	mkdir -p build/crossed
 	git rev-parse --short HEAD > build/crossed/commit.txt
 	$(SIGNOFF) sim signoff/crossed/crossed_chain.toml lnta gmcell clock pole noise --corner $(CROSSED_LIST) \
-		-j 4 --out build/crossed/chain > build/crossed/chain.log 2>&1 || echo "FAILED chain benches" >> build/crossed/chain.log
+		-j $(CROSSED_JOBS) --out build/crossed/chain > build/crossed/chain.log 2>&1 || echo "FAILED chain benches" >> build/crossed/chain.log
 	$(SIGNOFF) sim signoff/crossed/crossed_sampler.toml stage1 --corner $(CROSSED_LIST) \
-		-j 4 --out build/crossed/sampler > build/crossed/sampler.log 2>&1 || echo "FAILED sampler bench" >> build/crossed/sampler.log
+		-j $(CROSSED_JOBS) --out build/crossed/sampler > build/crossed/sampler.log 2>&1 || echo "FAILED sampler bench" >> build/crossed/sampler.log
 	python3 -m measure.crossed build/crossed > doc/notes/crossed-corners-results.md
 
 # MISMATCH
 # 30 samples of the image bench at tt, summarised
+MISMATCH_JOBS ?= 8
+
 mismatch: $(VENV)/done
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	git rev-parse --short HEAD > build/mismatch/commit.txt
-	$(SIGNOFF) sim signoff/iniphase.toml image --corner tt --samples 30 -j 8 --out build/mismatch/run \
+	$(SIGNOFF) sim signoff/iniphase.toml image --corner tt --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch/run \
 		> build/mismatch/image.log 2>&1 || echo "FAILED image samples" >> build/mismatch/image.log
 	python3 -m measure.samples build/mismatch/run image irr_db > doc/notes/image-mismatch-results.md
+	python3 -m measure.samples build/mismatch/run image stage1_cm_v > doc/notes/stage1-cm-mismatch-results.md
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
