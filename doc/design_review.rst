@@ -48,7 +48,8 @@ First review
        cross-coupled per node (about 1 mS). The LNTA is a current output biased from ibias.
      - The startup bench prints the time for the stage-1 common mode to settle within 10 mV
        (project row startup_common_mode, 100 ns). The chain bench prints the stage-1 level. The
-       plus or minus 50 mV check on mismatch samples is not run yet.
+       image bench prints it on every mismatch sample, held within 50 mV of the nominal level of
+       its corner (project rows stage1_cm_mismatch_tt, _ss_cold and _ff_hot).
    * - 4
      - The pfet half of a transmission gate barely conducts at VM at ss_cold, and sized
        transmission gates would take the IP to 53 mW.

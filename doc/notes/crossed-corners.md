@@ -14,7 +14,25 @@
 
 ## What fails
 
-- At fs_cold stages 2 to 4 fit 36.0 to 37.3 MHz, below 38 MHz, while stage 1 holds 40.9 MHz. The cause has not been traced. Fast nfets and slow pfets at 1.62 V and -40 C give the phase drivers their slowest rising edge against the fastest switches, so unfinished sharing in the 28 um rotation switches is the first suspect, but the sampler's switches see the same phases and hold. This case stands in the pending list.
+- At fs_cold stages 2 to 4 fit 36.0 to 37.3 MHz, below 38 MHz, while stage 1 holds 40.9 MHz. The rotation of stages 2 to 4 is 4.05 degrees per phase against the 4.5 degrees of 40 MHz, and the charge sharing of their rotating capacitors does not finish. This case stands in the pending list. What was traced is below.
+
+### Tracing the fs_cold centres
+
+We ran the pole deck of the crossed run at commit 241ccad by hand, with the stage-2 impulse moved to 5 ns and the rotating nodes of stage 2 saved. The differential voltage between the rotating capacitors cr0 and cr2 and the history nodes they share with in ph1 was read during the first phases after the impulse.
+
+| run | left 100 ps after the rising edge | left 150 ps after | left 60 ps before the falling edge | sharing time constant |
+|---|---|---|---|---|
+| fs_cold | 46% | 17% | 2.5% | 40 to 49 ps |
+| tt | 7% | 0.6% | 0.04% | about 20 ps |
+
+- The phases at fs_cold rise in about 66 ps, because the pfets of the final drivers are slow, and fall in about 72 ps. They are above 1.2 V for 244 ps (264 ps at tt) and peak at 1.68 V.
+- The 28 um rotation switches then share with a time constant about twice that of tt, and 2 to 3% of each share is left when the switch opens. How much of the 10% shortfall in rotation the unfinished share explains has not been computed.
+- Stage 1 holds, because its own rotating capacitance (about 85 fF of MIM with Cx and the wiring) is less than two thirds of that of stages 2 to 4 and its mixer switches are 32 um.
+- The same deck at fs with 1.8 V and 27 C fits 40.6 to 41.0 MHz for stages 2 to 4, so the case needs cold and the low supply as well as the fast nfets and slow pfets.
+- With the stage 2 to 4 switches doubled to 56 um in a scratch copy, the same corner fits 47.1 to 47.5 MHz. The extra junction and overlap capacitance raises CR by more than the faster sharing gives back, so wider switches need CR retrimmed at every corner.
+
+The mend is a faster rising phase edge at 1.62 V and -40 C (stronger pfets in the final drivers, at more clock power) or wider switches with a smaller CR MIM. Either changes the ss_cold and ff_hot centres of the locked corners, so it was left for the clock rework that the dump settling at ss_cold needs too.
+
 - The noise estimate misses 7 dB at every hot crossed corner, as it does at ff_hot, because the LNTA alone reads 6.5 to 7.6 dB there and the back end adds about twice the source noise. It stands with the noise_figure row.
 - Stage 1 moves by 3.2 MHz between ff_hot_rc_high (38.75 MHz) and ss_cold_rc_low (41.99 MHz), against the 3% that the plan allows between the crossed MIM and junction corners. Both lie within 38 to 42 MHz, but ss_cold_rc_low keeps only 0.01 MHz of margin.
 

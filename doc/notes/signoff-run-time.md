@@ -63,3 +63,8 @@ The clock rework, the 28 um rotation switches, the reworked LNTA and the extract
 Scaled to a whole core, a whole sign-off (15 image runs, three each of the other benches, and the two faults of the chain, which rerun the pole and clock benches) comes to about 490 CPU minutes, about 65 to 70 minutes on 8 cores. That is an estimate, not a measured run, and it is more than twice the 200 CPU minutes and 30 minutes that the plan allows; the image runs alone take about 285 of the 490. A whole `signoff run signoff/iniphase.toml -j 6` at commit 04e4fab was stopped after 45 minutes, with its chain runs at about 30 minutes each and its first image runs at 43 minutes, because it shared the machine with the crossed-corner run and a design run. The bench time limits were raised so that no run of a full machine times out (image 90 minutes, chain, pole_codes, the code image benches and startup 60, pole and clock 40). Why each transient got slower has not been traced yet, and the CI time of the sign-off is open.
 
 A `.ci/run` in a clean clone at commit ec1c6cb, with an empty HOME and the machine otherwise idle, ran its 96 tests and the sampler's layout build in about 2 minutes, then `signoff run signoff/iniphase.toml` with eight ngspice runs at a time. There the chain runs took 13 to 14 minutes each and the image runs 23 to 24 minutes each. This run was still going when the session that started it had to end, about 50 minutes into the sign-off, so its total time is not recorded. By then its image runs at all three corners had finished. From these run times the whole `.ci/run` should take about 80 to 90 minutes on 8 cores, within the 120 minutes that CI allows but far over its 30-minute aim.
+
+The CI run of the landing at commit 241ccad, which has the same circuits and benches as ec1c6cb, passed in 4417 s (73.6 minutes) by the record of the issue tracker. That is the measured time of a whole `.ci/run`, about 2.5 times the 30-minute aim.
+
+A profile of one 8 ns stretch of the pole deck at fs_cold (one ngspice run alone on the machine) took 14.6 s for 991 time points and 3653 iterations, about 4 ms an iteration, and its operating point another 15 s. The KLU solver ran it in the same time as the default sparse solver, so the time goes into device evaluation and not into the matrix. The netlists hold about 835 transistors, of which the six gm-cells have 450 and the LNTA 133, many of them parallel fingers written one per line. Writing parallel fingers as one instance (the kit scales mismatch with mult) would cut the evaluations by about a quarter; it has not been done.
+
