@@ -1,16 +1,18 @@
 # Crossed corners
 
-`make crossed` runs the lnta, gmcell, clock, pole and noise benches of the chain and the stage1 bench of the sampler once at seven corners outside the sign-off, and writes its results to a note of its own. The first run started at commit 04e4fab (extracted sampler, every other block as schematic) and was stopped after about 35 minutes, to free the machine for a whole sign-off run. By then the pole and noise benches had finished at every crossed corner. The clock bench had finished at none, and the lnta, gmcell and stage1 benches had not started. The table below is typed from the run folders of that run, because the generator did not reach its last step.
+`make crossed` runs the lnta, gmcell, clock, pole and noise benches of the chain and the stage1 bench of the sampler once at seven corners outside the sign-off, and writes every figure to the crossed-corner results note. The run of this note started at commit 241ccad (extracted sampler, every other block as schematic) and finished every bench at every corner. Its summary follows.
 
-| corner | process, supply, temperature, R and C | stage centres 1 to 4 (MHz) | radii | noise estimate (dB) | LNTA alone (dB) |
-|---|---|---|---|---|---|
-| sf_cold | sf, 1.62 V, -40 C, typical | 38.98, 39.21, 39.26, 39.43 | 0.9275 to 0.9304 | 5.98 | 5.05 |
-| sf_hot | sf, 1.98 V, 105 C, typical | 39.16, 39.07, 39.12, 39.45 | 0.9263 to 0.9304 | **8.97** | 7.10 |
-| fs_cold | fs, 1.62 V, -40 C, typical | 40.92, **35.99, 36.36, 37.34** | 0.9220 to 0.9263 | 5.28 | 4.44 |
-| fs_hot | fs, 1.98 V, 105 C, typical | 40.92, 40.35, 40.40, 40.85 | 0.9229 to 0.9281 | **8.42** | 6.58 |
-| ff_low_supply | ff, 1.62 V, 105 C, low | 41.20, 39.51, 39.56, 40.09 | 0.9215 to 0.9289 | **9.68** | 7.63 |
-| ss_cold_rc_low | ss, 1.62 V, -40 C, low | 41.99, 40.20, 40.30, 40.50 | 0.9217 to 0.9275 | 6.32 | 5.45 |
-| ff_hot_rc_high | ff, 1.98 V, 105 C, high | 38.75, 39.37, 39.41, 39.78 | 0.9271 to 0.9298 | **8.76** | 6.52 |
+| corner | process, supply, temperature, R and C | stage centres 1 to 4 (MHz) | stage1 bench (MHz) | noise estimate (dB) | LNTA gm (mS) | least LNTA saturation margin (mV) | clock gap (ps) |
+|---|---|---|---|---|---|---|---|
+| sf_cold | sf, 1.62 V, -40 C, typical | 38.98, 39.21, 39.26, 39.43 | 39.67 | 5.98 | 36.3 | 12.6 | 27.7 |
+| sf_hot | sf, 1.98 V, 105 C, typical | 39.16, 39.07, 39.12, 39.45 | 39.52 | **8.97** | 30.4 | 56.5 | 11.2 |
+| fs_cold | fs, 1.62 V, -40 C, typical | 40.92, **35.99, 36.36, 37.34** | 41.58 | 5.28 | 49.2 | 81.7 | 25.4 |
+| fs_hot | fs, 1.98 V, 105 C, typical | 40.92, 40.35, 40.40, 40.85 | 41.28 | **8.42** | 36.3 | **-58.4** | 10.7 |
+| ff_low_supply | ff, 1.62 V, 105 C, low | 41.20, 39.51, 39.56, 40.09 | 41.79 | **9.68** | 21.4 | 11.3 | 12.6 |
+| ss_cold_rc_low | ss, 1.62 V, -40 C, low | 41.99, 40.20, 40.30, 40.50 | **42.97** | 6.32 | 30.9 | **-31.3** | 33.2 |
+| ff_hot_rc_high | ff, 1.98 V, 105 C, high | 38.75, 39.37, 39.41, 39.78 | 38.93 | **8.76** | 36.6 | **-11.6** | 5.2 |
+
+The clock starts within 1.03 to 1.21 LO cycles at every crossed corner, and every pole radius lies between 0.921 and 0.931. The gm-cells reach their operating point everywhere, with 1.25 to 1.63 mS; at sf_cold their threshold is 0.638 V and their output sits 36 mV above it.
 
 ## What fails
 
@@ -34,6 +36,6 @@ We ran the pole deck of the crossed run at commit 241ccad by hand, with the stag
 The mend is a faster rising phase edge at 1.62 V and -40 C (stronger pfets in the final drivers, at more clock power) or wider switches with a smaller CR MIM. Either changes the ss_cold and ff_hot centres of the locked corners, so it was left for the clock rework that the dump settling at ss_cold needs too.
 
 - The noise estimate misses 7 dB at every hot crossed corner, as it does at ff_hot, because the LNTA alone reads 6.5 to 7.6 dB there and the back end adds about twice the source noise. It stands with the noise_figure row.
-- Stage 1 moves by 3.2 MHz between ff_hot_rc_high (38.75 MHz) and ss_cold_rc_low (41.99 MHz), against the 3% that the plan allows between the crossed MIM and junction corners. Both lie within 38 to 42 MHz, but ss_cold_rc_low keeps only 0.01 MHz of margin.
-
-The clock, lnta, gmcell and stage1 benches at the crossed corners are not run yet.
+- The LNTA bias replica leaves its saturation at three corners: the replica pfet (xrepp10) at fs_hot and ff_hot_rc_high, and the replica current source (xrepsrc20) at ss_cold_rc_low. These devices set ngate and carry no signal, but the block budget allows no device in triode. The replica of the third noise attempt has its own wide diode for this (see the note on LNTA noise), and it has not been run at the crossed corners.
+- The LNTA gm falls to 21.4 mS at ff_low_supply and lies between 30.4 and 49.2 mS elsewhere, against 40 mS within 15% in the block budget. The chain gain there has not been run.
+- Stage 1 moves by 3.2 MHz in the chain between ff_hot_rc_high (38.75 MHz) and ss_cold_rc_low (41.99 MHz), against the 3% that the plan allows between the crossed MIM and junction corners. The stage1 bench of the sampler alone, whose LNTA load differs from the chain, reads 42.97 MHz at ss_cold_rc_low, outside 38 to 42 MHz. Junction capacitance of the mixer and rotation switches does not follow the MIM, so Cx would have to shrink, or stage 1 be trimmed towards 39.5 MHz at tt, to hold both ends.
