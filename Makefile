@@ -27,12 +27,13 @@ signoff: $(VENV)/done layout
 CODE_BENCHES := image_code01 image_code10 image_code11
 CODE_CORNERS ?= tt ss_cold ff_hot
 CODE_SAMPLES ?= 4
+CODE_JOBS ?= 8
 
 codes: $(VENV)/done
 	mkdir -p build/codes
 	@status=0; for bench in $(CODE_BENCHES); do for corner in $(CODE_CORNERS); do \
 		log=build/codes/$$bench-$$corner.log; \
-		$(SIGNOFF) sim signoff/iniphase.toml $$bench --corner $$corner --samples $(CODE_SAMPLES) >$$log 2>&1 || status=1; \
+		$(SIGNOFF) sim signoff/iniphase.toml $$bench --corner $$corner --samples $(CODE_SAMPLES) -j $(CODE_JOBS) --out build/codes/$$bench-$$corner >$$log 2>&1 || status=1; \
 		cat $$log; \
 	done; done; exit $$status
 
