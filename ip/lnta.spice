@@ -7,141 +7,145 @@ xmaster2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 * PFET MIRROR RAIL
 xpsink1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsink2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low drop, keeps the replica source saturated at ss_cold
+xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low drop, 10 uA per unit
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CORE REPLICA
-* Ten replica units at 20 uA (the core runs at 37.5 times one unit). The crossed gates hang on
-* ngate through 1.6 pF each, and the rising input pulls charge through them into ngate at
-* start-up, so ngate needs both the current to slew and a low impedance to hold its level.
-xrepsrc1 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 uA in all
-xrepsrc2 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc3 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc4 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc5 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc6 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc7 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc8 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc9 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc10 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc11 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc12 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc13 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc14 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc15 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc16 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc17 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc18 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc19 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepsrc20 ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 1/37.5 of the input nfet
-xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92  $ 1/37.5 of the input pfet
-xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6  $ 37.5 times the bottom load
-xrepn2 ngate ngate repx2 repx2 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp2 repb2 vss repx2 repx2 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr2 repb2 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
-xrepn3 ngate ngate repx3 repx3 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp3 repb3 vss repx3 repx3 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr3 repb3 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
-xrepn4 ngate ngate repx4 repx4 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp4 repb4 vss repx4 repx4 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
-xrepn5 ngate ngate repx5 repx5 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp5 repb5 vss repx5 repx5 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
-xrepn6 ngate ngate repx6 repx6 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp6 repb6 vss repx6 repx6 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr6 repb6 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
-xrepn7 ngate ngate repx7 repx7 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp7 repb7 vss repx7 repx7 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr7 repb7 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
-xrepn8 ngate ngate repx8 repx8 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp8 repb8 vss repx8 repx8 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr8 repb8 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
-xrepn9 ngate ngate repx9 repx9 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp9 repb9 vss repx9 repx9 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr9 repb9 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
-xrepn10 ngate ngate repx10 repx10 sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xrepp10 repb10 vss repx10 repx10 sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.774 as=0.774 pd=5.92 ps=5.92
-xrepr10 repb10 vss vss sky130_fd_pr__res_high_po_1p41 l=14.6
+* The replica sources have their own wide diode, because the core gate ngate must sit
+* near the supply at ss_cold and the W=10 L=1 rail left them out of saturation there.
+xrsink1 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA into the replica diode
+xrsink2 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdiode rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, so the replica sources stay saturated at ss_cold
+xrepsrc1 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 20 uA per replica unit, 200 uA in all
+xrepsrc2 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc3 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc4 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc5 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc6 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc7 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc8 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc9 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc10 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046  $ 1/37.5 of the input nfet
+xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914  $ 1/37.5 of the input pfet
+xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09  $ replica of the bottom load
+xrepn2 ngate ngate repx2 repx2 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp2 repb2 vss repx2 repx2 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr2 repb2 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn3 ngate ngate repx3 repx3 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp3 repb3 vss repx3 repx3 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr3 repb3 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn4 ngate ngate repx4 repx4 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp4 repb4 vss repx4 repx4 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn5 ngate ngate repx5 repx5 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp5 repb5 vss repx5 repx5 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn6 ngate ngate repx6 repx6 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp6 repb6 vss repx6 repx6 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr6 repb6 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn7 ngate ngate repx7 repx7 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp7 repb7 vss repx7 repx7 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr7 repb7 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn8 ngate ngate repx8 repx8 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp8 repb8 vss repx8 repx8 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr8 repb8 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn9 ngate ngate repx9 repx9 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp9 repb9 vss repx9 repx9 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr9 repb9 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn10 ngate ngate repx10 repx10 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp10 repb10 vss repx10 repx10 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr10 repb10 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+
+* GM-STAGE CURRENT REFERENCE
+* The gm-stage current is the gate-source difference of one and eight units over a poly
+* resistor, so it rises with temperature and with a low sheet resistance. The finger gm
+* then holds over the corners instead of falling with absolute temperature.
+xtrsrc1 trg pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20 uA from the mirror rail
+xtrsrc2 trg pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrdiode trg trg vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ moderate inversion at 20 uA
+xtrunit1 ptrack trg trs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units, so the gate-source difference sets the output
+xtrunit2 ptrack trg trs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrunit3 ptrack trg trs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrunit4 ptrack trg trs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrunit5 ptrack trg trs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrunit6 ptrack trg trs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrunit7 ptrack trg trs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrunit8 ptrack trg trs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrres trs vss vss sky130_fd_pr__res_high_po_0p35 l=3  $ sets about 30 uA at tt
+xtrpdiode1 ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ four units, so the 30 uA reference node charges fast at start-up
+xtrpdiode2 ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrpdiode3 ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrpdiode4 ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * GM-STAGE NFET REFERENCE
-* Three fingers at 50 uA each, so the reference stays within a few mV while the gm-stage
-* gate networks charge through it at start-up
-xgnsrc1 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 150 uA, three gm-stage fingers
-xgnsrc2 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc3 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc4 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc5 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc6 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc7 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc8 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc9 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc10 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc11 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc12 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc13 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc14 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgnsrc15 ngm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc1 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ a quarter of the reference output per unit, three gm-stage fingers
+xgnsrc2 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc3 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc4 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc5 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc6 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc7 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc8 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc9 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc10 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc11 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc12 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc13 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc14 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgnsrc15 ngm ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgncas1 ngm ncas ngmx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one cascode finger
-xgnref1 ngmx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one nfet gm finger
+xgnref1 ngmx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one nfet gm finger
 xgncas2 ngm ncas ngmx2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgnref2 ngmx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnref2 ngmx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgncas3 ngm ncas ngmx3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgnref3 ngmx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnref3 ngmx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xncsrc1 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncsrc2 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncdiode ncas ncas ncasx vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.3 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 20 uA copy of a cascode finger
-xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=10  $ 0.21 V left across the nfet gm fingers
+xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=10  $ about 0.21 V left across the nfet gm fingers
 
 * GM-STAGE PFET REFERENCE
-* The gate of each reference finger sits on its cascode drain, so the finger and its cascode
-* share one source-gate voltage. The lvt pfet left too little of it at ff_hot for both to stay
-* saturated; the standard-Vt pfet, wide so that it still fits at ss_cold, leaves enough.
 xgpcopycas1 pgm ncas pgmcx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpcopy1 pgmcx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
+xgpcopy1 pgmcx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
 xgpcas1 pgm pcas pgmx1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cascode finger
 xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one pfet gm finger, standard Vt
 xgpcopycas2 pgm ncas pgmcx2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpcopy2 pgmcx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgpcopy2 pgmcx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgpcas2 pgm pcas pgmx2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpcopycas3 pgm ncas pgmcx3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpcopy3 pgmcx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgpcopy3 pgmcx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgpcas3 pgm pcas pgmx3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpcsink1 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcsink2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcdiode pcas pcas pcasx vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 20 uA copy of a cascode finger
-xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ 0.3 V left across the pfet gm fingers
+xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ about 0.3 V left across the pfet gm fingers
 
 * CORE P SIDE
 * The nfet well is isolated in deep nwell and both bodies sit on the input node, because body
 * effect would take the stack past 1.62 V. The pfet gate is tied to vss, not crossed, to keep
-* its gate capacitance off the input. The crossed nfet gate swings against the top node, so
-* Cgd would appear about twelve times over at the other input; a small MIM from the gate to
-* the opposite top node carries the opposite current.
-xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54  $ 0.75 mA per side
-xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=5  $ 720 ohm, gain of about 10.7 from the input
+* its gate capacitance off the input. A small MIM from the crossed gate to the opposite top
+* node carries the opposite of the Miller current of Cgd.
+xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82  $ 0.75 mA per side, wide for gm over current and a low gate drive at ss_cold
+xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  $ takes about a fifth of the input conductance
+xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=6  $ about 830 ohm
 xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ four units, 97 ohm, keep the input pfet saturated at ff_hot
 xrbotp2 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotp3 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotp4 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
-xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF against about 0.2 pF of gate and cancelling load
-xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm, 5 ns against the input kick at start-up
-xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  $ about 0.12 pF, cancels the Miller current of Cgd
+xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, so the gate swing is near the input swing
+xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm, about 7 ns
+xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ about 0.18 pF, cancels the Miller current of Cgd
 
 * GM-STAGE P SIDE
-* The nfet fingers take the top node, the pfet fingers the bottom node, so the drain currents
-* of both input devices reach the output. The bottom node has a gain of only about 0.45,
-* because its load must stay near 100 ohm to keep the input pfet saturated at ff_hot.
 * The side p stage drives outn, so the current into outp follows rfp.
 xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 360 um pfet gates
-xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF against the 60 um nfet gates
+xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF against the 60 um nfet gates
 xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
 xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.7 kohm, about 2 ns, so the slow top-node swing at start-up is filtered out
-xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ ten fingers, current source and bottom-node gm
 xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -153,32 +157,32 @@ xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72
 xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 40 um keeps the output node small
 xcnp outn ncas ndp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp2 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp3 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp4 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp5 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp6 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp7 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp8 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp9 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnp10 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ ten fingers, 41 uA each at tt, short for gm over gate capacitance
+xgnp2 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp3 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp4 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp5 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp6 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp7 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp8 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp9 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnp10 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CORE N SIDE
-xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=24 ad=8.7 as=9.425 pd=66.96 ps=72.54
-xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=5
+xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82
+xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=6
 xrbotn1 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn2 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn3 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn4 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
-xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=2
-xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * GM-STAGE N SIDE
 xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=2
 xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=1.5
 xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -193,25 +197,25 @@ xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72
 xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xcpn outp pcas pdn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xcnn outp ncas ndn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xgnn1 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn2 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn3 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn4 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn5 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn6 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn7 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn8 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn9 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgnn10 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn1 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn2 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn3 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn4 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn5 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn6 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn7 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn8 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn9 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgnn10 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * WIRE LOADS
 * The input nodes also carry the deep-nwell and nwell junctions of the input pair
 cwrfp rfp vss 35f
 cwrfn rfn vss 35f
-cwtopp topp vss 10f  $ load, drain and three MIM bottom plates
+cwtopp topp vss 10f
 cwtopn topn vss 10f
 cwbotp botp vss 5f
 cwbotn botn vss 5f
-cwoutp outp vss 5f  $ route to the mixer switches
+cwoutp outp vss 5f
 cwoutn outn vss 5f
 .ends lnta

@@ -16,3 +16,15 @@ Source degeneration of the nfet gm fingers (about 0.76 kohm each, gm times R nea
 
 - Bias the gm-stage reference with a current that rises with absolute temperature and falls with the poly sheet resistance (a PTAT current over a resistor of the load type), so that the product of load and gm holds. This needs a reference cell beyond a plain mirror of ibias.
 - Centre the gain higher. Scaling the present figures, twelve gm fingers would give about 48, 48 and 33 mS, outside the band at both ends, so centring alone is not enough.
+
+## Tracking reference (third noise attempt)
+
+The gm-stage reference current now comes from a cell fed by 20 uA of the mirror rail. One nfet_01v8_lvt unit (W=4, L=1) is diode-connected, eight more share its gate with their sources on a 3.9 kohm poly resistor, and their drain current (about 30 uA at tt) is mirrored to the reference. The difference of the two gate-source voltages rises with temperature and the resistor falls at the low corner, so the current rises at ff_hot and falls at ss_cold. With the gm fingers shortened to L=0.15 (moderate inversion), the gm of one finger holds within 4% over the corners.
+
+| corner | finger current | finger gm | LNTA gm per side |
+|---|---|---|---|
+| tt | 41 uA | 0.72 mS | 49.6 mS |
+| ss_cold | 31 uA | 0.70 mS | 43.4 mS |
+| ff_hot | 52 uA | 0.71 mS | 39.9 mS |
+
+The figures are from the lnta testbench (schematic, run build/w02). The remaining spread (ff_hot 20% below tt) is now in the core, whose top node is set mostly by its capacitance and whose gain falls with the input pair's gm at 105 C. The gm is centred above 40 mS on purpose, because the back end of the chain falls with its square (see the note on LNTA noise), so tt sits above the 46 mS of the 15% band.
