@@ -86,7 +86,7 @@ let vop = v(outp)
 echo "vin_dc_v = $&vin"
 echo "vout_dc_v = $&vop"
 set width=400
-show m : vds vdsat > lnta_op.txt
+show m : vds vdsat id > lnta_op.txt
 
 * INPUT PORT AND TRANSCONDUCTANCE
 ac lin 1 760e6 760e6

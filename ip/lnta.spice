@@ -10,13 +10,51 @@ xpsink2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low drop, 10 uA per unit
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* START-UP TIMER
+* One mirror unit charges the timer capacitor from the supply ramp on. While the timer node
+* is low, early shorts the top loads so that the core charges the input DC blocks fast, and
+* start ties the crossed gates to ngate and the gm-stage gates to their references. early
+* falls first, so that the top-node step at its release is taken by the references.
+* At the operating point the timer node sits at vdd, so every bypass is off in .op and .ac.
+xtimersrc timer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5  $ 0.56 pF, early falls about 35 ns and start about 45 ns after the ramp
+xearlyinvn early timer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ skewed low, so early falls before start
+xearlyinvp early timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xearlybinvn earlyb early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xearlybinvp earlyb early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstartinvn start timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartinvp start timer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstartbinvn startb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartbinvp startb start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * CORE REPLICA
 * The replica sources have their own wide diode, because the core gate ngate must sit
 * near the supply at ss_cold and the W=10 L=1 rail left them out of saturation there.
-xrsink1 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA into the replica diode
+xrsink1 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 160 uA, so the large rbias node slews in a few ns at start-up
 xrsink2 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdiode rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, so the replica sources stay saturated at ss_cold
-xrepsrc1 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 20 uA per replica unit, 200 uA in all
+xrsink3 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink4 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink5 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink6 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink7 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink8 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink9 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink10 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink11 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink12 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink13 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink14 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink15 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsink16 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdiode1 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ eight units, wide for the replica sources at ss_cold
+xrdiode2 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrdiode3 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrdiode4 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrdiode5 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrdiode6 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrdiode7 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrdiode8 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc1 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 20 uA per replica unit, 400 uA in all, so ngate is ready before the inputs settle
 xrepsrc2 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrepsrc3 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrepsrc4 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -26,6 +64,16 @@ xrepsrc7 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.
 xrepsrc8 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrepsrc9 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrepsrc10 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc11 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc12 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc13 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc14 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc15 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc16 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc17 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc18 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc19 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrepsrc20 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046  $ 1/37.5 of the input nfet
 xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914  $ 1/37.5 of the input pfet
 xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09  $ replica of the bottom load
@@ -56,6 +104,36 @@ xrepr9 repb9 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
 xrepn10 ngate ngate repx10 repx10 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
 xrepp10 repb10 vss repx10 repx10 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
 xrepr10 repb10 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn11 ngate ngate repx11 repx11 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp11 repb11 vss repx11 repx11 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr11 repb11 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn12 ngate ngate repx12 repx12 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp12 repb12 vss repx12 repx12 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr12 repb12 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn13 ngate ngate repx13 repx13 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp13 repb13 vss repx13 repx13 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr13 repb13 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn14 ngate ngate repx14 repx14 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp14 repb14 vss repx14 repx14 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr14 repb14 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn15 ngate ngate repx15 repx15 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp15 repb15 vss repx15 repx15 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr15 repb15 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn16 ngate ngate repx16 repx16 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp16 repb16 vss repx16 repx16 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr16 repb16 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn17 ngate ngate repx17 repx17 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp17 repb17 vss repx17 repx17 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr17 repb17 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn18 ngate ngate repx18 repx18 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp18 repb18 vss repx18 repx18 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr18 repb18 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn19 ngate ngate repx19 repx19 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp19 repb19 vss repx19 repx19 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr19 repb19 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+xrepn20 ngate ngate repx20 repx20 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
+xrepp20 repb20 vss repx20 repx20 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
+xrepr20 repb20 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
 
 * GM-STAGE CURRENT REFERENCE
 * The gm-stage current is the gate-source difference of one and eight units over a poly
@@ -131,12 +209,14 @@ xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ about 0.3 V left acr
 xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82  $ 0.75 mA per side, wide for gm over current and a low gate drive at ss_cold
 xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  $ takes about a fifth of the input conductance
 xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=6  $ about 830 ohm
+xstopp topp earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ start-up bypass, about 300 ohm, narrow to keep the top node small
 xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ four units, 97 ohm, keep the input pfet saturated at ff_hot
 xrbotp2 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotp3 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotp4 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, so the gate swing is near the input swing
 xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm, about 7 ns
+xsbnp gnp startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, pfet because ngate sits near the supply
 xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ about 0.18 pF, cancels the Miller current of Cgd
 
 * GM-STAGE P SIDE
@@ -144,7 +224,9 @@ xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ about 0.18 pF, cancels 
 xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 360 um pfet gates
 xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF against the 60 um nfet gates
 xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
-xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=1.5  $ 2.7 kohm, about 2 ns, so the slow top-node swing at start-up is filtered out
+xsgpp pgp start pgm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, about 0.5 ns on the pfet gates
+xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=6  $ 6.3 kohm, a light load on the gm gates, the bypass below covers start-up
+xsgnp ngp start ngm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ start-up bypass, about 0.3 ns on the nfet gates against 4.5 ns
 xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ ten fingers, current source and bottom-node gm
 xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
@@ -172,19 +254,23 @@ xgnp10 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd
 xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82
 xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=6
+xstopn topn earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrbotn1 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn2 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn3 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn4 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=2
+xsbnn gnn startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * GM-STAGE N SIDE
 xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=2
-xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=1.5
+xsgpn pgn start pgm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=6
+xsgnn ngn start ngm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58

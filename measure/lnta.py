@@ -9,6 +9,7 @@ OPERATING_FILE = "lnta_op.txt"
 DUT = "xdut"
 SOURCE = ("rsp", "rsn")
 LISTED = 6  # contributors printed, largest first
+IDLE_CURRENT_A = 10e-9  # below this a device is switched off
 PARTS = re.compile(r"\.(id|rd|rs|rg|1overf|igs|igd|igb|corl|rbsb|rbps|rbpd|rbpb|rbdb)$")
 
 
@@ -72,26 +73,41 @@ def noise_shares(values):
 
 
 def read_margins(path):
-    """Least |vds| - |vdsat| of every DUT device in an ngspice 'show m : vds vdsat' print."""
+    """Least |vds| - |vdsat| of every DUT device in an ngspice 'show m : vds vdsat id' print.
+
+    A device that carries no drain current (an open start-up switch, or the idle half of a
+    timer inverter) has no saturation to keep, so it is left out. A print without id rows
+    counts every device.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     margins = {}
-    devices = vds = None
+    rows = {}
+
+    def close_block():
+        devices, vds, vdsat = rows.get("device"), rows.get("vds"), rows.get("vdsat")
+        if devices and vds and vdsat:
+            current = rows.get("id") or [None] * len(devices)
+            for name, drain, saturation, flow in zip(devices, vds, vdsat, current):
+                parts = name.split(".")
+                if len(parts) <= 2 or parts[1] != DUT:
+                    continue
+                if flow is not None and abs(flow) < IDLE_CURRENT_A:
+                    continue
+                margins[parts[2]] = abs(drain) - abs(saturation)
+        rows.clear()
+
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if not fields:
                 continue
             if fields[0] == "device":
-                devices = fields[1:]
-            elif fields[0] == "vds":
-                vds = [float(field) for field in fields[1:]]
-            elif fields[0] == "vdsat" and devices and vds:
-                for name, drain, saturation in zip(devices, vds, (float(field) for field in fields[1:])):
-                    parts = name.split(".")
-                    if len(parts) > 2 and parts[1] == DUT:
-                        margins[parts[2]] = abs(drain) - abs(saturation)
-                devices = vds = None
+                close_block()
+                rows["device"] = fields[1:]
+            elif fields[0] in ("vds", "vdsat", "id") and "device" in rows:
+                rows[fields[0]] = [float(field) for field in fields[1:]]
+    close_block()
     if not margins:
         raise MeasureError(f"{path}: no device of {DUT}")
     return margins
