@@ -17,7 +17,7 @@ xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 * falls first, so that the top-node step at its release is taken by the references.
 * At the operating point the timer node sits at vdd, so every bypass is off in .op and .ac.
 xtimersrc timer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA
-xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5  $ 0.56 pF, early falls about 35 ns and start about 45 ns after the ramp
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5  $ 0.56 pF, early falls about 25 ns and start about 37 ns after the ramp at ss_cold
 xearlyinvn early timer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ skewed low, so early falls before start
 xearlyinvp early timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearlybinvn earlyb early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -42,6 +42,7 @@ The whole-chain estimate (noise bench) is the figure that the noise_figure row j
 | 1 | both halves to the gm-stage, 720 ohm top loads (this note) | 6.90 dB | 5.74 dB | 9.13 dB | 7.30 dB |
 | 2 | as 1 with a 140 um input nfet, 2.1 pF crossing capacitors, about 0.22 pF against the Miller capacitance, the nfet gm gates coupled through 1.0 pF, and the replica sources on their own short diode from ibias | 6.35 dB | 5.71 dB | 8.00 dB | 6.33 dB |
 | 3 | as 2 with ten short (L=0.15) nfet gm fingers fed by a tracking reference, 830 ohm top loads, a 0.18 pF Miller-cancel MIM and the bottom node kept (extracted sampler) | 6.04 dB | 5.20 dB | 7.64 dB | 6.24 dB |
+| 4 | as 3 with 6.3 kohm nfet gm gate resistors, made possible by a start-up bypass of the top loads and gate resistors (extracted sampler) | 5.75 dB | 4.97 dB | 7.26 dB | 5.98 dB |
 
 Attempt 2 holds 35.2 to 44.2 mS per side over the corners, 17.2 dB of return loss or more, no device in triode (least margin 6.9 mV at ff_hot) and 5.7 mW at tt, and gives 33.15 dB of conversion gain at tt. It is not in the design yet, because it slows the stage-1 common mode at ss_cold from about 130 ns to 151 ns (the row allows 100 ns), and because no whole sign-off run has been made with it. At ff_hot the LNTA then adds 3.6 times the source noise and the back end 1.7 times, where 7 dB allows 4.0 in all. A single-device .noise run at 0.9 mA and 105 C gives the input nfet a channel noise factor of about 1.8 to 2.2, which alone sets a floor of about 3.4 to 3.8 dB for the input pair at ff_hot. The row stays open after two attempts. The third must either raise the LNTA gm well above 40 mS per side at ff_hot or lower the back end (stage-1 common-mode inverters, gm-cell noise).
 
@@ -52,3 +53,5 @@ Attempt 3 rebuilds attempt 2 and changes the gm-stage. Its gm fingers are W=6, L
 The attempt misses its aim. At ff_hot the input nfets still give 1.7 times the source noise in the LNTA alone, close to the floor of the input pair, and the back end adds about 1.4 times. Start-up got slower as well: the stage-1 common mode settles in 100.4 ns at tt and 148.6 ns at ss_cold (startup bench, run build/st_w02), against 88.4 and 131.5 ns before, about as attempt 2 did, so we think the 2.1 pF crossing capacitors are the cause.
 
 A variant with 6.3 kohm nfet gm gate resistors instead of 2.7 kohm loads the gm gates less and read 5.71, 4.92 and 7.21 dB (noise bench, run build/n_final, gm 53.4, 46.1 and 43.2 mS). It settled in 113 ns at tt and 167 ns at ss_cold, and at ss_cold its levels ended 118 mV from the operating point, which fails the no-latch row (run build/st_final), so it is not taken. A noise figure of 7 dB at ff_hot now needs both the start-up of the larger crossing capacitors mended and about 0.3 dB more from the gm-stage gate network or the back end.
+
+Attempt 4 keeps the core and gm-stage of attempt 3, takes the 6.3 kohm nfet gm gate resistors and adds the start-up timer and bypass switches described in the note on LNTA start-up. The LNTA gives 52.5, 45.1 and 42.6 mS per side, 23 dB of return loss or more, NF alone of 4.85, 4.07 and 5.98 dB, 5.7 mW at tt and no device in triode (least margin 21 mV at ff_hot, lnta testbench, run build/l_b5). The switch junctions on the top nodes and gates cost 0.02 to 0.03 dB of NF alone and 1 to 2% of gm against attempt 3 (run build/l_b4, with the 2.7 kohm resistors). The chain estimate with the extracted sampler reads 5.75, 4.97 and 7.26 dB (noise bench, run build/n_b5), so the row still misses at ff_hot by 0.26 dB. The stage-1 centre stays at 39.9, 39.6 and 40.5 MHz (pole bench, run build/pole_b5).

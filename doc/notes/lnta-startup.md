@@ -53,3 +53,53 @@ We changed three things:
 The LNTA-alone bench now settles in 105 ns at tt, 141 ns at ss_cold and 82 ns at ff_hot. In the chain start-up testbench the stage-1 common mode settles in 88 ns at tt and 130 ns at ss_cold (schematic), so the ss_cold row still fails, 5 ns later than before the rework. The changes cost about 0.2 dB of LNTA noise figure at tt.
 
 Two options were tried and not taken. A 1.0 pF crossing capacitor gave 100, 134 and 79 ns but 0.15 dB more noise. An nfet from vdd to each input, gated by ngate, to charge the input DC blocks faster changed nothing, because ngate itself is late.
+
+## Start-up bypass (third noise attempt)
+
+Attempt 3 of the noise work (2.1 pF crossing capacitors) settled the stage-1 common mode in 100.4 ns at tt and 148.6 ns at ss_cold. To find the cause we ran copies of the startup testbench by hand with ngate, the crossed gates, the inputs, the top nodes and the gm-stage gates saved (schematic LNTA with the extracted sampler, runs build/scr/base_tt and build/scr/base_ss_cold, 101.2 and 151.5 ns). At ss_cold the sequence was:
+
+- ngate reached its level only about 50 ns after the ramp. The replica sources hang on rbias, whose eleven wide gates (about 4 pF) were pulled down by 20 uA, and the 200 uA of the replica then had to charge both crossing capacitors.
+- The inputs began to rise only after that and settled about 95 ns after the ramp. The current that charges the 100 pF DC blocks of the testbench is limited by the 830 ohm top loads to about 1.5 mA per side.
+- While the inputs rose, each crossing capacitor carried about 20 uA into its crossed gate, which sat 65 mV above ngate, and ngate itself sat 30 mV high. The core ran hot and the top nodes stayed 300 to 500 mV low until about 120 ns after the ramp.
+- The nfet gm gates followed this slow recovery through their 2 ns coupling network and sat 20 to 30 mV high, which pulled the stage-1 common mode down by 130 to 200 mV.
+
+The crossing capacitors are therefore part of the cause, but most of the delay comes from the late ngate and the slow charge of the DC blocks. We made these changes:
+
+- rbias has 16 sink units (160 uA) and eight diode units, so the current density and the replica level are unchanged and rbias slews about three times faster.
+- The replica has 20 units (400 uA), so ngate is at its level about 20 ns after the ramp at ss_cold.
+- A start-up timer of the gm-cell kind (one 10 uA mirror unit charging a 0.56 pF MIM) drives two signals. While early is high, pfet switches short the top loads, so the core charges the DC blocks with several mA and the inputs are within 10 mV about 20 ns after the ramp. While start is high, a pfet switch ties each crossed gate to ngate and nfet switches tie the gm-stage gates to their references. early is made by a low-threshold inverter and falls about 10 ns before start, so the step of the top nodes at its release is taken by the references while the gm gates are still tied.
+- With the bypass in place the nfet gm gate resistors are 6.3 kohm (the noise variant of attempt 3). They load the gm gates less, and the slow start-up swing no longer reaches them.
+
+At the operating point the timer node sits at vdd, so every switch is off in .op and .ac. The switches are sized against the resistor they short (about 300 ohm across the 830 ohm top loads, well under 1 ns on the gate networks) and are kept small because their junctions load the signal nodes.
+
+For the iterations we used a reduced copy of the deck (LNTA, clock generator and sampler only, 200 fF on each stage-1 node). It reads about 5 ns later than the full chain at tt and 10 ns later at ss_cold.
+
+| step (reduced deck, schematic LNTA, extracted sampler) | tt | ss_cold |
+|---|---|---|
+| attempt 3 | 106.0 ns | 160.2 ns |
+| rbias at 80 uA | | 135.8 ns |
+| rbias at 160 uA and 20 replica units | | 124.9 ns |
+| as above with the crossed-gate and gm-gate bypass | 50.8 ns | 123.1 ns |
+| as above with the top-load bypass, early released at about 60 ns | | 90.4 ns |
+| as above, early and start released 25 ns earlier | 28.5 ns | 68.2 ns |
+| as above with 6.3 kohm nfet gm gate resistors (taken) | 47.4 ns | 73.0 ns |
+
+The whole chain with the extracted sampler (startup testbench, run build/st_b4) reads:
+
+| corner | stage-1 common mode | every stage | op shift |
+|---|---|---|---|
+| tt | 75.6 ns | 91.0 ns | 2.4 mV |
+| ss_cold | 148.6 ns | 148.6 ns | 7.8 mV |
+| ff_hot | 60.1 ns | 78.0 ns | 1.8 mV |
+
+The row now holds at tt and ff_hot but not at ss_cold, where the chain reads as late as before. A copy of the ss_cold run with the LNTA nodes saved (run build/scr/final_ss_cold, 149.1 ns) shows why the reduced deck was too hopeful there:
+
+- ibias is shared with the gm-cells in the chain and is still 10 to 40 mV off in the first 20 ns after the ramp, so the inputs settle about 40 ns after the ramp instead of 20 ns.
+- early and start are released about 25 and 38 ns after the ramp, while the top nodes are still 240 mV low. After the release the crossed gates sit 17 mV high, the top nodes recover over the next 40 ns, and the nfet gm gates (4.5 ns behind 6.3 kohm) follow 30 to 40 mV high. The stage-1 common mode stays about 200 mV low until 70 ns after the ramp.
+- About 120 ns after the ramp, ibias, rbias and ngate jump by 6 to 12 mV. We think this is the start-up release of the gm-cells, whose timer falls about 90 ns after the ramp at tt and later at ss_cold, but their nodes were not saved. The stage-1 common mode swings by about 20 mV around it, more than the 10 mV band, so the row cannot hold at ss_cold until that release is quieter, whatever the LNTA does.
+
+A later release of the LNTA bypass at ss_cold (a larger timer capacitor) or the 2.7 kohm gm gate resistors should help with the second point. The third point belongs to the gm-cell.
+
+The bypass alone does not help much. With the gm-gate bypass but no top-load bypass, start was released while the top nodes were still recovering, and the gm gates took up the rest of the swing through their coupling network. The top-load bypass is what shortens the charge of the DC blocks.
+
+The cost at the operating point is the junction capacitance of the switches on the top nodes and gates, which lowers the LNTA gm by about 2% (lnta testbench, runs build/l_b4 and build/w02), and 0.6 mW of power at tt for the larger replica and rbias currents. The lnta testbench now prints the drain current of every device, and its saturation margin leaves out devices with no current (the open switches and the idle halves of the timer inverters).
