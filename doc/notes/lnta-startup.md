@@ -66,13 +66,13 @@ Attempt 3 of the noise work (2.1 pF crossing capacitors) settled the stage-1 com
 The crossing capacitors are therefore part of the cause, but most of the delay comes from the late ngate and the slow charge of the DC blocks. We made these changes:
 
 - rbias has 16 sink units (160 uA) and eight diode units, so the current density and the replica level are unchanged and rbias slews about three times faster.
-- The replica has 20 units (400 uA), so ngate is at its level about 20 ns after the ramp at ss_cold.
-- A start-up timer of the gm-cell kind (one 10 uA mirror unit charging a 0.56 pF MIM) drives two signals. While early is high, pfet switches short the top loads, so the core charges the DC blocks with several mA and the inputs are within 10 mV about 20 ns after the ramp. While start is high, a pfet switch ties each crossed gate to ngate and nfet switches tie the gm-stage gates to their references. early is made by a low-threshold inverter and falls about 10 ns before start, so the step of the top nodes at its release is taken by the references while the gm gates are still tied.
+- The replica has 20 units (400 uA), so ngate is near its level about 10 ns after the ramp at ss_cold.
+- A start-up timer of the gm-cell kind (one 10 uA mirror unit charging a 0.56 pF MIM) drives two signals. While early is high, pfet switches short the top loads, so the core charges the DC blocks with several mA. While start is high, a pfet switch ties each crossed gate to ngate and nfet switches tie the gm-stage gates to their references. early is made by a low-threshold inverter and falls about 10 ns before start, so the step of the top nodes at its release is taken by the references while the gm gates are still tied.
 - With the bypass in place the nfet gm gate resistors are 6.3 kohm (the noise variant of attempt 3). They load the gm gates less, and the slow start-up swing no longer reaches them.
 
 At the operating point the timer node sits at vdd, so every switch is off in .op and .ac. The switches are sized against the resistor they short (about 300 ohm across the 830 ohm top loads, well under 1 ns on the gate networks) and are kept small because their junctions load the signal nodes.
 
-For the iterations we used a reduced copy of the deck (LNTA, clock generator and sampler only, 200 fF on each stage-1 node). It reads about 5 ns later than the full chain at tt and 10 ns later at ss_cold.
+For the iterations we used a reduced copy of the deck (LNTA, clock generator and sampler only, 200 fF on each stage-1 node). For attempt 3 it read about 5 ns later than the full chain at tt and 10 ns later at ss_cold. The top-load switches were W=40 in the deck from the fifth step on (W=16, as taken, gave the same 90 ns).
 
 | step (reduced deck, schematic LNTA, extracted sampler) | tt | ss_cold |
 |---|---|---|
@@ -83,6 +83,8 @@ For the iterations we used a reduced copy of the deck (LNTA, clock generator and
 | as above with the top-load bypass, early released at about 60 ns | | 90.4 ns |
 | as above, early and start released 25 ns earlier | 28.5 ns | 68.2 ns |
 | as above with 6.3 kohm nfet gm gate resistors (taken) | 47.4 ns | 73.0 ns |
+
+The bypass alone does not help much. With the gm-gate bypass but no top-load bypass, start was released while the top nodes were still recovering, and the gm gates took up the rest of the swing through their coupling network. The top-load bypass is what shortens the charge of the DC blocks.
 
 The whole chain with the extracted sampler (startup testbench, run build/st_b4) reads:
 
@@ -96,10 +98,8 @@ The row now holds at tt and ff_hot but not at ss_cold, where the chain reads as 
 
 - ibias is shared with the gm-cells in the chain and is still 10 to 40 mV off in the first 20 ns after the ramp, so the inputs settle about 40 ns after the ramp instead of 20 ns.
 - early and start are released about 25 and 38 ns after the ramp, while the top nodes are still 240 mV low. After the release the crossed gates sit 17 mV high, the top nodes recover over the next 40 ns, and the nfet gm gates (4.5 ns behind 6.3 kohm) follow 30 to 40 mV high. The stage-1 common mode stays about 200 mV low until 70 ns after the ramp.
-- About 120 ns after the ramp, ibias, rbias and ngate jump by 6 to 12 mV. We think this is the start-up release of the gm-cells, whose timer falls about 90 ns after the ramp at tt and later at ss_cold, but their nodes were not saved. The stage-1 common mode swings by about 20 mV around it, more than the 10 mV band, so the row cannot hold at ss_cold until that release is quieter, whatever the LNTA does.
+- About 120 ns after the ramp, ibias, rbias and ngate jump by 6 to 12 mV. We think this is the start-up release of the gm-cells, whose timer falls about 90 ns after the ramp at tt and later at ss_cold, but their nodes were not saved. The stage-1 common mode swings by about 20 mV around it, more than the 10 mV band, so the row cannot hold at ss_cold while that disturbance reaches stage 1.
 
-A later release of the LNTA bypass at ss_cold (a larger timer capacitor) or the 2.7 kohm gm gate resistors should help with the second point. The third point belongs to the gm-cell.
+A later release of the LNTA bypass at ss_cold (a larger timer capacitor) or the 2.7 kohm gm gate resistors should help with the second point. The third point needs a quieter gm-cell release or an LNTA less sensitive to steps on ibias.
 
-The bypass alone does not help much. With the gm-gate bypass but no top-load bypass, start was released while the top nodes were still recovering, and the gm gates took up the rest of the swing through their coupling network. The top-load bypass is what shortens the charge of the DC blocks.
-
-The cost at the operating point is the junction capacitance of the switches on the top nodes and gates, which lowers the LNTA gm by about 2% (lnta testbench, runs build/l_b4 and build/w02), and 0.6 mW of power at tt for the larger replica and rbias currents. The lnta testbench now prints the drain current of every device, and its saturation margin leaves out devices with no current (the open switches and the idle halves of the timer inverters).
+The cost at the operating point is the junction capacitance of the switches on the top nodes and gates, which lowers the LNTA gm by 1 to 2% (lnta testbench, schematic, runs build/l_b4 and build/w02, both with 2.7 kohm gm gate resistors), and 0.6 mW of power at tt for the larger replica and rbias currents. The lnta testbench now prints the drain current of every device, and its saturation margin leaves out devices with no current (the open switches and the idle halves of the timer inverters).
