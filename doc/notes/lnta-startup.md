@@ -100,6 +100,6 @@ The row now holds at tt and ff_hot but not at ss_cold, where the chain reads as 
 - early and start are released about 25 and 38 ns after the ramp, while the top nodes are still 240 mV low. After the release the crossed gates sit 17 mV high, the top nodes recover over the next 40 ns, and the nfet gm gates (4.5 ns behind 6.3 kohm) follow 30 to 40 mV high. The stage-1 common mode stays about 200 mV low until 70 ns after the ramp.
 - About 120 ns after the ramp, ibias, rbias and ngate jump by 6 to 12 mV. We think this is the start-up release of the gm-cells, whose timer falls about 90 ns after the ramp at tt and later at ss_cold, but their nodes were not saved. The stage-1 common mode swings by about 20 mV around it, more than the 10 mV band, so the row cannot hold at ss_cold while that disturbance reaches stage 1.
 
-A later release of the LNTA bypass at ss_cold (a larger timer capacitor) or the 2.7 kohm gm gate resistors should help with the second point. The third point needs a quieter gm-cell release or an LNTA less sensitive to steps on ibias.
+A later release helps with the second point. With a 1.0 pF timer capacitor (early and start about 50 and 68 ns after the ramp) the stage-1 common mode was within 10 mV 100 ns after the ramp, but the swing near 120 ns still set the figure at 148.6 ns (run build/scr/late_ss_cold, ss_cold only, not taken). The third point needs a quieter gm-cell release or an LNTA less sensitive to steps on ibias.
 
 The cost at the operating point is the junction capacitance of the switches on the top nodes and gates, which lowers the LNTA gm by 1 to 2% (lnta testbench, schematic, runs build/l_b4 and build/w02, both with 2.7 kohm gm gate resistors), and 0.6 mW of power at tt for the larger replica and rbias currents. The lnta testbench now prints the drain current of every device, and its saturation margin leaves out devices with no current (the open switches and the idle halves of the timer inverters).
