@@ -39,3 +39,22 @@ The mend is a faster rising phase edge at 1.62 V and -40 C (stronger pfets in th
 - The LNTA bias replica leaves its saturation at three corners: the replica pfet (xrepp10) at fs_hot and ff_hot_rc_high, and the replica current source (xrepsrc20) at ss_cold_rc_low. These devices set ngate and carry no signal, but the block budget allows no device in triode. The replica of the third noise attempt has its own wide diode for this (see the note on LNTA noise), and it has not been run at the crossed corners.
 - The LNTA gm falls to 21.4 mS at ff_low_supply and lies between 30.4 and 49.2 mS elsewhere, against 40 mS within 15% in the block budget. The chain gain there has not been run.
 - Stage 1 moves by 3.2 MHz in the chain between ff_hot_rc_high (38.75 MHz) and ss_cold_rc_low (41.99 MHz), against the 3% that the plan allows between the crossed MIM and junction corners. The stage1 bench of the sampler alone, whose LNTA load differs from the chain, reads 42.97 MHz at ss_cold_rc_low, outside 38 to 42 MHz. Junction capacitance of the mixer and rotation switches does not follow the MIM, so Cx would have to shrink, or stage 1 be trimmed towards 39.5 MHz at tt, to hold both ends.
+
+## With the fourth LNTA noise attempt
+
+The LNTA of the fourth noise attempt was merged after the run above. Its lnta and noise benches were run again at the seven crossed corners (`signoff sim signoff/crossed/crossed_chain.toml lnta noise`, circuits of the fourth attempt before the merge, extracted sampler). The other benches were not run again.
+
+| corner | noise estimate (dB) | LNTA alone (dB) | LNTA gm (mS) | return loss (dB) | least saturation margin (mV) |
+|---|---|---|---|---|---|
+| sf_cold | 4.97 | 4.24 | 45.4 | 31.1 | 25.0 (xipn) |
+| sf_hot | **7.34** | 6.02 | 43.0 | 39.8 | 101.1 (xipn) |
+| fs_cold | 4.39 | 3.74 | 60.0 | 20.9 | 94.7 (xgpcopycas3) |
+| fs_hot | 6.90 | 5.60 | 49.5 | 29.5 | **-44.2** (xipn) |
+| ff_low_supply | **7.67** | 6.28 | 32.5 | 24.1 | 25.3 (xgpcopycas3) |
+| ss_cold_rc_low | 4.91 | 4.37 | 47.5 | 22.5 | 40.5 (xgncas3) |
+| ff_hot_rc_high | **7.68** | 5.63 | 42.9 | 25.1 | **-0.2** (xrepsrc20) |
+
+- The replica now keeps its saturation at fs_hot and ss_cold_rc_low, and misses it by 0.2 mV at ff_hot_rc_high.
+- At fs_hot the input pfet (xipn) is 44 mV into triode. Why has not been traced.
+- The gm holds 32.5 to 60.0 mS, and falls furthest at ff_low_supply.
+- The noise estimate misses 7 dB at sf_hot, ff_low_supply and ff_hot_rc_high, by up to 0.68 dB.
