@@ -1,0 +1,12 @@
+# Bandwidth codes on mismatch samples
+
+`make codes CODE_CORNERS=ss_cold CODE_JOBS=2` ran the image benches of codes 01, 10 and 11 on four mismatch samples at ss_cold, the corner where the code shares settle least. The circuits were those of commit 241ccad, before the fourth LNTA noise attempt, with the sampler extracted from its layout and every other block as schematic. The figures below are typed from the logs of that run (build/codes). The code benches read one IF period of window, where the specification's tone figures use four. The codes were not run on mismatch samples at tt or ff_hot, because the machine was needed for the sign-off.
+
+| sample | code 01 (dB) | code 10 (dB) | code 11 (dB) | stage-1 common mode (V) |
+|---|---|---|---|---|
+| 1 | 30.49 | 29.27 | 28.48 | 0.667 |
+| 2 | 28.32 | 27.03 | 26.23 | 0.670 |
+| 3 | 26.74 | 25.56 | **24.89** | 0.656 |
+| 4 | 28.66 | 27.33 | 26.51 | 0.667 |
+
+Code 11 misses 25 dB on sample 3 by 0.11 dB. The same sample is also the weakest at codes 01 and 10, and about 1.7 dB below the mean at every code, so the loss comes from the sample's mismatch, not from the code. The nominal sample read 27.66 dB at code 11 on the same circuits. On the mean of the four samples, code 10 costs 1.2 dB against code 01 and code 11 another 0.8 dB. Code 11 keeps 1.5 dB of margin on its mean (26.53 dB), about one standard deviation of these samples (1.48 dB).
