@@ -238,17 +238,20 @@ them, and come from the schematic except where the extracted sampler is named.
        halves reach the output. Larger input pair, 720 ohm top loads, and a 0.12 pF MIM from each
        crossed gate to the opposite top node against the Miller capacitance.
      - The noise bench at every corner (row noise_figure) and the lnta bench, which prints the
-       LNTA alone and its largest contributors. Open: the LNTA alone reads 5.7 dB at tt and
-       7.3 dB at ff_hot, where its gm falls to 27.6 mS, and the chain estimate misses 7 dB at
-       ff_hot (see the pending list).
+       LNTA alone and its largest contributors. After four recorded attempts (see the note on
+       LNTA noise) the LNTA alone reads 4.85 dB at tt and 5.98 dB at ff_hot with 52.5 and
+       42.6 mS, and the chain estimate reads 7.26 dB at ff_hot. The row stands in the pending
+       list as out of reach, with that figure.
    * - 20
      - At ff_hot the input pfets and pfet gm fingers were in triode, at ss_cold the replica
        current sources.
      - high
      - Four parallel bottom loads, standard-Vt pfet gm fingers with their own reference, and a
        lower drop across the nfet gm fingers.
-     - The lnta bench prints the least vds - vdsat over all LNTA devices: +89 mV at tt and +11 mV
-       at ff_hot. Open: the replica sources at ss_cold read -32 mV.
+     - The lnta bench prints the least vds - vdsat over all LNTA devices that carry current:
+       +154 mV at tt, +25 mV at ss_cold and +21 mV at ff_hot since the replica sources got their
+       own diode. Open: at the crossed corners the input pfet reads -44 mV at fs_hot (see the
+       note on crossed corners).
    * - 21
      - A 270 ps phase and an interlocked gap cannot both hold at ss_cold with skewed drivers.
      - high
@@ -301,7 +304,9 @@ them, and come from the schematic except where the extracted sampler is named.
        5.3 dB.
      - high
      - The share of the back end falls with the square of the LNTA gm, so the LNTA must hold its
-       40 mS at ff_hot.
+       40 mS at ff_hot. Its gm-stage now runs from a reference that tracks the load and the
+       temperature, and gives 42.6 mS at ff_hot, where the back end adds about 1.1 times the
+       source noise.
      - The noise bench prints the share of every block at every corner. Open with row
        noise_figure.
    * - 28
