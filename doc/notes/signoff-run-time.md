@@ -66,5 +66,5 @@ A `.ci/run` in a clean clone at commit ec1c6cb, with an empty HOME and the machi
 
 The CI run of the landing at commit 241ccad, which has the same circuits and benches as ec1c6cb, passed in 4417 s (73.6 minutes) by the record of the issue tracker. That is the measured time of a whole `.ci/run`, about 2.5 times the 30-minute aim.
 
-A profile of one 8 ns stretch of the pole deck at fs_cold (one ngspice run alone on the machine) took 14.6 s for 991 time points and 3653 iterations, about 4 ms an iteration, and its operating point another 15 s. The KLU solver ran it in the same time as the default sparse solver, so the time goes into device evaluation and not into the matrix. The netlists hold about 835 transistors, of which the six gm-cells have 450 and the LNTA 133, many of them parallel fingers written one per line. Writing parallel fingers as one instance (the kit scales mismatch with mult) would cut the evaluations by about a quarter; it has not been done.
+A profile of one 8 ns stretch of the pole deck at fs_cold (one ngspice run alone on the machine) took 14.6 s for 991 time points and 3653 iterations, about 4 ms an iteration, and its operating point another 15 s. The KLU solver ran it in the same time as the default sparse solver, so the time goes into device evaluation and not into the matrix. The netlists held about 835 transistors at that commit, of which the six gm-cells have 450 and the LNTA 133, many of them parallel fingers written one per line. The LNTA of the fourth noise attempt has 209, of which about 150 are parallel units of its bias and gm-stage. Writing parallel fingers as one instance (the kit scales mismatch with mult) would cut the evaluations by about a quarter to a third; it has not been done.
 
