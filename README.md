@@ -11,39 +11,46 @@ Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band 
 
 ## Results
 
-The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from single `signoff sim` runs of each bench at the three corners, with the circuits of commit 04e4fab, nominal sample. No whole sign-off run has been completed on this design yet (see the note on sign-off run time). The mismatch samples of the image bench come from the unfinished `.ci/run` in a clean clone at commit ec1c6cb, which has the same circuits. Where a row holds several values (four stages), the range is given. Missed figures are in bold, and every one of them stands in `signoff/pending` with its reason.
+The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit c5785aa, with an empty HOME. Its last line read SIGNOFF OPEN, because three rows miss and stand in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function (quadrature error) | at most 5 deg | 0.010 | 0.019 | 0.007 |
-| image_rejection (four samples) | at least 25 dB | 29.84 to 30.89 | 27.51 to 31.07 | 29.81 to 30.76 |
-| if_centre (four stages) | 38 to 42 MHz | 39.88 to 40.21 | 39.17 to 39.75 | 39.38 to 40.60 |
-| conversion_gain | at least 20 dB | 31.38 | 30.19 | 29.87 |
-| return_loss | at least 10 dB | 24.70 | 27.86 | 26.59 |
-| noise_figure (estimate) | at most 7 dB | 6.98 | 5.81 | **9.23** |
+| function_typical, function (quadrature error) | at most 5 deg | 0.004 | 0.029 | 0.001 |
+| image_rejection (four samples) | at least 25 dB | 29.59 to 30.31 | 28.09 to 31.76 | 29.58 to 30.02 |
+| if_centre (four stages) | 38 to 42 MHz | 39.88 to 40.21 | 39.17 to 39.69 | 39.38 to 40.53 |
+| conversion_gain | at least 20 dB | 33.82 | 31.33 | 33.43 |
+| return_loss | at least 10 dB | 25.46 | 25.19 | 23.04 |
+| noise_figure (estimate) | at most 7 dB | 5.75 | 4.97 | **7.26** |
 | clock_start | at most 10 LO cycles | 1.08 | 1.21 | 1.03 |
 | clock_overlap | at least 0 ps | 15.7 | 33.1 | 5.3 |
-| power | at most 36 mW | 28.74 | | |
-| filter_stability (four stages) | at most 0.98 | 0.9252 to 0.9292 | 0.9263 to 0.9280 | 0.9227 to 0.9295 |
-| startup | at most 200 ns | not run | 139.5 | not run |
+| power | at most 36 mW | 28.75 | | |
+| filter_stability (four stages) | at most 0.98 | 0.9254 to 0.9292 | 0.9266 to 0.9280 | 0.9227 to 0.9295 |
+| startup | at most 200 ns | 91.0 | 148.6 | 78.0 |
 | model_agreement | at most 3 dB | not built | not built | not built |
-| image_rejection_stretch (stretch) | at least 30 dB | not run | 30.76 | 30.00 |
-| noise_figure_stretch (stretch) | at most 6 dB | **6.98** | 5.81 | **9.23** |
+| image_rejection_stretch (stretch, nominal sample) | at least 30 dB | 30.58 | 30.97 | 30.10 |
+| noise_figure_stretch (stretch) | at most 6 dB | 5.75 | 4.97 | **7.26** |
 
 The project adds rows of its own for the design review and the bandwidth codes:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | not run | **131.5** | not run |
-| startup_no_latch (settled level against the operating point) | at most 50 mV | not run | 18.8 | not run |
+| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 75.6 | **148.6** | 60.1 |
+| startup_no_latch (settled level against the operating point) | at most 50 mV | 2.4 | 7.8 | 1.8 |
+| stage1_cm_mismatch (four samples, within 50 mV of 0.753, 0.665 and 0.850 V) | window | 0.743 to 0.754 V | 0.648 to 0.666 V | 0.843 to 0.852 V |
 | clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.52 | 1.28 | 0.42 |
-| image_rejection_code11 (nominal sample) | at least 25 dB | not run | 27.66 | not run |
-| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | not run | 39.06 to 39.75 | not run |
-| filter_stability_code01, 10, 11 | at most 0.98 | not run | 0.9171 to 0.9256 | not run |
+| image_rejection_code11 (nominal sample) | at least 25 dB | 27.18 | 27.89 | 26.88 |
+| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 39.45 to 40.25 | 39.06 to 39.75 | 38.99 to 40.35 |
+| filter_stability_code01, 10, 11 | at most 0.98 | 0.9147 to 0.9263 | 0.9175 to 0.9256 | 0.9120 to 0.9267 |
 
-The pole bench (if_centre, filter_stability) at tt ran at commit bd72444, which has the same circuits. On the schematic sampler before its layout (commits of the corner work), the startup bench read 88 ns at tt for the stage-1 common mode, and the bandwidth-code benches read 26.98 dB (tt) and 27.00 dB (ff_hot) at code 11. The stage-1 common mode sits at 0.753 V at tt, 0.665 V at ss_cold and 0.850 V at ff_hot (chain bench).
+The noise figure misses 7 dB at ff_hot by 0.26 dB after four recorded attempts on the LNTA (see the note on LNTA noise). There the input nfets of the LNTA give 1.7 times the source noise, near the floor of a crossed-gate common-gate pair with the channel noise factor of the kit's device at 105 C, and the back end adds 1.1 times. The row stands in the pending list as out of reach, with that figure. The stage-1 common mode settles in 148.6 ns at ss_cold, where a disturbance of the shared bias line about 120 ns after the supply ramp swings it by about 20 mV (see the note on LNTA start-up). The Python model's error part is not built yet.
 
-The noise figure misses 7 dB at ff_hot. The LNTA alone reads 7.3 dB there, where its gm falls to 27.6 mS per side, and the back end (stage-1 common-mode inverters, kT/C and the gm-cell stages) adds about twice the source noise. Two attempts on the LNTA are recorded in the note on LNTA noise. The Python model's error part is not built yet.
+Records too long for CI, each with the commit that made it:
+
+| record | target | result |
+|---|---|---|
+| image rejection on 30 mismatch samples at tt | `make mismatch` at 241ccad (the LNTA before the fourth noise attempt) | least 28.47 dB, mean 30.35 dB, standard deviation 0.74 dB; stage-1 common mode 0.735 to 0.769 V |
+| bandwidth codes on four mismatch samples at ss_cold | `make codes` at 241ccad | code 11 reads **24.89** dB on one sample, codes 01 and 10 hold (note on bandwidth codes on mismatch samples) |
+| crossed corners | `make crossed` at 241ccad, lnta and noise benches again with the fourth LNTA attempt | stages 2 to 4 at 36.0 to 37.3 MHz at fs_cold, noise estimate up to 7.68 dB at the hot crossings, LNTA input pfet in triode at fs_hot (note on crossed corners) |
 
 ## Sign-off
 
@@ -99,15 +106,7 @@ The static bits bw1 and bw0 widen the band by dumping a fixed share of the diffe
 
 The loss and widening are for stage 2 in the pole bench at tt (schematic). The dump switches are small, because every micrometre of gate loads the phase lines, and at ss_cold they do not finish their shares (see the note on ss_cold dump settling).
 
-The figures below come from single `signoff sim` runs on the schematic and have not been through a sign-off run yet.
-
-| figure | tt | ff_hot |
-|---|---|---|
-| centre at codes 01, 10, 11 (four stages) | 38.92 to 39.63 MHz | 38.99 to 40.16 MHz |
-| radius at codes 01, 10, 11 (four stages) | 0.9162 to 0.9259 | 0.9183 to 0.9266 |
-| widening at code 11 (four stages) | 12.0 to 12.5% | 10.7 to 12.3% |
-| image rejection at codes 01, 10, nominal sample | 29.26, 28.06 dB | not run |
-| image rejection at code 11, nominal sample | 26.98 dB | 27.00 dB |
+The sign-off runs the pole bench at every code and the image bench at code 11 on the nominal sample at every corner (see Results). In that run code 11 widened stages 2 to 4 by 11.6 to 12.6% at tt, 9.7 to 10.0% at ss_cold and 11.1 to 12.5% at ff_hot, and stage 1 by 15.0, 13.0 and 14.5%.
 
 | block | file | function |
 |---|---|---|
@@ -136,7 +135,7 @@ All switches stand in one row with their diffusion tops lined up. Drains and sou
 
 The sizes are constants at the top of the script, and the unit sizes of CH and CR in `ip/sampler.spice` must follow them. The schematic lists every capacitor unit and carries no wire loads, since the extraction now gives them.
 
-`signoff run signoff/sampler.toml` at commit 04e4fab passed DRC (Magic and KLayout), LVS (112 devices and 14 ports), extraction (capacitance only, 1239 fF of wiring), its planted LVS fault and the stage-1 row. The extracted wiring per net is:
+`signoff run signoff/sampler.toml` in the `.ci/run` at commit c5785aa passed DRC (Magic and KLayout), LVS (112 devices and 14 ports), extraction (capacitance only, 1239 fF of wiring), its planted LVS fault and the stage-1 row. The extracted wiring per net is:
 
 | nets | wiring |
 |---|---|
@@ -146,7 +145,7 @@ The sizes are constants at the top of the script, and the unit sizes of CH and C
 | phases ph1 to ph4 | 51.2 to 51.4 fF |
 | dump nodes | 9 to 19 fF |
 
-The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring). The stage1 bench on the extracted sampler then fits 40.50 MHz at tt, 40.56 MHz at ss_cold and 40.82 MHz at ff_hot, and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain.
+The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring). The stage1 bench on the extracted sampler, driven by the LNTA of the fourth noise attempt, fits 40.39 MHz at tt, 40.42 MHz at ss_cold and 40.75 MHz at ff_hot (`.ci/run` at c5785aa), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain.
 
 ## Benches
 

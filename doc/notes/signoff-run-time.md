@@ -68,3 +68,5 @@ The CI run of the landing at commit 241ccad, which has the same circuits and ben
 
 A profile of one 8 ns stretch of the pole deck at fs_cold (one ngspice run alone on the machine) took 14.6 s for 991 time points and 3653 iterations, about 4 ms an iteration, and its operating point another 15 s. The KLU solver ran it in the same time as the default sparse solver, so the time goes into device evaluation and not into the matrix. The netlists held about 835 transistors at that commit, of which the six gm-cells have 450 and the LNTA 133, many of them parallel fingers written one per line. The LNTA of the fourth noise attempt has 209, of which about 150 are parallel units of its bias and gm-stage. Writing parallel fingers as one instance (the kit scales mismatch with mult) would cut the evaluations by about a quarter to a third; it has not been done.
 
+A `.ci/run` in a clean clone at commit c5785aa, with an empty HOME, took 3516 s (58.6 minutes) from the venv set-up to the printed pending list, with the LNTA of the fourth noise attempt. The machine's 8 cores were shared with the last three samples of `make mismatch` for its first 35 minutes. Its spec check of signoff/iniphase.toml took 3247 s and its faults 205 s. It ended with SIGNOFF OPEN for signoff/iniphase.toml (noise_figure, startup_common_mode and model_agreement open, every one in the pending list) and SIGNOFF PASS for signoff/sampler.toml, and exited 0.
+
