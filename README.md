@@ -110,7 +110,7 @@ The sign-off runs the pole bench at every code and the image bench at code 11 on
 
 | block | file | function |
 |---|---|---|
-| lnta | `ip/lnta.spice` | complementary common-gate input with crossed gates, split-gate gm-stage with cascodes, chip bias master |
+| lnta | `ip/lnta.spice` | complementary common-gate input with crossed gates, split-gate gm-stage with cascodes on a reference that tracks load and temperature, start-up bypass, chip bias master |
 | clkgen | `ip/clkgen.spice` | divide-by-two of the 1.6 GHz clock into four non-overlapping 25% phases |
 | sampler | `ip/sampler.spice` | eight-switch mixer and CS-BPF stage 1 with its common-mode inverters |
 | csbpf | `ip/csbpf.spice` | CS-BPF stages 2 to 4 |

@@ -55,3 +55,5 @@ The attempt misses its aim. At ff_hot the input nfets still give 1.7 times the s
 A variant with 6.3 kohm nfet gm gate resistors instead of 2.7 kohm loads the gm gates less and read 5.71, 4.92 and 7.21 dB (noise bench, run build/n_final, gm 53.4, 46.1 and 43.2 mS). It settled in 113 ns at tt and 167 ns at ss_cold, and at ss_cold its levels ended 118 mV from the operating point, which fails the no-latch row (run build/st_final), so it is not taken. A noise figure of 7 dB at ff_hot now needs both the start-up of the larger crossing capacitors mended and about 0.3 dB more from the gm-stage gate network or the back end.
 
 Attempt 4 keeps the core and gm-stage of attempt 3, takes the 6.3 kohm nfet gm gate resistors and adds the start-up timer and bypass switches described in the note on LNTA start-up. The LNTA gives 52.5, 45.1 and 42.6 mS per side, 23 dB of return loss or more, NF alone of 4.85, 4.07 and 5.98 dB, 5.7 mW at tt and no device in triode (least margin 21 mV at ff_hot, lnta testbench, run build/l_b5). The switch junctions on the top nodes and gates cost 0.02 to 0.03 dB of NF alone and 1 to 2% of gm against attempt 3 (run build/l_b4, with the 2.7 kohm resistors). The chain estimate with the extracted sampler reads 5.75, 4.97 and 7.26 dB (noise bench, run build/n_b5), so the row still misses at ff_hot by 0.26 dB. The stage-1 centre stays at 39.9, 39.6 and 40.5 MHz (pole bench, run build/pole_b5).
+
+Attempt 4 is the LNTA of the design. The clean-clone CI run at commit c5785aa read the same chain estimate (5.75, 4.97 and 7.26 dB), so the noise row stands in the pending list as out of reach after four recorded attempts, at 7.26 dB. The next lever is the pfet gm fingers, which are driven from the bottom node and add 0.2 to 0.4 times the source noise at ff_hot for a few percent of the signal.
