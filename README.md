@@ -49,7 +49,7 @@ Records too long for CI, each with the commit that made it:
 | record | target | result |
 |---|---|---|
 | image rejection on 30 mismatch samples at tt | `make mismatch` at 241ccad (the LNTA before the fourth noise attempt) | least 28.47 dB, mean 30.35 dB, standard deviation 0.74 dB; stage-1 common mode 0.735 to 0.769 V |
-| bandwidth codes on four mismatch samples at ss_cold | `make codes` at 241ccad | code 11 reads **24.89** dB on one sample, codes 01 and 10 hold (note on bandwidth codes on mismatch samples) |
+| bandwidth codes on four mismatch samples | `make codes` at 241ccad (ss_cold) and 975ff24 (tt, ff_hot) | at ss_cold code 11 reads **24.89** dB on one sample and codes 01 and 10 hold; at tt and ff_hot every code holds, code 11 at 26.22 and 25.87 dB or more (note on bandwidth codes on mismatch samples) |
 | crossed corners | `make crossed` at 241ccad, lnta and noise benches again with the fourth LNTA attempt | stages 2 to 4 at 36.0 to 37.3 MHz at fs_cold, noise estimate up to 7.68 dB at the hot crossings, LNTA input pfet in triode at fs_hot (note on crossed corners) |
 
 ## Sign-off

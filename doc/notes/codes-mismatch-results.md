@@ -1,6 +1,6 @@
 # Bandwidth codes on mismatch samples
 
-`make codes CODE_CORNERS=ss_cold CODE_JOBS=2` ran the image benches of codes 01, 10 and 11 on four mismatch samples at ss_cold, the corner where the code shares settle least. The circuits were those of commit 241ccad, before the fourth LNTA noise attempt, with the sampler extracted from its layout and every other block as schematic. The figures below are typed from the logs of that run (build/codes). The code benches read one IF period of window, where the specification's tone figures use four. The codes were not run on mismatch samples at tt or ff_hot, because the machine was needed for the sign-off.
+`make codes CODE_CORNERS=ss_cold CODE_JOBS=2` ran the image benches of codes 01, 10 and 11 on four mismatch samples at ss_cold, the corner where the code shares settle least. The circuits were those of commit 241ccad, before the fourth LNTA noise attempt, with the sampler extracted from its layout and every other block as schematic. The figures below are typed from the logs of that run (build/codes). The code benches read one IF period of window, where the specification's tone figures use four. The same target ran at tt and ff_hot afterwards on the circuits of commit 975ff24, which has the LNTA of the fourth noise attempt (`make codes CODE_CORNERS=tt CODE_JOBS=4`, and the same for ff_hot). The ss_cold samples were not run again on that LNTA.
 
 | sample | code 01 (dB) | code 10 (dB) | code 11 (dB) | stage-1 common mode (V) |
 |---|---|---|---|---|
@@ -10,3 +10,15 @@
 | 4 | 28.66 | 27.33 | 26.51 | 0.667 |
 
 Code 11 misses 25 dB on sample 3 by 0.11 dB. The same sample is also the weakest at codes 01 and 10, and about 1.7 dB below the mean at every code, so the loss comes from the sample's mismatch, not from the code. The nominal sample read 27.66 dB at code 11 on the same circuits. On the mean of the four samples, code 10 costs 1.2 dB against code 01 and code 11 another 0.8 dB. Code 11 keeps 1.5 dB of margin on its mean (26.53 dB), about one standard deviation of these samples (1.48 dB).
+
+At tt and ff_hot every code holds 25 dB on every sample (build/codes logs of commit 975ff24).
+
+| sample | tt code 01 | tt code 10 | tt code 11 | ff_hot code 01 | ff_hot code 10 | ff_hot code 11 |
+|---|---|---|---|---|---|---|
+| 1 | 28.43 | 27.25 | 26.22 | 27.93 | 26.86 | 25.87 |
+| 2 | 30.18 | 29.14 | 28.02 | 29.83 | 28.76 | 27.66 |
+| 3 | 28.96 | 27.80 | 26.75 | 28.74 | 27.60 | 26.55 |
+| 4 | 28.77 | 27.46 | 26.42 | 29.25 | 28.00 | 26.94 |
+
+The figures are in dB. The stage-1 common mode stayed within 0.743 to 0.754 V at tt and 0.843 to 0.852 V at ff_hot. Code 11 keeps 1.2 dB of margin on its weakest sample at tt and 0.9 dB at ff_hot, so ss_cold is the corner that binds.
+
