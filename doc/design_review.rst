@@ -151,8 +151,9 @@ its benches are built (row 23).
        filter_stability_codeNN), and image_code11 runs code 11 on the nominal sample at every
        corner (row image_rejection_code11). `make codes` runs codes 01, 10 and 11 on four
        mismatch samples per corner and is not run in CI. Open: the dump shares do not finish at
-       ss_cold (see the note on ss_cold dump settling), and the mismatch runs are not recorded
-       yet.
+       ss_cold (see the note on ss_cold dump settling), and on its mismatch run code 11 reads
+       24.89 dB on one of four samples at ss_cold (see the note on bandwidth codes on mismatch
+       samples).
 
 Changes made while building
 ---------------------------
@@ -274,8 +275,9 @@ them, and come from the schematic except where the extracted sampler is named.
        phases), with the bits weighted 1 to 2.
      - The pole_codes bench at every corner (rows if_centre_code01 to filter_stability_code11) and
        the image_code11 bench, nominal, at every corner (row image_rejection_code11). Open: the
-       dump shares do not settle within a fifth of the on-time at ss_cold, and the mismatch runs
-       of the codes (make codes) are not recorded.
+       dump shares do not settle within a fifth of the on-time at ss_cold, and make codes reads
+       24.89 dB at code 11 on one of four samples there. Every code holds on four samples at tt
+       and ff_hot.
    * - 24
      - Code-11 image runs with mismatch break the CI time.
      - high
@@ -287,7 +289,7 @@ them, and come from the schematic except where the extracted sampler is named.
        across the crossed corners.
      - medium
      - Mixer switches in four fingers with the LNTA node on the inner drains, LNTA output
-       capacitance of 52 to 59 fF. Stage 1 is trimmed on the extracted sampler.
+       capacitance of 50 to 53 fF. Stage 1 is trimmed on the extracted sampler.
      - The stage1 bench of the sampler configuration, and the pole and stage1 benches at the
        crossed corners (make crossed, recorded in the crossed-corner results note).
    * - 26
