@@ -289,7 +289,7 @@ them, and come from the schematic except where the extracted sampler is named.
        across the crossed corners.
      - medium
      - Mixer switches in four fingers with the LNTA node on the inner drains, LNTA output
-       capacitance of 50 to 53 fF. Stage 1 is trimmed on the extracted sampler.
+       capacitance of 49 to 53 fF. Stage 1 is trimmed on the extracted sampler.
      - The stage1 bench of the sampler configuration, and the pole and stage1 benches at the
        crossed corners (make crossed, recorded in the crossed-corner results note).
    * - 26
