@@ -88,6 +88,8 @@ def read_margins(path):
         devices, vds, vdsat = rows.get("device"), rows.get("vds"), rows.get("vdsat")
         if devices and vds and vdsat:
             current = rows.get("id") or [None] * len(devices)
+            if not len(vds) == len(vdsat) == len(current) == len(devices):
+                raise MeasureError(f"{path}: a block of the print has rows of unequal length")
             for name, drain, saturation, flow in zip(devices, vds, vdsat, current):
                 parts = name.split(".")
                 if len(parts) <= 2 or parts[1] != DUT:

@@ -76,6 +76,17 @@ def test_margins_skip_devices_without_current(tmp_path):
     assert margins["xinp"] == pytest.approx(0.5)
 
 
+def test_margins_reject_a_short_row(tmp_path):
+    text = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xdut.xinp.msky130 m.xdut.xipp.msky130
+      model a b
+        vds    0.6    0.2
+      vdsat    0.1
+"""
+    with pytest.raises(MeasureError):
+        lnta.read_margins(write(tmp_path, "op.txt", text))
+
+
 def test_noise_figure_leaves_out_the_hold(tmp_path, capsys):
     write(tmp_path, "lnta_noise.txt", NOISE)
     write(tmp_path, "lnta_op.txt", OPERATING)
