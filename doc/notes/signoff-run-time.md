@@ -70,3 +70,5 @@ A profile of one 8 ns stretch of the pole deck at fs_cold (one ngspice run alone
 
 A `.ci/run` in a clean clone at commit c5785aa, with an empty HOME, took 3516 s (58.6 minutes) from the venv set-up to the printed pending list, with the LNTA of the fourth noise attempt. The machine's 8 cores were shared with the last three samples of `make mismatch` for its first 35 minutes. Its spec check of signoff/iniphase.toml took 3247 s and its faults 205 s. It ended with SIGNOFF OPEN for signoff/iniphase.toml (noise_figure, startup_common_mode and model_agreement open, every one in the pending list) and SIGNOFF PASS for signoff/sampler.toml, and exited 0.
 
+A second `.ci/run` in a clean clone at commit 5b32dbc, with an empty HOME and the machine otherwise idle, took 2819 s (47.0 minutes) on 8 cores, of which 2579 s went to the spec check of signoff/iniphase.toml. It ended as the run at c5785aa did, with the same three open rows and figures, SIGNOFF PASS for signoff/sampler.toml, and exit 0.
+
