@@ -10,20 +10,24 @@ xpsink2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low drop, 10 uA per unit
 xpdiode2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* START-UP TIMER
-* One mirror unit charges the timer capacitor from the supply ramp on. While the timer node
-* is low, early shorts the top loads so that the core charges the input DC blocks fast, and
-* start ties the crossed gates to ngate and the gm-stage gates to their references. early
-* falls first, so that the top-node step at its release is taken by the references.
-* At the operating point the timer node sits at vdd, so every bypass is off in .op and .ac.
+* START-UP TIMERS
+* Mirror units charge two timer capacitors from the supply ramp on. While the first timer
+* is low, early shorts the top loads so that the core charges the input DC blocks fast.
+* While the second is low, start ties the crossed gates to ngate and the gm-stage gates to
+* their references. start falls well after early, once the top nodes have recovered, because
+* a gm gate that follows the slow recovery through its coupling network moves the stage-1
+* common mode by about 12 mV per mV. At the operating point both timer nodes sit at vdd,
+* so every bypass is off in .op and .ac.
 xtimersrc timer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA
-xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5  $ 0.56 pF, early falls about 25 ns and start about 37 ns after the ramp at ss_cold
-xearlyinvn early timer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ skewed low, so early falls before start
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5  $ 0.56 pF, early falls about 25 ns after the ramp at ss_cold
+xearlyinvn early timer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ skewed low
 xearlyinvp early timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearlybinvn earlyb early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearlybinvp earlyb early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstartinvn start timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstartinvp start timer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstartsrc starttimer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA
+xstartcap starttimer vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5  $ 0.94 pF, start falls about 70 ns after the ramp at ss_cold
+xstartinvn start starttimer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartinvp start starttimer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstartbinvn startb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstartbinvp startb start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -11,3 +11,11 @@ The start-up boost replicas of each gm-cell take their current from four ibias u
 ## Fix
 
 The boost current is now steered, not cut. When start falls, a second switch connects the boost drains to a rail (vdd on the nfet side, vss on the pfet side), so the units stay saturated and their gate charge does not move. The timer capacitor was also cut from 1.7 to 0.9 pF, so that the release comes about 90 ns after the ramp. The stage-1 common mode then settled in 80 ns and every monitored level within 93 ns (startup bench, tt, schematic).
+
+## Break before make at the release
+
+At ss_cold the release still kicked the shared lines. A copy of the startup testbench with the gm-cell and LNTA nodes saved (circuits of commit 0ba97ed, extracted sampler) showed the boost drain bnb falling from 0.45 V to 0.16 V as start fell, about 115 ns after the ramp. The timer crosses the inverter threshold slowly, so start and startb were both near mid-supply for a few nanoseconds, and neither the boost switch nor the steering switch conducted. The boost units fell into triode and pulled ibias down by 7 mV, then up by 9 mV. The LNTA turned that into a 190 mV spike on ngate and a 17 mV overshoot of the stage-1 common mode, which settled only 148.6 ns after the ramp.
+
+The steering switches now take their gates from lead, a second inverter on the timer node that is skewed low (strong nfet), so the boost current has reached the rail before start cuts its first path. In the same copy bnb then stepped up from 0.50 to 0.70 V, and ibias moved by less than 2 mV. With the LNTA of the design the stage-1 common mode settled in 109.7 ns at ss_cold, and the rest came from the LNTA (see the note on LNTA start-up).
+
+The timer capacitor went from 0.9 to 0.7 pF in the same change, so the release comes about 25 ns earlier and its last kick is over before the stage-1 deadline at ss_cold. With 0.8 pF the stage-1 common mode settled in 100.2 ns at ss_cold, just outside the row.

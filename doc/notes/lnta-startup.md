@@ -103,3 +103,32 @@ The row now holds at tt and ff_hot but not at ss_cold, where the chain reads as 
 A later release helps with the second point. With a 1.0 pF timer capacitor (early and start about 50 and 68 ns after the ramp) the stage-1 common mode was within 10 mV 100 ns after the ramp, but the swing near 120 ns still set the figure at 148.6 ns (run build/scr/late_ss_cold, ss_cold only, not taken). The third point needs a quieter gm-cell release or an LNTA less sensitive to steps on ibias.
 
 The cost at the operating point is the junction capacitance of the switches on the top nodes and gates, which lowers the LNTA gm by 1 to 2% (lnta testbench, schematic, runs build/l_b4 and build/w02, both with 2.7 kohm gm gate resistors), and 0.6 mW of power at tt for the larger replica and rbias currents. The lnta testbench now prints the drain current of every device, and its saturation margin leaves out devices with no current (the open switches and the idle halves of the timer inverters).
+
+## Second timer
+
+The gm-cell release was made quiet first (see the note on the gm-cell boost release). The stage-1 common mode at ss_cold then reached 0.53 V 80 ns after the ramp, against 0.664 V settled, and rose with a time constant of about 10 ns. The LNTA was the cause. After early fell, about 25 ns after the ramp, the top nodes recovered from 1.00 V to 1.17 V over the next 50 ns, and the nfet gm gates followed that recovery through their coupling network and sat 10 to 40 mV above their reference. Each millivolt there moves the stage-1 common mode by about 12 mV.
+
+start now comes from a second timer (a 10 uA mirror unit and 0.94 pF), so it falls about 70 ns after the ramp at ss_cold, while early keeps the first timer. The crossed gates and gm gates stay tied to their references until the top nodes have nearly recovered. We tried these steps on scratch copies of the startup testbench with the LNTA and gm-cell nodes saved (extracted sampler, every other block schematic):
+
+| step | ss_cold | tt |
+|---|---|---|
+| design at commit 0ba97ed | 148.6 ns | |
+| gm-cell steering made before break | 109.7 ns | |
+| as above, with both LNTA signals from one 1.0 pF timer | 120.1 ns | 90.0 ns |
+| as the second step, with a second 0.94 pF timer for the gm gate bypass only | 104.2 ns | 69.6 ns |
+| as the second step, with the second timer for the gm gate and crossed gate bypass | 105.3 ns | |
+| as above, with a 30 kohm and 1 pF filter on the ibias mirror gates of the LNTA, bypassed during start-up | 118.0 ns | |
+| as the fourth step, with the same filter | 116.0 ns | |
+| as the fifth step, with the gm-cell timer at 0.7 pF (taken) | 94.8 ns | |
+
+A single later timer moved early as well, and the top nodes then started their recovery later. The filter on the mirror gates made things worse, because the slow creep of ibias in the first 100 ns then reached the LNTA later still. With the second timer alone the stage-1 common mode sat 15 mV low until about 125 ns after the ramp, when the gm-cell release at ss_cold moved ibias and ngate by about 1.5 mV and brought it to its final level. The earlier gm-cell release takes that step inside the window.
+
+The startup testbench at the three corners (build/scr/st7, schematic with the extracted sampler) reads:
+
+| corner | stage-1 common mode | every stage | op shift |
+|---|---|---|---|
+| tt | 56.4 ns | 88.5 ns | 7.2 mV |
+| ss_cold | 94.7 ns | 120.4 ns | 8.9 mV |
+| ff_hot | 47.8 ns | 86.4 ns | 18.0 mV |
+
+At ss_cold the row holds with 5 ns to spare. At ff_hot the stages 2 to 4 were still drifting by about 0.6 mV per 10 ns at the end of the 250 ns run, so their levels ended 18 mV from the operating point, against 1.8 mV before the change. The no-latch row allows 50 mV.
