@@ -43,6 +43,7 @@ The whole-chain estimate (noise bench) is the figure that the noise_figure row j
 | 2 | as 1 with a 140 um input nfet, 2.1 pF crossing capacitors, about 0.22 pF against the Miller capacitance, the nfet gm gates coupled through 1.0 pF, and the replica sources on their own short diode from ibias | 6.35 dB | 5.71 dB | 8.00 dB | 6.33 dB |
 | 3 | as 2 with ten short (L=0.15) nfet gm fingers fed by a tracking reference, 830 ohm top loads, a 0.18 pF Miller-cancel MIM and the bottom node kept (extracted sampler) | 6.04 dB | 5.20 dB | 7.64 dB | 6.24 dB |
 | 4 | as 3 with 6.3 kohm nfet gm gate resistors, made possible by a start-up bypass of the top loads and gate resistors (extracted sampler) | 5.75 dB | 4.97 dB | 7.26 dB | 5.98 dB |
+| 5 (not taken) | as 4 with the input pfet gate bootstrapped to its own source and its drain on vss, no bottom node (extracted sampler) | 5.18 dB | 4.41 dB | 6.68 dB | 5.43 dB |
 
 Attempt 2 holds 35.2 to 44.2 mS per side over the corners, 17.2 dB of return loss or more, no device in triode (least margin 6.9 mV at ff_hot) and 5.7 mW at tt, and gives 33.15 dB of conversion gain at tt. It is not in the design yet, because it slows the stage-1 common mode at ss_cold from about 130 ns to 151 ns (the row allows 100 ns), and because no whole sign-off run has been made with it. At ff_hot the LNTA then adds 3.6 times the source noise and the back end 1.7 times, where 7 dB allows 4.0 in all. A single-device .noise run at 0.9 mA and 105 C gives the input nfet a channel noise factor of about 1.8 to 2.2, which alone sets a floor of about 3.4 to 3.8 dB for the input pair at ff_hot. The row stays open after two attempts. The third must either raise the LNTA gm well above 40 mS per side at ff_hot or lower the back end (stage-1 common-mode inverters, gm-cell noise).
 
@@ -57,3 +58,17 @@ A variant with 6.3 kohm nfet gm gate resistors instead of 2.7 kohm loads the gm 
 Attempt 4 keeps the core and gm-stage of attempt 3, takes the 6.3 kohm nfet gm gate resistors and adds the start-up timer and bypass switches described in the note on LNTA start-up. The LNTA gives 52.5, 45.1 and 42.6 mS per side, 23 dB of return loss or more, NF alone of 4.85, 4.07 and 5.98 dB, 5.7 mW at tt and no device in triode (least margin 21 mV at ff_hot, lnta testbench, run build/l_b5). The switch junctions on the top nodes and gates cost 0.02 to 0.03 dB of NF alone and 1 to 2% of gm against attempt 3 (run build/l_b4, with the 2.7 kohm resistors). The chain estimate with the extracted sampler reads 5.75, 4.97 and 7.26 dB (noise bench, run build/n_b5), so the row still misses at ff_hot by 0.26 dB. The stage-1 centre stays at 39.9, 39.6 and 40.5 MHz (pole bench, run build/pole_b5).
 
 Attempt 4 is the LNTA of the design. The clean-clone CI run at commit c5785aa read the same chain estimate (5.75, 4.97 and 7.26 dB), so the noise row stands in the pending list as out of reach after four recorded attempts, at 7.26 dB. The next lever is the pfet gm fingers, which are driven from the bottom node and add 0.2 to 0.4 times the source noise at ff_hot for a few percent of the signal.
+
+### Attempt 5
+
+At ff_hot the LNTA of attempt 4 gives these shares of the noise factor, in units of the source noise (lnta testbench, schematic, circuits of commit 0ba97ed): input nfets 1.68, nfet gm fingers 0.39, top loads 0.34, pfet gm fingers 0.18 and input pfets 0.16. The trials below ran on scratch copies of ip/lnta.spice in a separate work tree, each with only the change named (lnta testbench, schematic).
+
+- A degeneration resistor of about 2 kohm on every pfet gm finger cut their share from 0.18 to 0.08, but the NF alone fell by only 0.03 dB at ff_hot, and the lower pfet reference gate put the nfet copy cascode (xgpcopycas) 45 mV into triode at ss_cold.
+- With the bottom drive of the pfet gm fingers removed (gates on an AC ground), the NF alone rose from 5.98 to 6.10 dB. The bottom path was therefore cancelling part of the input nfet noise.
+
+The cause lies in the input pfet. With its gate on vss it puts its transconductance gp (about 4 mS at ff_hot) on the input node beside the source conductance GS. The channel noise of the input nfet reaches the top node with the factor (GS + gp) / (GS + gp + gn), where gn is the crossed-gate conductance of the nfet, while the signal reaches it as gn GS / (GS + gp + gn). The nfet share of the noise factor is then γ gm (GS + gp)^2 / (gn^2 GS), and a gp of about a fifth of GS raises it by about half.
+
+Attempt 5 couples each pfet gate to its own input node through 1 pF and holds it at vss through 3.9 kohm, so the pfet keeps its DC current but conducts no signal. Its drain and that of its replica go to vss, and the bottom loads go. The chain estimate then reads 5.18, 4.41 and 6.68 dB (noise bench, extracted sampler, that work tree at commit 8769340). The LNTA alone reads 4.31, 3.56 and 5.43 dB with 52.2, 44.8 and 42.6 mS per side, 16.9 dB of return loss or more and every device saturated at the three corners and the seven crossed corners. The conversion gain is 34.55 and 34.11 dB at tt and ff_hot, and the stage-1 common mode at start-up moved by 1 to 4 ns.
+
+Attempt 5 is not taken. The pfet half then shares only the DC current of the nfet half, and neither its input transconductance nor the pfet gm fingers carry signal, so the input is no longer a complementary common-gate pair and the gm-stage no longer an inverter. The architecture's LNTA row requires both halves' signal currents to reach the gm-stage. The noise row therefore stays in the pending list at 7.26 dB (attempt 4, in the design). The analysis above points at the next attempt within the architecture: cross-coupling the pfet gates to the opposite input as well, so that gp works with the crossed-gate gain instead of against it and the bottom node carries signal.
+
