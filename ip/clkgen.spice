@@ -123,18 +123,18 @@ xa4 n4 enn a4 vdd vss clkgen_nand2 wn=10 wp=16
 * PREDRIVERS
 * Each predriver waits for the predriver of the previous phase, so the gap is one gate delay
 * and follows the corner. While en is low r holds every predriver low and every phase high.
-xb1 a1 b4 r b1 vdd vss clkgen_aoi wn=32 wp=64 wh=4 wr=4
-xb2 a2 b1 r b2 vdd vss clkgen_aoi wn=32 wp=64 wh=4 wr=4
-xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=32 wp=64 wh=4 wr=4
-xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=32 wp=64 wh=4 wr=4
+xb1 a1 b4 r b1 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
+xb2 a2 b1 r b2 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
+xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
+xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
 
 * PHASE DRIVERS
 * About 0.67 pF of switch gates and wiring per line. The pfet is four times the nfet, which
 * balances rise and fall at ss_cold, where the regular pfet is weakest. A wider nfet ends the
 * old phase sooner and widens the gap, so the nfet width trims the gap (about 1.5 ps per um).
-xc1 b1 ph1 vdd vss clkgen_drive wn=41 wp=170 nf=6
-xc2 b2 ph2 vdd vss clkgen_drive wn=41 wp=170 nf=6
-xc3 b3 ph3 vdd vss clkgen_drive wn=41 wp=170 nf=6
-xc4 b4 ph4 vdd vss clkgen_drive wn=41 wp=170 nf=6
+xc1 b1 ph1 vdd vss clkgen_drive wn=46 wp=190 nf=6
+xc2 b2 ph2 vdd vss clkgen_drive wn=46 wp=190 nf=6
+xc3 b3 ph3 vdd vss clkgen_drive wn=46 wp=190 nf=6
+xc4 b4 ph4 vdd vss clkgen_drive wn=46 wp=190 nf=6
 
 .ends clkgen
