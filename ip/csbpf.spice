@@ -11,10 +11,10 @@ xch3 qn vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 * About 280 fF of MIM plus the junctions and overlap of four 28 um switches on each top plate
 * gives CH/CR near 12.7 with the node loads, a = 0.927, 40 MHz at 3.2 GS/s. Trimmed on the
 * fitted centres of stages 2 to 4.
-xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77
+xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77
+xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77
+xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves
@@ -43,61 +43,63 @@ xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12
 * shares in ph1 and ph3, bw0 in ph2 and ph4. In the phase after each share the I+ and I-
 * (Q+ and Q-) dumps of the bit are shorted, which clears their differential charge without a
 * reference. Alternating the bits balances the phase lines and keeps the two losses independent.
-xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 57 fF with the switch junctions, 1.2% of loss per share
-xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 35 fF with the switch junctions, 0.6% per share
-xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 57 fF with the switch junctions, 1.2% of loss per share
+xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ 35 fF with the switch junctions, 0.6% per share
+xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
 
 * bit gates
-* Three times the share switch, because a static gate costs the phase lines nothing.
-xe1ip ip bw1 e1ip vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xe1qp qp bw1 e1qp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xe1in in bw1 e1in vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xe1qn qn bw1 e1qn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xe0ip ip bw0 e0ip vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xe0qp qp bw0 e0qp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xe0in in bw0 e0in vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xe0qn qn bw0 e0qn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The bit gates are static, so they are made wide to take most of the dump resistance off the
+* share switches, whose gates load the phase lines. The dump side sits on the inner drains.
+xe1ip ip bw1 e1ip vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=4 ad=7.83 as=5.22 pd=55.74 ps=37.16
+xe1qp qp bw1 e1qp vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=4 ad=7.83 as=5.22 pd=55.74 ps=37.16
+xe1in in bw1 e1in vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=4 ad=7.83 as=5.22 pd=55.74 ps=37.16
+xe1qn qn bw1 e1qn vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=4 ad=7.83 as=5.22 pd=55.74 ps=37.16
+xe0ip ip bw0 e0ip vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58
+xe0qp qp bw0 e0qp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58
+xe0in in bw0 e0in vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58
+xe0qn qn bw0 e0qn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58
 
 * bw1 share in ph1 and ph3
-* Kept narrow because every um of gate here slows all four phase lines and lowers the
-* centre at code 00. At tt about 3% of a share is left when the phase ends, and far more
-* at ss_cold.
-xa1ip e1ip ph1 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb1ip e1ip ph3 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1qp e1qp ph1 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb1qp e1qp ph3 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1in e1in ph1 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb1in e1in ph3 d1in vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1qn e1qn ph1 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb1qn e1qn ph3 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8 um with the 36 um bit gate gives a dump time constant near 33 ps at ss_cold (nodes at
+* 0.70 V, gate at 1.62 V), a fifth of the time the phase is fully on there.
+xa1ip e1ip ph1 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb1ip e1ip ph3 d1ip vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa1qp e1qp ph1 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb1qp e1qp ph3 d1qp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa1in e1in ph1 d1in vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb1in e1in ph3 d1in vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa1qn e1qn ph1 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb1qn e1qn ph3 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bw1 reset in ph2 and ph4
-* Wider than the reset needs, so that ph2 and ph4 carry the same gate area as ph1 and ph3.
-xr1ia d1ip ph2 d1in vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr1ib d1ip ph4 d1in vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr1qa d1qp ph2 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr1qb d1qp ph4 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Wider than the reset needs, so that ph2 and ph4 carry the same gate as ph1 and ph3
+* (38 um per line).
+xr1ia d1ip ph2 d1in vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xr1ib d1ip ph4 d1in vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xr1qa d1qp ph2 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xr1qb d1qp ph4 d1qn vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * bw0 share in ph2 and ph4
-xa0ip e0ip ph2 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0ip e0ip ph4 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa0qp e0qp ph2 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0qp e0qp ph4 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa0in e0in ph2 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0in e0in ph4 d0in vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa0qn e0qn ph2 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb0qn e0qn ph4 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 5 um with the 24 um bit gate, about 35 ps at ss_cold
+xa0ip e0ip ph2 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xb0ip e0ip ph4 d0ip vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xa0qp e0qp ph2 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xb0qp e0qp ph4 d0qp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xa0in e0in ph2 d0in vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xb0in e0in ph4 d0in vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xa0qn e0qn ph2 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xb0qn e0qn ph4 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * bw0 reset in ph3 and ph1
-xr0ia d0ip ph3 d0in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr0ib d0ip ph1 d0in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr0qa d0qp ph3 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr0qb d0qp ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr0ia d0ip ph3 d0in vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr0ib d0ip ph1 d0in vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr0qa d0qp ph3 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr0qb d0qp ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * WIRING
 * history node routing to the switches and the gm-cells

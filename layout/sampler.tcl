@@ -1,6 +1,6 @@
 # SIZES
 set ch_unit 22.2          ;# CH unit side in um, four units per CH (set by the 4 x 4 square)
-set cr_unit 4.6           ;# CR unit side in um, four units per CR
+set cr_unit 4.65          ;# CR unit side in um, four units per CR
 set plate_contact 2.0     ;# top-plate contact square on every unit
 set mixer_finger 8        ;# mixer switch finger width in um
 set mixer_fingers 4
@@ -201,16 +201,16 @@ proc fingers {pair count} {
 # Mixer and rotation switches give only their source and shared drain.
 set row {
     {ptap}
-    {n 12 short {e1ip ip} bw1} {n 6 short {ip e0ip} bw0} {n 12 short {e1qp qp} bw1} {n 6 short {qp e0qp} bw0}
-    {n 12 short {e1in in} bw1} {n 6 short {in e0in} bw0} {n 12 short {e1qn qn} bw1} {n 6 short {qn e0qn} bw0}
+    {n 9 short {ip e1ip ip e1ip ip} bw1} {n 12 short {ip e0ip ip} bw0} {n 9 short {qp e1qp qp e1qp qp} bw1} {n 12 short {qp e0qp qp} bw0}
+    {n 9 short {in e1in in e1in in} bw1} {n 12 short {in e0in in} bw0} {n 9 short {qn e1qn qn e1qn qn} bw1} {n 12 short {qn e0qn qn} bw0}
     {ptap}
-    {n 4 short {e1ip d1ip} ph1} {n 4 short {e1ip d1ip} ph3} {n 4 short {e1qp d1qp} ph1} {n 4 short {e1qp d1qp} ph3}
-    {n 4 short {e1in d1in} ph1} {n 4 short {e1in d1in} ph3} {n 4 short {e1qn d1qn} ph1} {n 4 short {e1qn d1qn} ph3}
-    {n 5 short {d1ip d1in} ph2} {n 5 short {d1ip d1in} ph4} {n 5 short {d1qp d1qn} ph2} {n 5 short {d1qp d1qn} ph4}
+    {n 8 short {e1ip d1ip} ph1} {n 8 short {e1ip d1ip} ph3} {n 8 short {e1qp d1qp} ph1} {n 8 short {e1qp d1qp} ph3}
+    {n 8 short {e1in d1in} ph1} {n 8 short {e1in d1in} ph3} {n 8 short {e1qn d1qn} ph1} {n 8 short {e1qn d1qn} ph3}
+    {n 9 short {d1ip d1in} ph2} {n 9 short {d1ip d1in} ph4} {n 9 short {d1qp d1qn} ph2} {n 9 short {d1qp d1qn} ph4}
     {ptap}
-    {n 2 short {e0ip d0ip} ph2} {n 2 short {e0ip d0ip} ph4} {n 2 short {e0qp d0qp} ph2} {n 2 short {e0qp d0qp} ph4}
-    {n 2 short {e0in d0in} ph2} {n 2 short {e0in d0in} ph4} {n 2 short {e0qn d0qn} ph2} {n 2 short {e0qn d0qn} ph4}
-    {n 1 short {d0ip d0in} ph3} {n 1 short {d0ip d0in} ph1} {n 1 short {d0qp d0qn} ph3} {n 1 short {d0qp d0qn} ph1}
+    {n 5 short {e0ip d0ip} ph2} {n 5 short {e0ip d0ip} ph4} {n 5 short {e0qp d0qp} ph2} {n 5 short {e0qp d0qp} ph4}
+    {n 5 short {e0in d0in} ph2} {n 5 short {e0in d0in} ph4} {n 5 short {e0qn d0qn} ph2} {n 5 short {e0qn d0qn} ph4}
+    {n 3 short {d0ip d0in} ph3} {n 3 short {d0ip d0in} ph1} {n 3 short {d0qp d0qn} ph3} {n 3 short {d0qp d0qn} ph1}
     {ptap}
     {n 5 long {ip vss} ip} {n 5 long {qp vss} qp} {n 5 long {in vss} in} {n 5 long {qn vss} qn}
     {n 5 long {ip vss} in} {n 5 long {in vss} ip} {n 5 long {qp vss} qn} {n 5 long {qn vss} qp}
@@ -284,7 +284,7 @@ foreach net {ip qp in qn} {
 # One row of single units above the dump switches, each with its own bottom-plate stripe and
 # its track on the right.
 set dump_nets {d1ip d1qp d1in d1qn d0ip d0qp d0in d0qn}
-set dump_sizes {4.5 4.5 4.5 4.5 3.7 3.7 3.7 3.7}
+set dump_sizes {3.9 3.9 3.9 3.9 3.25 3.25 3.25 3.25}
 set dump_pitch 7.7
 
 proc dump_row {x0 y0} {
