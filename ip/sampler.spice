@@ -103,14 +103,17 @@ xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12
 * shares in ph1 and ph3, bw0 in ph2 and ph4. In the phase after each share the I+ and I-
 * (Q+ and Q-) dumps of the bit are shorted, which clears their differential charge without a
 * reference. Alternating the bits balances the phase lines and keeps the two losses independent.
-xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 57 fF with the switch junctions, 1.2% of loss per share
-xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ 35 fF with the switch junctions, 0.6% per share
-xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
-xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
-xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+* The plates are smaller than in csbpf, because the drawn wiring adds about 9 fF to ground on
+* each dump, and 6 fF (bw1) and 2 fF (bw0) between the I+ and I- dumps across their resets,
+* which counts twice. Trimmed to the loss per share of csbpf in a single-path bench.
+xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
 
 * bit gates
 * The bit gates are static, so they are made wide to take most of the dump resistance off the

@@ -284,7 +284,7 @@ foreach net {ip qp in qn} {
 # One row of single units above the dump switches, each with its own bottom-plate stripe and
 # its track on the right.
 set dump_nets {d1ip d1qp d1in d1qn d0ip d0qp d0in d0qn}
-set dump_sizes {3.9 3.9 3.9 3.9 3.25 3.25 3.25 3.25}
+set dump_sizes {2.6 2.6 2.6 2.6 2.55 2.55 2.55 2.55}
 set dump_pitch 7.7
 
 proc dump_row {x0 y0} {
