@@ -35,6 +35,12 @@ We ran the pole deck of the crossed run at commit 241ccad by hand, with the stag
 
 The mend is a faster rising phase edge at 1.62 V and -40 C (stronger pfets in the final drivers, at more clock power) or wider switches with a smaller CR MIM. Either changes the ss_cold and ff_hot centres of the locked corners, so it was left for the clock rework that the dump settling at ss_cold needs too.
 
+The clock rework for the dump settling scaled the phase drivers by about 12% (46 um nfet, 190 um pfet). At fs_cold the pole bench then fits stages 2 to 4 at 35.9 to 37.4 MHz and stage 1 at 40.7 MHz (build/pole_v2_fs, extracted sampler, CR retrimmed), so the edges alone do not mend it.
+
+- The history nodes of stages 2 to 4 sit at 0.753 V at fs_cold, against 0.697 V at ss_cold (pole bench). One 28 um rotation switch with its CR, in AC with the gate at the supply, shares with 59 ps at fs_cold, against 37 ps at ss_cold and 20 ps at tt (scratch bench, schematic). The node level, which the common-mode inverters of the gm-cells set, decides the sharing there more than the edge does.
+- A trial with 240 um driver pfets lifted stages 2 to 4 only to 37.1 to 38.4 MHz (build/pole_p240_fs), while the least gap at ff_hot fell to 3.1 ps against the 5 ps of the clock budget and rise and fall there differed by 21 ps (build/clk_p240_ff, extracted sampler). It was not kept.
+- A lower common mode for stages 2 to 4 at fs_cold, about 0.70 V as at ss_cold, would mend the corner, and it belongs to the gm-cell.
+
 - The noise estimate misses 7 dB at every hot crossed corner, as it does at ff_hot, because the LNTA alone reads 6.5 to 7.6 dB there and the back end adds about twice the source noise. It stands with the noise_figure row.
 - The LNTA bias replica leaves its saturation at three corners: the replica pfet (xrepp10) at fs_hot and ff_hot_rc_high, and the replica current source (xrepsrc20) at ss_cold_rc_low. These devices set ngate and carry no signal, but the block budget allows no device in triode. The replica of the third noise attempt has its own wide diode for this (see the note on LNTA noise), and it has not been run at the crossed corners.
 - The LNTA gm falls to 21.4 mS at ff_low_supply and lies between 30.4 and 49.2 mS elsewhere, against 40 mS within 15% in the block budget. The chain gain there has not been run.

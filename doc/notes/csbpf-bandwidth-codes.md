@@ -30,3 +30,5 @@ On the nominal sample at tt the image benches of the codes read 29.26 dB (code 0
 The widening comes from r01 r10 / r11. Against the code-00 radii fitted in the pole bench it agrees within 0.1% on every stage at tt and ff_hot. Stage 1 widens less than the others at ff_hot (6.3% at code 10), which we have not traced yet.
 
 The pole_codes bench now runs every code at every corner, and image_code11 runs code 11 on the nominal sample. The mismatch samples of every code run from `make codes`.
+
+The dump switch sizes above were later replaced to settle the shares at ss_cold (see the note on ss_cold dump settling). The wider bit gates add capacitance to the history nodes while a bit is set, so code 11 now widens stages 2 to 4 by less than the table shows.

@@ -11,3 +11,7 @@ The dump switches added 29 um of gate per stage to every phase line, 116 um per 
 ## Fix
 
 The share switches went to 4 um (bw1) and 2 um (bw0), which puts 18 um of dump gate on every phase line per stage, against 16 um in the first cut. The centres at code 00 are now 39.12 to 39.70 MHz at tt. The price is slower dump shares, which the note on ss_cold settling covers.
+
+## Later sizing
+
+The ss_cold settling rule later needed the share switches at 8 um (bw1) and 5 um (bw0), with 36 and 24 um bit gates taking most of the series resistance, which is 38 um of dump gate per line and stage. The phase drivers were scaled with that load instead of keeping the switches small, and CR was retrimmed (see the notes on ss_cold dump settling and on the phase gap).
