@@ -129,9 +129,10 @@ xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
 xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
 
 * PHASE DRIVERS
-* About 0.67 pF of switch gates and wiring per line. The pfet is four times the nfet, which
-* balances rise and fall at ss_cold, where the regular pfet is weakest. A wider nfet ends the
-* old phase sooner and widens the gap, so the nfet width trims the gap (about 1.5 ps per um).
+* About 0.82 pF of switch gates and wiring per line at tt. The pfet is about four times the
+* nfet, which balances rise and fall at ss_cold, where the regular pfet is weakest. A wider
+* nfet ends the old phase sooner and widens the gap, so the nfet width trims the gap (about
+* 1.5 ps per um). A stronger pfet closes the gap at ff_hot, which holds only 5.3 ps.
 xc1 b1 ph1 vdd vss clkgen_drive wn=46 wp=190 nf=6
 xc2 b2 ph2 vdd vss clkgen_drive wn=46 wp=190 nf=6
 xc3 b3 ph3 vdd vss clkgen_drive wn=46 wp=190 nf=6

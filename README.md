@@ -100,11 +100,11 @@ The static bits bw1 and bw0 widen the band by dumping a fixed share of the diffe
 | code | dumps | loss per share | widening |
 |---|---|---|---|
 | 00 | none | 0 | 0 |
-| 01 | bw0 (about 35 fF), ph2 and ph4 | 0.62% | 4.2% |
-| 10 | bw1 (about 57 fF), ph1 and ph3 | 1.24% | 8.3% |
-| 11 | both | 1.85% | 12.5% |
+| 01 | bw0 (about 35 fF), ph2 and ph4 | 0.53% | 3.5% |
+| 10 | bw1 (about 57 fF), ph1 and ph3 | 1.07% | 7.1% |
+| 11 | both | 1.57% | 10.6% |
 
-The loss and widening are for stage 2 in the pole bench at tt (schematic). The dump switches are small, because every micrometre of gate loads the phase lines, and at ss_cold they do not finish their shares (see the note on ss_cold dump settling).
+The loss and widening are for stage 2 in the pole and pole_codes benches at tt (extracted sampler, circuits of cc7a950), with the loss taken from the radius against code 00. Wide static bit gates take most of the dump resistance, so the share switches on the phase lines stay at 8 um (bw1) and 5 um (bw0) and every share settles within a fifth of the phase at ss_cold (see the note on ss_cold dump settling). While a bit is set its bit gates add to the history capacitance, which narrows the band a little and takes back about 3% of the widening of code 11.
 
 The sign-off runs the pole bench at every code and the image bench at code 11 on the nominal sample at every corner (see Results). In that run code 11 widened stages 2 to 4 by 11.6 to 12.6% at tt, 9.7 to 10.0% at ss_cold and 11.1 to 12.5% at ff_hot, and stage 1 by 15.0, 13.0 and 14.5%.
 
@@ -128,7 +128,7 @@ All switches stand in one row with their diffusion tops lined up. Drains and sou
 | item | size |
 |---|---|
 | CH unit | 22.2 um square, four per CH (4.01 pF) |
-| CR unit | 4.6 um square, four per CR (about 184 fF) |
+| CR unit | 4.65 um square, four per CR (about 187 fF) |
 | mixer switch | four fingers of 8 um |
 | rotation switch | two fingers of 14 um |
 | cell | 336 x 196 um, 65,316 um2 |

@@ -24,3 +24,17 @@ The clock bench (schematic, eight en positions) now gives:
 | ss_cold | 33.1 ps | 33.6 ps | 277 to 282 ps | 79 ps | 75 ps | 186 ps or more |
 
 ph4 is 3 to 6 ps wider than the other phases at every corner. We have not traced where this comes from.
+
+## Drivers for the dump switches
+
+Settling the dump shares at ss_cold put 38 um of dump gate per stage on every phase line instead of 18 um, and the line capacitance in the clock bench rose from 734 to 824 fF at tt. The phase drivers went from 41 and 170 um to 46 and 190 um, and the predrivers from 32 and 64 um to 36 and 72 um, which keeps the edges, the gap and the time at full drive where they were. The clock bench (extracted sampler, circuits of cc7a950) now gives:
+
+| corner | least gap | largest gap | width at mid-supply | 10-90% rise | 10-90% fall | time above 90% of the supply | line capacitance | power |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot | 5.3 ps | 5.4 ps | 304 to 311 ps | 63 ps | 76 ps | 225 ps or more | 860 fF | 25.6 mW |
+| tt | 15.5 ps | 15.6 ps | 295 to 300 ps | 67 ps | 73 ps | 214 ps or more | 824 fF | 19.2 mW |
+| ss_cold | 32.6 ps | 32.9 ps | 277 to 283 ps | 86 ps | 81 ps | 179 ps or more | 789 fF | 14.2 mW |
+
+Rise and fall differ by 13 ps at most (ff_hot). The 178.7 ps at full drive at ss_cold is 5.3 dump time constants and 4.9 sharing time constants of the rotation switches there (single-path AC benches, see the notes on ss_cold dump settling and on crossed corners).
+
+A trial with 240 um pfets, meant for the slow rising edges at fs_cold, closed the least gap at ff_hot to 3.1 ps, so the pfet was left at 190 um (see the note on crossed corners).
