@@ -12,6 +12,6 @@ The 16 um switches share too slowly at ss_cold, so part of each share is left on
 
 The rotation switches (xs.. in csbpf and sampler) are 28 um in two fingers, with the rotating capacitor on the shared inner drain, so the junction on the rotating node does not grow. The wider gates still add overlap and channel capacitance to that node, and the centres at tt rose by about 1.2 MHz, to 40.9 to 41.6 MHz. That leaves 0.4 MHz to the 42 MHz limit, so the rotating capacitors should be trimmed down by about 3% (csbpf from 11.9 to about 11.7 um, sampler from 10.6 to about 10.45 um, estimated from the centre shift and not simulated) in the next trim of the filter. The single-switch bench gives a time constant near 34 ps, and about 4% is left 200 ps after a 74 ps edge. Every phase now stays above 90% of the supply for at least 186 ps at ss_cold (clock bench), about 5.5 time constants of the 28 um switch with its gate at the supply. The pole bench fits 40.5 to 41.2 MHz at ss_cold with radii of 0.924 to 0.926.
 
-Each phase line carries about 0.67 pF instead of 0.48 pF, and the phase drivers grew with it (see the note on the phase gap). The clock bench reads 16.8 mW at tt with all switch gates, over the 14 mW that the plan gave the clock generator, and the chain reads 27.2 mW at tt against the 36 mW limit.
+Each phase line carries about 0.67 pF instead of 0.48 pF, and the phase drivers grew with it (see the note on the phase gap). The clock bench reads 16.8 mW at tt with all switch gates, over the 14 mW that the plan gave the clock generator, and the chain reads 27.2 mW at tt against the 36 mW limit. The dump switches later raised it to 19.2 mW (see the note on clock power).
 
 The wider switches cost gain. The chain at tt reads 26.96 dB against 28.5 dB in the last sign-off run, and the stage radii at tt fell from 0.925 to 0.929 to 0.923 to 0.927. We have not separated how much of this comes from the switch channel charge and how much from the higher centres.
