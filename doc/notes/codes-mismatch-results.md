@@ -22,3 +22,17 @@ At tt and ff_hot every code holds 25 dB on every sample (build/codes logs of com
 
 The figures are in dB. The stage-1 common mode stayed within 0.743 to 0.754 V at tt and 0.843 to 0.852 V at ff_hot. Code 11 keeps 1.2 dB of margin on its weakest sample at tt and 0.9 dB at ff_hot, so ss_cold is the corner that binds.
 
+
+## After the dump rework
+
+The image bench of code 11 ran again at ss_cold on the nominal sample and four mismatch samples, once on the circuits of 0ba97ed and once on those of cc7a950, whose dump shares settle at ss_cold (`signoff sim signoff/iniphase.toml image_code11 --corner ss_cold --samples 4`, runs build/base_tree/build/img11_ss_mm and build/fin_img11_ss_mm, extracted sampler).
+
+| sample | 0ba97ed (dB) | cc7a950 (dB) | stage-1 common mode (V) |
+|---|---|---|---|
+| nominal | 27.89 | 27.59 | 0.666 |
+| 1 | 26.23 | 26.53 | 0.660 |
+| 2 | 30.02 | 31.05 | 0.649 |
+| 3 | 27.71 | 27.52 | 0.653 |
+| 4 | 25.51 | **25.05** | 0.665 |
+
+Every sample holds 25 dB, but sample 4 keeps only 0.05 dB of margin, against 0.51 dB before. The settled shares lose more at ss_cold than the unfinished ones did, which widens code 11 there by about 0.7% more. The samples also moved in both directions by up to 1 dB, so the change cannot be read from the widening alone.
