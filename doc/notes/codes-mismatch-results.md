@@ -35,4 +35,4 @@ The image bench of code 11 ran again at ss_cold on the nominal sample and four m
 | 3 | 27.71 | 27.52 | 0.653 |
 | 4 | 25.51 | **25.05** | 0.665 |
 
-Every sample holds 25 dB, but sample 4 keeps only 0.05 dB of margin, against 0.51 dB before. The settled shares lose more at ss_cold than the unfinished ones did, which widens code 11 there by about 0.7% more. The samples also moved in both directions by up to 1 dB, so the change cannot be read from the widening alone.
+Every sample holds 25 dB, but sample 4 keeps only 0.05 dB of margin, against 0.51 dB before. The settled shares lose more at ss_cold than the unfinished ones did (1.44% against 1.34% per bw1 share and 0.90% against 0.67% per bw0 share in the single-path bench of the note on ss_cold dump settling), which widens code 11 there. The samples also moved in both directions by up to 1 dB, so the change cannot be read from the widening alone.
