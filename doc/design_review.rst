@@ -184,9 +184,9 @@ and is entered here in the same form. These changes have not had a review of the
      - With both gm-cell inverter gates at VM, the two tails have no headroom at 1.62 V and -40 C.
      - medium
      - Split gates, each coupled through MIM and biased through 400 kohm from a replica, with a
-       start-up timer that bypasses the resistors for about 90 ns after the supply ramp. The
-       boost current is steered to a rail when the timer ends, because cutting it pulled the chip
-       ibias line down.
+       start-up timer that bypasses the resistors after the supply ramp. The boost current is
+       steered to a rail before the bypass ends, because cutting it, or steering it break before
+       make, pulled the chip ibias line.
      - The startup bench (rows startup and startup_common_mode). The pole bench shows the input
        loss of the gm-cells in the stage radii.
    * - 16

@@ -32,13 +32,13 @@ xrscp vdd scp vss sky130_fd_pr__res_high_po_0p35 l=65.6 $ 62 kohm, pfet cascode 
 xu6 bnb ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 xsbb dpb start bnb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsbx vdd leadb bnb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steers the boost current away, units stay saturated
-xsdp dpb start vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdp dpb lead vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrbpb dpb vbp sbpb vdd sky130_fd_pr__pfet_01v8_lvt w=22.84 l=0.5 ad=6.62 as=6.62 pd=46.26 ps=46.26
 xrsbpb vdd sbpb vss sky130_fd_pr__res_high_po_0p35 l=7.55
 xp6 bpb vtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
 xsbn dnb startb bpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsbm vss lead bpb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsdn dnb startb vbn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdn dnb leadb vbn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrbnb dnb vbn sbnb vss sky130_fd_pr__nfet_01v8_lvt w=4.56 l=0.3 ad=1.32 as=1.32 pd=9.70 ps=9.70
 xrsbnb sbnb vss vss sky130_fd_pr__res_high_po_0p35 l=5.4
 xcdcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ cascode gate decoupling
@@ -48,12 +48,12 @@ xcdcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * One pfet unit charges the timer capacitor from the supply ramp on. Until it
 * crosses the inverter threshold, start bypasses the 400 kohm gate resistors.
 * lead switches at a lower threshold, so the boost current is steered to the
-* rails before start cuts its first path. Break before make let the boost units
-* fall into triode and kicked the chip ibias line. At the operating point the
-* timer node sits at vdd, so the bypass is off in every .op, .ac and settled
-* transient.
+* rails, and the boost replicas leave the gate lines, before start cuts the
+* first path and releases the gates. Break before make let the boost units fall
+* into triode and kicked the chip ibias line. At the operating point the timer
+* node sits at vdd, so the bypass is off in every .op, .ac and settled transient.
 xpt timer vtp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xct timer vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ 0.7 pF, the release is over before the stage-1 deadline at ss_cold
+xct timer vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ 0.6 pF, the release is over before the stage-1 deadline at ss_cold
 xitn start timer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xitp start timer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xisn startb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

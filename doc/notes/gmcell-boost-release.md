@@ -18,4 +18,6 @@ At ss_cold the release still kicked the shared lines. A copy of the startup test
 
 The steering switches now take their gates from lead, a second inverter on the timer node that is skewed low (strong nfet), so the boost current has reached the rail before start cuts its first path. In the same copy bnb then stepped up from 0.50 to 0.70 V, and ibias moved by less than 2 mV. With the LNTA of the design the stage-1 common mode settled in 109.7 ns at ss_cold, and the rest came from the LNTA (see the note on LNTA start-up).
 
-The timer capacitor went from 0.9 to 0.7 pF in the same change, so the release comes about 25 ns earlier and its last kick is over before the stage-1 deadline at ss_cold. With 0.8 pF the stage-1 common mode settled in 100.2 ns at ss_cold, just outside the row.
+lead also disconnects the boost replicas from the gate bias lines. With only the steering moved, those replicas stayed on the lines without their current until start fell and pulled them down, so the gates were released off their level, and at ff_hot the stage 2 to 4 levels were still 18 mV from the operating point at the end of the startup run.
+
+The timer capacitor went from 0.9 to 0.6 pF, so the release comes earlier and its last kick is over before the stage-1 deadline at ss_cold (see the note on LNTA start-up). With 0.8 pF the stage-1 common mode settled in 100.2 ns at ss_cold, just outside the row, and with 0.7 pF in 94.8 ns before the replicas were disconnected by lead and in 100.5 ns after.

@@ -123,12 +123,14 @@ start now comes from a second timer (a 10 uA mirror unit and 0.94 pF), so it fal
 
 A single later timer moved early as well, and the top nodes then started their recovery later. The filter on the mirror gates made things worse, because the slow creep of ibias in the first 100 ns then reached the LNTA later still. With the second timer alone the stage-1 common mode sat 15 mV low until about 125 ns after the ramp, when the gm-cell release at ss_cold moved ibias and ngate by about 1.5 mV and brought it to its final level. The earlier gm-cell release takes that step inside the window.
 
-The startup testbench at the three corners (build/scr/st7, schematic with the extracted sampler) reads:
+At ff_hot that design left the stage 2 to 4 levels 18 mV from the operating point at the end of the 250 ns run, against 1.8 mV before, because the boost replicas stayed on the gate bias lines of the gm-cells after their current had been steered away and pulled those lines down until start fell. They are now disconnected by lead as well (see the note on the gm-cell boost release). The stage-1 common mode then settled in 100.5 ns at ss_cold, and a 0.6 pF gm-cell timer brought it back inside the row.
+
+The startup testbench at the three corners, on the circuits of the merged dump-path rework (build/scr/st10, schematic with the extracted sampler), reads:
 
 | corner | stage-1 common mode | every stage | op shift |
 |---|---|---|---|
-| tt | 56.4 ns | 88.5 ns | 7.2 mV |
-| ss_cold | 94.7 ns | 120.4 ns | 8.9 mV |
-| ff_hot | 47.8 ns | 86.4 ns | 18.0 mV |
+| tt | 56.4 ns | 82.6 ns | 8.1 mV |
+| ss_cold | 97.2 ns | 112.7 ns | 12.5 mV |
+| ff_hot | 47.8 ns | 70.5 ns | 8.7 mV |
 
-At ss_cold the row holds with 5 ns to spare. At ff_hot the stages 2 to 4 were still drifting by about 0.6 mV per 10 ns at the end of the 250 ns run, so their levels ended 18 mV from the operating point, against 1.8 mV before the change. The no-latch row allows 50 mV.
+The row holds at every corner, with less than 3 ns to spare at ss_cold. Until about 110 ns after the ramp the stage-1 common mode sits 17 to 20 mV low there, while the top nodes and ibias creep towards their final levels, and the gm-cell release moves ibias by about 1.5 mV and brings it to its final level. The margin therefore rests on the release time of the gm-cells, which their timer capacitor sets.
