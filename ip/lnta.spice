@@ -191,15 +191,15 @@ xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=10  $ about 0.21 V left ac
 xgpcopycas1 pgm ncas pgmcx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy1 pgmcx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
 xgpcas1 pgm pcas pgmx1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cascode finger
-xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one pfet gm finger, standard Vt
+xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ one pfet gm finger, standard Vt, short for gm over gate capacitance
 xgpcopycas2 pgm ncas pgmcx2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy2 pgmcx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgpcas2 pgm pcas pgmx2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xgpcopycas3 pgm ncas pgmcx3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy3 pgmcx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgpcas3 pgm pcas pgmx3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xpcsink1 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcsink2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcdiode pcas pcas pcasx vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 20 uA copy of a cascode finger
@@ -207,11 +207,12 @@ xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ about 0.3 V left acr
 
 * CORE P SIDE
 * The nfet well is isolated in deep nwell and both bodies sit on the input node, because body
-* effect would take the stack past 1.62 V. The pfet gate is tied to vss, not crossed, to keep
-* its gate capacitance off the input. A small MIM from the crossed gate to the opposite top
-* node carries the opposite of the Miller current of Cgd.
+* effect would take the stack past 1.62 V. Both gates are crossed to the opposite input, and
+* the pfet gate is held at vss through its bias resistor, so the stack keeps its DC levels.
+* A MIM from the nfet crossed gate to the opposite top node carries the opposite of the
+* Miller current of Cgd and of the pfet gate capacitance that the crossing puts on the input.
 xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82  $ 0.75 mA per side, wide for gm over current and a low gate drive at ss_cold
-xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  $ takes about a fifth of the input conductance
+xipp botp gpp rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  $ about a third of the input conductance with the crossing
 xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=6  $ about 830 ohm
 xstopp topp earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ start-up bypass, about 300 ohm, narrow to keep the top node small
 xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ four units, 97 ohm, keep the input pfet saturated at ff_hot
@@ -221,26 +222,29 @@ xrbotp4 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, so the gate swing is near the input swing
 xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm, about 7 ns
 xsbnp gnp startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, pfet because ngate sits near the supply
-xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ about 0.18 pF, cancels the Miller current of Cgd
+xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ about 0.31 pF, brings the input capacitance near zero at ff_hot
+xccpp gpp rfn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, as the nfet crossing
+xrbpp gpp vss vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
+xsbpp gpp start vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass
 
 * GM-STAGE P SIDE
 * The side p stage drives outn, so the current into outp follows rfp.
-xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 360 um pfet gates
+xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, so most of the small bottom swing reaches the pfet gates
 xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF against the 60 um nfet gates
 xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
 xsgpp pgp start pgm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, about 0.5 ns on the pfet gates
 xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=6  $ 6.3 kohm, a light load on the gm gates, the bypass below covers start-up
 xsgnp ngp start ngm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ start-up bypass, about 0.3 ns on the nfet gates against 4.5 ns
-xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ ten fingers, current source and bottom-node gm
-xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp5 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp6 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ ten fingers, current source and bottom-node gm
+xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp5 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp6 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 40 um keeps the output node small
 xcnp outn ncas ndp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ ten fingers, 41 uA each at tt, short for gm over gate capacitance
@@ -256,7 +260,7 @@ xgnp10 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd
 
 * CORE N SIDE
 xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82
-xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xipn botn gpn rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=6
 xstopn topn earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrbotn1 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
@@ -266,25 +270,28 @@ xrbotn4 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=2
 xsbnn gnn startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xccpn gpn rfp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
+xrbpn gpn vss vss sky130_fd_pr__res_high_po_0p35 l=2
+xsbpn gpn start vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * GM-STAGE N SIDE
-xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=2
 xsgpn pgn start pgm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=6
 xsgnn ngn start ngm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn4 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn5 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn6 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn7 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn8 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn4 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn5 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn6 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn7 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn8 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xcpn outp pcas pdn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xcnn outp ncas ndn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xgnn1 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
