@@ -207,12 +207,11 @@ xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ about 0.3 V left acr
 
 * CORE P SIDE
 * The nfet well is isolated in deep nwell and both bodies sit on the input node, because body
-* effect would take the stack past 1.62 V. Both gates are crossed to the opposite input, and
-* the pfet gate is held at vss through its bias resistor, so the stack keeps its DC levels.
-* A MIM from the nfet crossed gate to the opposite top node carries the opposite of the
-* Miller current of Cgd and of the pfet gate capacitance that the crossing puts on the input.
+* effect would take the stack past 1.62 V. The pfet gate is tied to vss, not crossed, to keep
+* its gate capacitance off the input. A small MIM from the crossed gate to the opposite top
+* node carries the opposite of the Miller current of Cgd.
 xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82  $ 0.75 mA per side, wide for gm over current and a low gate drive at ss_cold
-xipp botp gpp rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  $ about a third of the input conductance with the crossing
+xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  $ takes about a fifth of the input conductance
 xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=6  $ about 830 ohm
 xstopp topp earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ start-up bypass, about 300 ohm, narrow to keep the top node small
 xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ four units, 97 ohm, keep the input pfet saturated at ff_hot
@@ -222,10 +221,7 @@ xrbotp4 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, so the gate swing is near the input swing
 xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm, about 7 ns
 xsbnp gnp startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, pfet because ngate sits near the supply
-xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ about 0.31 pF, brings the input capacitance near zero at ff_hot
-xccpp gpp rfn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, as the nfet crossing
-xrbpp gpp vss vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
-xsbpp gpp start vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass
+xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ about 0.18 pF, cancels the Miller current of Cgd
 
 * GM-STAGE P SIDE
 * The side p stage drives outn, so the current into outp follows rfp.
@@ -260,7 +256,7 @@ xgnp10 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd
 
 * CORE N SIDE
 xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82
-xipn botn gpn rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=6
 xstopn topn earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrbotn1 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
@@ -270,10 +266,7 @@ xrbotn4 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=2
 xsbnn gnn startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xccpn gpn rfp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
-xrbpn gpn vss vss sky130_fd_pr__res_high_po_0p35 l=2
-xsbpn gpn start vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * GM-STAGE N SIDE
 xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
