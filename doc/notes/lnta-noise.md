@@ -44,6 +44,8 @@ The whole-chain estimate (noise bench) is the figure that the noise_figure row j
 | 3 | as 2 with ten short (L=0.15) nfet gm fingers fed by a tracking reference, 830 ohm top loads, a 0.18 pF Miller-cancel MIM and the bottom node kept (extracted sampler) | 6.04 dB | 5.20 dB | 7.64 dB | 6.24 dB |
 | 4 | as 3 with 6.3 kohm nfet gm gate resistors, made possible by a start-up bypass of the top loads and gate resistors (extracted sampler) | 5.75 dB | 4.97 dB | 7.26 dB | 5.98 dB |
 | 5 (not taken) | as 4 with the input pfet gate bootstrapped to its own source and its drain on vss, no bottom node (extracted sampler) | 5.18 dB | 4.41 dB | 6.68 dB | 5.43 dB |
+| 6 (not taken) | as 4 with the input pfet gates crossed to the opposite input through 2.1 pF, the pfet gm gates coupled through 2.1 pF, W=25 L=0.35 pfet gm fingers and a 0.31 pF Miller-cancel MIM (extracted sampler) | 6.32 dB | 5.68 dB | 7.62 dB | 6.46 dB |
+| 6, bottom drive only | as 4 with the pfet gm gates coupled through 2.1 pF and W=25 L=0.35 pfet gm fingers, input pfet gates on vss (extracted sampler) | 5.64 dB | 4.86 dB | 7.13 dB | 5.86 dB |
 
 Attempt 2 holds 35.2 to 44.2 mS per side over the corners, 17.2 dB of return loss or more, no device in triode (least margin 6.9 mV at ff_hot) and 5.7 mW at tt, and gives 33.15 dB of conversion gain at tt. It is not in the design yet, because it slows the stage-1 common mode at ss_cold from about 130 ns to 151 ns (the row allows 100 ns), and because no whole sign-off run has been made with it. At ff_hot the LNTA then adds 3.6 times the source noise and the back end 1.7 times, where 7 dB allows 4.0 in all. A single-device .noise run at 0.9 mA and 105 C gives the input nfet a channel noise factor of about 1.8 to 2.2, which alone sets a floor of about 3.4 to 3.8 dB for the input pair at ff_hot. The row stays open after two attempts. The third must either raise the LNTA gm well above 40 mS per side at ff_hot or lower the back end (stage-1 common-mode inverters, gm-cell noise).
 
@@ -72,3 +74,52 @@ Attempt 5 couples each pfet gate to its own input node through 1 pF and holds it
 
 Attempt 5 is not taken. The pfet half then shares only the DC current of the nfet half, and neither its input transconductance nor the pfet gm fingers carry signal, so the input is no longer a complementary common-gate pair and the gm-stage no longer an inverter. The architecture's LNTA row requires both halves' signal currents to reach the gm-stage. The noise row therefore stays in the pending list at 7.26 dB (attempt 4, in the design). The analysis above points at the next attempt within the architecture: cross-coupling the pfet gates to the opposite input as well, so that gp works with the crossed-gate gain instead of against it and the bottom node carries signal.
 
+### Attempt 6
+
+Attempt 6 crosses each input pfet gate to the opposite input through a 2.1 pF MIM, as the nfet gate is crossed, and holds it at vss through 3.1 kohm, so the stack keeps its DC levels and the replica needs no change. An nfet switch ties the gate to vss while start is high, beside the switch of the nfet crossed gate. To give the bottom node more weight, the pfet gm gates are coupled through 2.1 pF instead of 0.5 pF and the pfet gm fingers (and their reference) are W=25 L=0.35 instead of W=36 L=0.5. The crossing puts about 0.5 pF of pfet gate capacitance on the input, so the Miller-cancel MIM grows from 0.18 to 0.31 pF. The circuit is at commit 5cd522b.
+
+| corner | NF alone | gm per side | return loss | Cin | Cout | Rout | least saturation margin |
+|---|---|---|---|---|---|---|---|
+| tt | 5.43 dB | 50.6 mS | 20.0 dB | -0.66 pF | 50 fF | 48.0 kohm | 153.5 mV (xgnref3) |
+| ss_cold | 4.68 dB | 40.2 mS | 23.1 dB | -0.58 pF | 51 fF | 66.7 kohm | 39.9 mV (xrepsrc20) |
+| ff_hot | 6.46 dB | 46.0 mS | 19.2 dB | 0.00 pF | 48 fF | 31.2 kohm | 21.5 mV (xipn) |
+
+These figures come from the lnta testbench (schematic, run build/l6_a6). The LNTA takes 5.7 mW at tt. The chain estimate reads 6.32, 5.68 and 7.62 dB (noise bench, extracted sampler, run build/n6_a6), worse than attempt 4 at every corner. The start-up bypass works: the stage-1 common mode settles in 59.8 ns at tt and 91.8 ns at ss_cold (startup bench, run build/st6_a6).
+
+At ff_hot the input nfets now give 2.05 times the source noise in the LNTA alone, against 1.68 in attempt 4. The other shares hardly move (nfet gm fingers 0.38, top loads 0.37, pfet gm fingers 0.20, input pfets 0.11, bottom loads 0.08, pfet crossing resistors 0.02).
+
+The cause is the weight of the bottom path. Let α and β be the output currents that a test current produces when it is injected into the top node and into the bottom node, and Gp the input conductance of the pfet (gp without the crossing, gp(1 + A) with it). Matched, the channel noise of the input nfet reaches the output as α (GS + Gp) - β Gp, and the signal as α Gn + β Gp, where Gn + Gp = GS. With x = Gp / GS and r = β / α, the nfet share of the noise factor scales as (1 - x) (1 + x (1 - r))^2 / (1 - x (1 - r))^2. The crossing raises x from about 0.2 to about 0.35, and that lowers the nfet share only if r is above about two thirds. We measured r with a test current at ff_hot: 0.09 in attempt 4 and 0.16 in attempt 6 (scratch runs under build/scr/l6/ab). For these two points the expression predicts a rise of 30% in the nfet share, and the testbench shows 22%.
+
+We found no way to raise r by four times in this stack:
+
+- The bottom load must stay near 100 ohm, because the input pfet keeps only 21 mV of saturation margin at ff_hot with its drain at 86 mV.
+- A narrower input pfet (50 um) raises the input node and gives the bottom node more room at ff_hot, but the replica sources then go 24 mV into triode at ss_cold.
+- The pfet gm fingers carry the same current as the nfet fingers, so more gm-stage current raises α as much as β. Their coupling now passes most of the bottom swing to their gates.
+
+The steps below ran on scratch copies at ff_hot, each as the one before unless stated (lnta testbench, schematic, runs under build/scr/l6).
+
+| step | NF alone | Gin | Cin | return loss |
+|---|---|---|---|---|
+| attempt 4 | 5.98 dB | 21.7 mS | 0.50 pF | 23.0 dB |
+| pfet gates crossed through 2.1 pF (A) | 6.62 dB | 24.7 mS | 1.02 pF | 16.4 dB |
+| as A, crossed through 1.5 pF (B) | 6.50 dB | 24.1 mS | 0.97 pF | 17.1 dB |
+| as A, pfet gm gates through 2.1 pF (D1) | 6.49 dB | 24.8 mS | 1.03 pF | 16.3 dB |
+| W=25 L=0.35 pfet gm fingers (E) | 6.41 dB | 24.8 mS | 1.02 pF | 16.4 dB |
+| 0.31 pF Miller-cancel MIM (E12.5, attempt 6) | 6.46 dB | 25.0 mS | 0.00 pF | 19.2 dB |
+| as E, crossed through 0.5 pF (G) | 6.15 dB | 23.1 mS | 0.88 pF | 18.4 dB |
+| as E, 50 um input pfet (F) | 6.27 dB | 22.3 mS | 0.72 pF | 20.2 dB |
+| attempt 4 with the bottom drive of D1 and E only (H) | 5.86 dB | 21.7 mS | 0.51 pF | 23.0 dB |
+
+The noise figure rises steadily with the crossing capacitance, as the expression predicts for a small r. Attempt 6 is therefore not taken. The crossing helps only with a bottom path nearly as strong as the top path, which needs the noise-cancelling core of the reference thesis or a stack with more room below the input pfet.
+
+The bottom drive alone (step H) is taken. It keeps the input pfet gates on vss and raises r from 0.09 to 0.16, and the input nfet share at ff_hot falls from 1.68 to 1.59 (5%, where the expression gives 6%). It is at commit fee9a35 and gives:
+
+| corner | NF alone | gm per side | return loss | Cin | Cout | Rout | least saturation margin | chain estimate |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.73 dB | 53.8 mS | 25.4 dB | -0.15 pF | 50 fF | 48.0 kohm | 153.5 mV (xgnref3) | 5.64 dB |
+| ss_cold | 3.97 dB | 46.6 mS | 25.2 dB | -0.44 pF | 51 fF | 66.7 kohm | 39.9 mV (xrepsrc20) | 4.86 dB |
+| ff_hot | 5.86 dB | 43.8 mS | 23.0 dB | 0.51 pF | 49 fF | 31.2 kohm | 21.5 mV (xipn) | 7.13 dB |
+
+The LNTA figures come from the lnta testbench (schematic, run build/l6_h) and the chain estimate from the noise bench (extracted sampler, run build/n6_h). The LNTA takes 5.7 mW at tt, as before. The shorter pfet gm fingers lower the output resistance at ff_hot from 35.2 to 31.2 kohm, still above 30 kohm. The stage-1 common mode settles in 57.9 ns at tt and 93.0 ns at ss_cold, against 56.4 and 94.7 ns before, and the levels end 7.2 and 8.8 mV from the operating point (startup bench, run build/st6_h).
+
+The noise row still misses at ff_hot, now by 0.13 dB. The gm at tt (53.8 mS) stays above 46 mS, as in attempt 4, and the input capacitance at ff_hot stays above 0.4 pF.
