@@ -122,4 +122,6 @@ The bottom drive alone (step H) is taken. It keeps the input pfet gates on vss a
 
 The LNTA figures come from the lnta testbench (schematic, run build/l6_h) and the chain estimate from the noise bench (extracted sampler, run build/n6_h). The LNTA takes 5.7 mW at tt, as before. The shorter pfet gm fingers lower the output resistance at ff_hot from 35.2 to 31.2 kohm, still above 30 kohm. The stage-1 common mode settles in 57.9 ns at tt and 93.0 ns at ss_cold, against 56.4 and 94.7 ns before, and the levels end 7.2 and 8.8 mV from the operating point (startup bench, run build/st6_h).
 
+At the seven crossed corners the lnta testbench with step H reads much as attempt 4 does (run build/lx6_h). The NF alone is 0.1 dB lower, and the input pfet at fs_hot (44.2 mV into triode) and the replica source at ff_hot_rc_high (0.2 mV) still leave saturation. The output resistance at ff_low_supply falls from 29.0 kohm (attempt 4, scratch run build/scr/l6/orig_x) to 25.4 kohm, and the gm there is 33.6 mS.
+
 The noise row still misses at ff_hot, now by 0.13 dB. The gm at tt (53.8 mS) stays above 46 mS, as in attempt 4, and the input capacitance at ff_hot stays above 0.4 pF.
