@@ -191,15 +191,15 @@ xncres ncasx vss vss sky130_fd_pr__res_high_po_0p35 l=10  $ about 0.21 V left ac
 xgpcopycas1 pgm ncas pgmcx1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy1 pgmcx1 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet finger copy, so the pfet side tracks the nfet side
 xgpcas1 pgm pcas pgmx1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cascode finger
-xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ one pfet gm finger, standard Vt
+xgpref1 pgmx1 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ one pfet gm finger, standard Vt, short for gm over gate capacitance
 xgpcopycas2 pgm ncas pgmcx2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy2 pgmcx2 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgpcas2 pgm pcas pgmx2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpref2 pgmx2 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xgpcopycas3 pgm ncas pgmcx3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpcopy3 pgmcx3 ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgpcas3 pgm pcas pgmx3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpref3 pgmx3 pgm vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xpcsink1 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcsink2 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpcdiode pcas pcas pcasx vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 20 uA copy of a cascode finger
@@ -225,22 +225,22 @@ xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ about 0.18 pF, cancels 
 
 * GM-STAGE P SIDE
 * The side p stage drives outn, so the current into outp follows rfp.
-xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF against the 360 um pfet gates
+xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, so most of the small bottom swing reaches the pfet gates
 xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF against the 60 um nfet gates
 xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
 xsgpp pgp start pgm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, about 0.5 ns on the pfet gates
 xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=6  $ 6.3 kohm, a light load on the gm gates, the bypass below covers start-up
 xsgnp ngp start ngm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ start-up bypass, about 0.3 ns on the nfet gates against 4.5 ns
-xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ ten fingers, current source and bottom-node gm
-xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp5 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp6 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ ten fingers, current source and bottom-node gm
+xgpp2 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp3 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp4 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp5 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp6 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp7 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp8 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp9 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpp10 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xcpp outn pcas pdp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 40 um keeps the output node small
 xcnp outn ncas ndp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ ten fingers, 41 uA each at tt, short for gm over gate capacitance
@@ -269,22 +269,22 @@ xsbnn gnn startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.3
 xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * GM-STAGE N SIDE
-xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=2
 xsgpn pgn start pgm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=6
 xsgnn ngn start ngm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn4 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn5 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn6 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn7 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn8 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn2 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn3 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn4 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn5 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn6 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn7 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn8 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn9 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xgpn10 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xcpn outp pcas pdn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xcnn outp ncas ndn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xgnn1 ndn ngn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
