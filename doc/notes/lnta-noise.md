@@ -76,6 +76,8 @@ Attempt 5 is not taken. The pfet half then shares only the DC current of the nfe
 
 ### Attempt 6
 
+The runs named in this section (build/l6_*, n6_*, st6_*, lx6_h and build/scr/l6) were made in a separate work tree of the attempt, which was not kept.
+
 Attempt 6 crosses each input pfet gate to the opposite input through a 2.1 pF MIM, as the nfet gate is crossed, and holds it at vss through 3.1 kohm, so the stack keeps its DC levels and the replica needs no change. An nfet switch ties the gate to vss while start is high, beside the switch of the nfet crossed gate. To give the bottom node more weight, the pfet gm gates are coupled through 2.1 pF instead of 0.5 pF and the pfet gm fingers (and their reference) are W=25 L=0.35 instead of W=36 L=0.5. The crossing puts about 0.5 pF of pfet gate capacitance on the input, so the Miller-cancel MIM grows from 0.18 to 0.31 pF. The circuit is at commit 5cd522b.
 
 | corner | NF alone | gm per side | return loss | Cin | Cout | Rout | least saturation margin |
