@@ -239,10 +239,11 @@ them, and come from the schematic except where the extracted sampler is named.
        halves reach the output. Larger input pair, 720 ohm top loads, and a 0.12 pF MIM from each
        crossed gate to the opposite top node against the Miller capacitance.
      - The noise bench at every corner (row noise_figure) and the lnta bench, which prints the
-       LNTA alone and its largest contributors. After four recorded attempts (see the note on
-       LNTA noise) the LNTA alone reads 4.85 dB at tt and 5.98 dB at ff_hot with 52.5 and
-       42.6 mS, and the chain estimate reads 7.26 dB at ff_hot. The row stands in the pending
-       list as out of reach, with that figure.
+       LNTA alone and its largest contributors. After six recorded attempts (see the note on
+       LNTA noise) the LNTA alone reads 4.73 dB at tt and 5.86 dB at ff_hot with 53.8 and
+       43.8 mS, and the chain estimate reads 7.15 dB at ff_hot. The row stands in the pending
+       list as out of reach, with that figure. Attempt 5 reached 6.68 dB by taking the signal
+       off the pfet half and is not taken, and attempt 6 (crossed pfet gates) raised the noise.
    * - 20
      - At ff_hot the input pfets and pfet gm fingers were in triode, at ss_cold the replica
        current sources.
@@ -250,9 +251,9 @@ them, and come from the schematic except where the extracted sampler is named.
      - Four parallel bottom loads, standard-Vt pfet gm fingers with their own reference, and a
        lower drop across the nfet gm fingers.
      - The lnta bench prints the least vds - vdsat over all LNTA devices that carry current:
-       +154 mV at tt, +25 mV at ss_cold and +21 mV at ff_hot since the replica sources got their
+       +154 mV at tt, +40 mV at ss_cold and +21 mV at ff_hot since the replica sources got their
        own diode. Open: at the crossed corners the input pfet reads -44 mV at fs_hot (see the
-       note on crossed corners).
+       note on the input pfet in triode).
    * - 21
      - A 270 ps phase and an interlocked gap cannot both hold at ss_cold with skewed drivers.
      - high

@@ -11,46 +11,46 @@ Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band 
 
 ## Results
 
-The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit c5785aa, with an empty HOME. Its last line read SIGNOFF OPEN, because three rows miss and stand in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
+The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit f73dba7, with an empty HOME. Its last line read SIGNOFF OPEN, because two rows miss and stand in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function (quadrature error) | at most 5 deg | 0.004 | 0.029 | 0.001 |
-| image_rejection (four samples) | at least 25 dB | 29.59 to 30.31 | 28.09 to 31.76 | 29.58 to 30.02 |
-| if_centre (four stages) | 38 to 42 MHz | 39.88 to 40.21 | 39.17 to 39.69 | 39.38 to 40.53 |
-| conversion_gain | at least 20 dB | 33.82 | 31.33 | 33.43 |
-| return_loss | at least 10 dB | 25.46 | 25.19 | 23.04 |
-| noise_figure (estimate) | at most 7 dB | 5.75 | 4.97 | **7.26** |
-| clock_start | at most 10 LO cycles | 1.08 | 1.21 | 1.03 |
-| clock_overlap | at least 0 ps | 15.7 | 33.1 | 5.3 |
-| power | at most 36 mW | 28.75 | | |
-| filter_stability (four stages) | at most 0.98 | 0.9254 to 0.9292 | 0.9266 to 0.9280 | 0.9227 to 0.9295 |
-| startup | at most 200 ns | 91.0 | 148.6 | 78.0 |
+| function_typical, function (quadrature error) | at most 5 deg | 0.003 | 0.029 | 0.001 |
+| image_rejection (four samples) | at least 25 dB | 29.38 to 33.09 | 29.50 to 33.81 | 29.59 to 32.91 |
+| if_centre (four stages) | 38 to 42 MHz | 39.92 to 40.43 | 39.21 to 39.81 | 39.55 to 40.48 |
+| conversion_gain | at least 20 dB | 33.67 | 31.19 | 33.29 |
+| return_loss | at least 10 dB | 25.45 | 25.22 | 23.00 |
+| noise_figure (estimate) | at most 7 dB | 5.65 | 4.88 | **7.15** |
+| clock_start | at most 10 LO cycles | 1.09 | 1.22 | 1.03 |
+| clock_overlap | at least 0 ps | 15.5 | 32.6 | 5.3 |
+| power | at most 36 mW | 30.65 | | |
+| filter_stability (four stages) | at most 0.98 | 0.9256 to 0.9292 | 0.9267 to 0.9278 | 0.9231 to 0.9294 |
+| startup | at most 200 ns | 82.7 | 112.6 | 70.5 |
 | model_agreement | at most 3 dB | not built | not built | not built |
-| image_rejection_stretch (stretch, nominal sample) | at least 30 dB | 30.58 | 30.97 | 30.10 |
-| noise_figure_stretch (stretch) | at most 6 dB | 5.75 | 4.97 | **7.26** |
+| image_rejection_stretch (stretch, nominal sample) | at least 30 dB | 30.49 | 30.90 | 30.07 |
+| noise_figure_stretch (stretch) | at most 6 dB | 5.65 | 4.88 | **7.15** |
 
 The project adds rows of its own for the design review and the bandwidth codes:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 75.6 | **148.6** | 60.1 |
-| startup_no_latch (settled level against the operating point) | at most 50 mV | 2.4 | 7.8 | 1.8 |
-| stage1_cm_mismatch (four samples, within 50 mV of 0.753, 0.665 and 0.850 V) | window | 0.743 to 0.754 V | 0.648 to 0.666 V | 0.843 to 0.852 V |
-| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.52 | 1.28 | 0.42 |
-| image_rejection_code11 (nominal sample) | at least 25 dB | 27.18 | 27.89 | 26.88 |
-| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 39.45 to 40.25 | 39.06 to 39.75 | 38.99 to 40.35 |
-| filter_stability_code01, 10, 11 | at most 0.98 | 0.9147 to 0.9263 | 0.9175 to 0.9256 | 0.9120 to 0.9267 |
+| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 57.9 | 95.5 | 49.6 |
+| startup_no_latch (settled level against the operating point) | at most 50 mV | 8.1 | 12.4 | 8.7 |
+| stage1_cm_mismatch (four samples, within 50 mV of 0.753, 0.665 and 0.850 V) | window | 0.746 to 0.768 V | 0.655 to 0.692 V | 0.846 to 0.863 V |
+| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.53 | 1.28 | 0.42 |
+| image_rejection_code11 (nominal sample) | at least 25 dB | 27.52 | 27.59 | 27.26 |
+| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 39.02 to 40.02 | 38.66 to 39.61 | 38.50 to 40.03 |
+| filter_stability_code01, 10, 11 | at most 0.98 | 0.9175 to 0.9265 | 0.9185 to 0.9246 | 0.9149 to 0.9272 |
 
-The noise figure misses 7 dB at ff_hot by 0.26 dB after four recorded attempts on the LNTA (see the note on LNTA noise). There the input nfets of the LNTA give 1.7 times the source noise, near the floor of a crossed-gate common-gate pair with the channel noise factor of the kit's device at 105 C, and the back end adds 1.1 times. The row stands in the pending list as out of reach, with that figure. The stage-1 common mode settles in 148.6 ns at ss_cold, where a disturbance of the shared bias line about 120 ns after the supply ramp swings it by about 20 mV (see the note on LNTA start-up). The Python model's error part is not built yet.
+The noise figure misses 7 dB at ff_hot by 0.15 dB after six recorded attempts on the LNTA (see the note on LNTA noise). There the input nfets of the LNTA give 1.6 times the source noise and the back end about 1.1 times. One attempt reached 6.68 dB, but only by taking the signal off the pfet half of the LNTA, which its block definition does not allow, and crossing the pfet gates to the other input raised the noise. The row stands in the pending list as out of reach, with that figure. The stage-1 common mode settles within the row at every corner, with 4.5 ns to spare at ss_cold (see the note on LNTA start-up). The Python model's error part is not built yet.
 
 Records too long for CI, each with the commit that made it:
 
 | record | target | result |
 |---|---|---|
 | image rejection on 30 mismatch samples at tt | `make mismatch` at 241ccad (the LNTA before the fourth noise attempt) | least 28.47 dB, mean 30.35 dB, standard deviation 0.74 dB; stage-1 common mode 0.735 to 0.769 V |
-| bandwidth codes on four mismatch samples | `make codes` at 241ccad (ss_cold) and 975ff24 (tt, ff_hot) | at ss_cold code 11 reads **24.89** dB on one sample and codes 01 and 10 hold; at tt and ff_hot every code holds, code 11 at 26.22 and 25.87 dB or more (note on bandwidth codes on mismatch samples) |
-| crossed corners | `make crossed` at 241ccad, lnta and noise benches again with the fourth LNTA attempt | stages 2 to 4 at 36.0 to 37.3 MHz at fs_cold, noise estimate up to 7.68 dB at the hot crossings, LNTA input pfet in triode at fs_hot (note on crossed corners) |
+| bandwidth codes on four mismatch samples | `make codes` at 241ccad (ss_cold) and 975ff24 (tt, ff_hot), image_code11 on the same four samples at cc7a950 (ss_cold, dump path resized) | on the resized dump path code 11 holds at ss_cold with 25.05 dB or more; on the earlier path code 11 read **24.89** dB on one sample at ss_cold, and every code held at tt and ff_hot (code 11 at 26.22 and 25.87 dB or more); codes 01 and 10, and every code at tt and ff_hot, have not been run again on the resized path (note on bandwidth codes on mismatch samples) |
+| crossed corners | `make crossed` at 241ccad, then the lnta and noise benches with each later LNTA and the pole bench at fs_cold after the dump-path rework (cc7a950) | stages 2 to 4 at 35.9 to 37.4 MHz at fs_cold, LNTA input pfet in triode at fs_hot, LNTA gm 33.6 mS at ff_low_supply, stage 1 alone at 42.97 MHz at ss_cold_rc_low (note on crossed corners) |
 
 ## Sign-off
 
@@ -62,7 +62,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the chain bench at tt and prints its figures (15 minutes on this 8-core machine while it ran about ten other ngspice runs; not timed on an idle machine) |
+| `make sim` | runs the chain bench at tt and prints its figures (4.5 minutes on this 8-core machine with the circuits of commit f73dba7, while it ran about seven other ngspice runs; not timed on an idle machine) |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 | `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |
@@ -135,7 +135,7 @@ All switches stand in one row with their diffusion tops lined up. Drains and sou
 
 The sizes are constants at the top of the script, and the unit sizes of CH and CR in `ip/sampler.spice` must follow them. The schematic lists every capacitor unit and carries no wire loads, since the extraction now gives them.
 
-`signoff run signoff/sampler.toml` in the `.ci/run` at commit c5785aa passed DRC (Magic and KLayout), LVS (112 devices and 14 ports), extraction (capacitance only, 1239 fF of wiring), its planted LVS fault and the stage-1 row. The extracted wiring per net is:
+`signoff run signoff/sampler.toml` in the `.ci/run` at commit f73dba7 passed DRC (Magic and KLayout), LVS (112 devices and 14 ports), extraction (capacitance only), its planted LVS fault and the stage-1 row. The extracted wiring per net below is from the run at commit c5785aa (1239 fF in all), before the dump path was resized. The resized dumps carry about 9 fF of wiring each (see the note on sampler dump wiring), and the whole cell about 1326 fF.
 
 | nets | wiring |
 |---|---|
@@ -145,7 +145,7 @@ The sizes are constants at the top of the script, and the unit sizes of CH and C
 | phases ph1 to ph4 | 51.2 to 51.4 fF |
 | dump nodes | 9 to 19 fF |
 
-The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring). The stage1 bench on the extracted sampler, driven by the LNTA of the fourth noise attempt, fits 40.39 MHz at tt, 40.42 MHz at ss_cold and 40.75 MHz at ff_hot (`.ci/run` at c5785aa), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain.
+The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring), and to 4.65 um when the dump path was resized. The stage1 bench on the extracted sampler, driven by the LNTA in the design, fits 40.40 MHz at tt, 40.45 MHz at ss_cold and 40.71 MHz at ff_hot (`.ci/run` at f73dba7), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain.
 
 ## Benches
 
