@@ -150,10 +150,9 @@ its benches are built (row 23).
      - The pole_codes bench fits every stage at codes 01, 10 and 11 (rows if_centre_codeNN and
        filter_stability_codeNN), and image_code11 runs code 11 on the nominal sample at every
        corner (row image_rejection_code11). `make codes` runs codes 01, 10 and 11 on four
-       mismatch samples per corner and is not run in CI. Open: the dump shares do not finish at
-       ss_cold (see the note on ss_cold dump settling), and on its mismatch run code 11 reads
-       24.89 dB on one of four samples at ss_cold (see the note on bandwidth codes on mismatch
-       samples).
+       mismatch samples per corner and is not run in CI. Its run at 0888a0c holds every code on
+       every sample at every corner, code 11 at 26.69 dB or more (see the note on bandwidth codes
+       on mismatch samples).
 
 Changes made while building
 ---------------------------
@@ -275,10 +274,10 @@ them, and come from the schematic except where the extracted sampler is named.
      - The dump capacitors are capped at 12.5% of widening for code 11 (1.85% of loss per pair of
        phases), with the bits weighted 1 to 2.
      - The pole_codes bench at every corner (rows if_centre_code01 to filter_stability_code11) and
-       the image_code11 bench, nominal, at every corner (row image_rejection_code11). Open: the
-       dump shares do not settle within a fifth of the on-time at ss_cold, and make codes reads
-       24.89 dB at code 11 on one of four samples there. Every code holds on four samples at tt
-       and ff_hot.
+       the image_code11 bench, nominal, at every corner (row image_rejection_code11). Wide static
+       bit gates let the dump shares settle within a fifth of the on-time at ss_cold (about 33 ps,
+       see the note on ss_cold dump settling), and make codes holds every code on four samples at
+       every corner.
    * - 24
      - Code-11 image runs with mismatch break the CI time.
      - high

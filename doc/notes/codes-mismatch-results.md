@@ -36,3 +36,15 @@ The image bench of code 11 ran again at ss_cold on the nominal sample and four m
 | 4 | 25.51 | **25.05** | 0.665 |
 
 Every sample holds 25 dB, but sample 4 keeps only 0.05 dB of margin, against 0.51 dB before. The settled shares lose more at ss_cold than the unfinished ones did (1.44% against 1.34% per bw1 share and 0.90% against 0.67% per bw0 share in the single-path bench of the note on ss_cold dump settling), which widens code 11 there. The samples also moved in both directions by up to 1 dB, so the change cannot be read from the widening alone.
+
+## On the circuits of the CI run at f73dba7
+
+`make codes` ran again at commit 0888a0c, whose circuits are those of the clean-clone CI run at f73dba7: the resized dump path, the LNTA with the stronger bottom drive and the merged parallel units (three `make codes CODE_CORNERS=<corner> CODE_JOBS=3` at once, logs in build/codes). Every code holds 25 dB on every sample at every corner. The figures are image rejection in dB, extracted sampler, every other block schematic.
+
+| code | tt, samples 1 to 4 | ss_cold, samples 1 to 4 | ff_hot, samples 1 to 4 |
+|---|---|---|---|
+| 01 | 31.75, 30.04, 29.60, 28.75 | 32.31, 31.73, 30.64, 28.59 | 31.45, 29.54, 28.89, 29.19 |
+| 10 | 30.45, 29.20, 28.74, 27.80 | 30.88, 30.89, 29.69, 27.68 | 30.22, 28.68, 28.05, 28.21 |
+| 11 | 29.26, 28.27, 27.82, 26.88 | 29.46, 29.80, 28.64, 26.69 | 29.08, 27.81, 27.18, 27.28 |
+
+Code 11 keeps 1.69 dB of margin on its weakest sample (sample 4 at ss_cold), and the nominal sample reads 27.52, 27.59 and 27.26 dB. Since the parallel units are written as one instance each, a sample draws one mismatch value per merged instance, so these samples are not the same draws as those of the earlier records above, where the weakest sample read 25.05 dB at ss_cold after the dump rework. The stage-1 common mode stayed within 0.746 to 0.769 V at tt, 0.655 to 0.692 V at ss_cold and 0.846 to 0.863 V at ff_hot.
