@@ -145,8 +145,8 @@ its benches are built (row 23).
        them.
      - medium
      - The dump capacitors load all four nodes at once, so the loss scales I and Q alike and adds
-       no image of its own. The loss of code 11 is capped near 1.85% per phase pair (about 12.5%
-       of widening), the bits are weighted 1 to 2, and bw1 and bw0 dump in alternate phase pairs.
+       no image of its own. The loss of code 11 is capped near 1.6% per phase pair (about 11% of
+       widening), the bits are weighted 1 to 2, and bw1 and bw0 dump in alternate phase pairs.
      - The pole_codes bench fits every stage at codes 01, 10 and 11 (rows if_centre_codeNN and
        filter_stability_codeNN), and image_code11 runs code 11 on the nominal sample at every
        corner (row image_rejection_code11). `make codes` runs codes 01, 10 and 11 on four
@@ -271,8 +271,8 @@ them, and come from the schematic except where the extracted sampler is named.
    * - 23
      - A code 11 that widens the band by 30% cannot hold 25 dB.
      - high
-     - The dump capacitors are capped at 12.5% of widening for code 11 (1.85% of loss per pair of
-       phases), with the bits weighted 1 to 2.
+     - The dump capacitors are capped near 11% of widening for code 11 (about 1.6% of loss per pair
+       of phases), with the bits weighted 1 to 2.
      - The pole_codes bench at every corner (rows if_centre_code01 to filter_stability_code11) and
        the image_code11 bench, nominal, at every corner (row image_rejection_code11). Wide static
        bit gates let the dump shares settle within a fifth of the on-time at ss_cold (about 33 ps,
