@@ -50,7 +50,7 @@ Records too long for CI, each with the commit that made it:
 |---|---|---|
 | image rejection on 30 mismatch samples at tt | `make mismatch` at 241ccad (the LNTA before the fourth noise attempt) | least 28.47 dB, mean 30.35 dB, standard deviation 0.74 dB; stage-1 common mode 0.735 to 0.769 V |
 | bandwidth codes on four mismatch samples | `make codes` at 0888a0c (the circuits of the CI run at f73dba7) | every code holds 25 dB on every sample at every corner, code 11 at 26.69 dB or more (sample 4 at ss_cold); earlier records, with code 11 at 24.89 dB on one sample at ss_cold before the dump path was resized, are in the note on bandwidth codes on mismatch samples |
-| crossed corners | `make crossed` at 241ccad, then the lnta and noise benches with each later LNTA and the pole bench at fs_cold after the dump-path rework (cc7a950) | stages 2 to 4 at 35.9 to 37.4 MHz at fs_cold, LNTA input pfet in triode at fs_hot, LNTA gm 33.6 mS at ff_low_supply, stage 1 alone at 42.97 MHz at ss_cold_rc_low (note on crossed corners) |
+| crossed corners | `make crossed` at 15a32c3 (the circuits of the CI run at f73dba7) | stages 2 to 4 at 35.9 to 37.4 MHz at fs_cold, noise estimate up to 7.58 dB at the hot crossings, LNTA input pfet in triode at fs_hot, LNTA gm 33.6 mS at ff_low_supply, stage 1 alone at 42.78 MHz at ss_cold_rc_low, gm-cell start-up 440.8 ns at ff_low_supply (note on crossed corners) |
 
 ## Sign-off
 
