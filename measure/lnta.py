@@ -2,6 +2,7 @@ import math
 import os
 import re
 
+from measure.saturation import emit_least
 from measure.waveform import MeasureError, emit, main_guard, run_dir
 
 NOISE_FILE = "lnta_noise.txt"
@@ -9,7 +10,6 @@ OPERATING_FILE = "lnta_op.txt"
 DUT = "xdut"
 SOURCE = ("rsp", "rsn")
 LISTED = 6  # contributors printed, largest first
-IDLE_CURRENT_A = 10e-9  # below this a device is switched off
 PARTS = re.compile(r"\.(id|rd|rs|rg|1overf|igs|igd|igb|corl|rbsb|rbps|rbpd|rbpb|rbdb)$")
 
 
@@ -72,49 +72,6 @@ def noise_shares(values):
     return shares
 
 
-def read_margins(path):
-    """Least |vds| - |vdsat| of every DUT device in an ngspice 'show m : vds vdsat id' print.
-
-    A device that carries no drain current (an open start-up switch, or the idle half of a
-    timer inverter) has no saturation to keep, so it is left out. A print without id rows
-    counts every device.
-    """
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    margins = {}
-    rows = {}
-
-    def close_block():
-        devices, vds, vdsat = rows.get("device"), rows.get("vds"), rows.get("vdsat")
-        if devices and vds and vdsat:
-            current = rows.get("id") or [None] * len(devices)
-            if not len(vds) == len(vdsat) == len(current) == len(devices):
-                raise MeasureError(f"{path}: a block of the print has rows of unequal length")
-            for name, drain, saturation, flow in zip(devices, vds, vdsat, current):
-                parts = name.split(".")
-                if len(parts) <= 2 or parts[1] != DUT:
-                    continue
-                if flow is not None and abs(flow) < IDLE_CURRENT_A:
-                    continue
-                margins[parts[2]] = abs(drain) - abs(saturation)
-        rows.clear()
-
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if fields[0] == "device":
-                close_block()
-                rows["device"] = fields[1:]
-            elif fields[0] in ("vds", "vdsat", "id") and "device" in rows:
-                rows[fields[0]] = [float(field) for field in fields[1:]]
-    close_block()
-    if not margins:
-        raise MeasureError(f"{path}: no device of {DUT}")
-    return margins
-
-
 def main(argv):
     folder = run_dir(argv)
     shares = noise_shares(read_values(os.path.join(folder, NOISE_FILE)))
@@ -124,10 +81,7 @@ def main(argv):
     emit("nf_db", 10 * math.log10(lnta / shares["source"]))
     for name, share in sorted(shares.items(), key=lambda item: -item[1])[:LISTED]:
         emit(f"noise_{name}_pct", 100 * share)
-    margins = read_margins(os.path.join(folder, OPERATING_FILE))
-    least = min(margins, key=margins.get)
-    print(f"least saturation margin: {least}")
-    emit("sat_margin_mv", 1e3 * margins[least])
+    emit_least(os.path.join(folder, OPERATING_FILE))
 
 
 if __name__ == "__main__":

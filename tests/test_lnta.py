@@ -56,37 +56,6 @@ def test_shares_must_add_up(tmp_path):
         lnta.noise_shares(lnta.read_values(write(tmp_path, "noise.txt", text)))
 
 
-def test_margins_take_magnitudes_and_skip_the_bench(tmp_path):
-    margins = lnta.read_margins(write(tmp_path, "op.txt", OPERATING))
-    assert set(margins) == {"xinp", "xipp", "xgpcopycas1"}
-    assert margins["xipp"] == pytest.approx(-0.05)
-    assert min(margins, key=margins.get) == "xipp"
-
-
-def test_margins_skip_devices_without_current(tmp_path):
-    text = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
-     device m.xdut.xinp.msky130 m.xdut.xsgnp.msky130 m.xdut.xstartinvn.m
-      model a b c
-        vds    0.6    0.0    0.0
-      vdsat    0.1    0.2    0.3
-         id  7e-04  1e-12  -2e-11
-"""
-    margins = lnta.read_margins(write(tmp_path, "op.txt", text))
-    assert set(margins) == {"xinp"}
-    assert margins["xinp"] == pytest.approx(0.5)
-
-
-def test_margins_reject_a_short_row(tmp_path):
-    text = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
-     device m.xdut.xinp.msky130 m.xdut.xipp.msky130
-      model a b
-        vds    0.6    0.2
-      vdsat    0.1
-"""
-    with pytest.raises(MeasureError):
-        lnta.read_margins(write(tmp_path, "op.txt", text))
-
-
 def test_noise_figure_leaves_out_the_hold(tmp_path, capsys):
     write(tmp_path, "lnta_noise.txt", NOISE)
     write(tmp_path, "lnta_op.txt", OPERATING)
