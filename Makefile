@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .PHONY: sim test unit signoff codes lock clean crossed mismatch layout
 
 # chain at typical, figures only
-sim: $(VENV)/done
+sim: $(VENV)/done layout
 	$(SIGNOFF) sim signoff/iniphase.toml chain --corner tt
 
 test: unit signoff
