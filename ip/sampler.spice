@@ -99,8 +99,11 @@ xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12
 xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
 
 * BANDWIDTH DUMP CAPACITORS
-* Each bit dumps all four nodes at once, so I and Q lose alike and no image is added. bw1
-* shares in ph1 and ph3, bw0 in ph2 and ph4. In the phase after each share the I+ and I-
+* Each bit dumps all four nodes at once, so the history charge of I and Q loses alike. bw1
+* shares in ph1 and ph3, bw0 in ph2 and ph4. The mixer adds I in ph1 and ph3 and Q in ph2 and
+* ph4, though, so bw1 takes its share of each new I packet at once and bw0 of each new Q
+* packet. That leaves about (L1 - L0)/2 of I/Q gain error at a code, about 0.5% at code 10,
+* which the image benches of the codes include. In the phase after each share the I+ and I-
 * (Q+ and Q-) dumps of the bit are shorted, which clears their differential charge without a
 * reference. Alternating the bits balances the phase lines and keeps the two losses independent.
 * The plates are smaller than in csbpf, because the drawn wiring adds about 9 fF to ground on

@@ -95,7 +95,7 @@ While en is low all four phases are high. Every rotating capacitor then joins th
 
 ### Bandwidth codes
 
-The static bits bw1 and bw0 widen the band by dumping a fixed share of the differential charge. Each bit has one dump capacitor on every history node, behind a static bit gate, and all four nodes of a stage share with their dumps at once, so I and Q lose alike. bw1 shares in ph1 and ph3, bw0 in ph2 and ph4, and in the phase after each share the I+ and I- dumps (and the Q+ and Q- dumps) are shorted together, which clears their differential charge without a reference. A loss L per share scales the pole radius by about sqrt(1 - L), and the bandwidth of a stage follows -ln(radius). The loss of code 11 is capped so that image rejection keeps its margin over 25 dB.
+The static bits bw1 and bw0 widen the band by dumping a fixed share of the differential charge. Each bit has one dump capacitor on every history node, behind a static bit gate, and all four nodes of a stage share with their dumps at once, so the history charge of I and Q loses alike. bw1 shares in ph1 and ph3, bw0 in ph2 and ph4, and in the phase after each share the I+ and I- dumps (and the Q+ and Q- dumps) are shorted together, which clears their differential charge without a reference. A loss L per share scales the pole radius by about sqrt(1 - L), and the bandwidth of a stage follows -ln(radius). The loss of code 11 is capped so that image rejection keeps its margin over 25 dB. In stage 1 the mixer adds I in ph1 and ph3 and Q in ph2 and ph4, so bw1 takes its share of each new I packet at once and bw0 of each new Q packet. This leaves an I/Q gain error of about (L1 - L0)/2 at a code, with L1 and L0 the losses per share of the two bits (about 0.5% at code 10), which the image benches of the codes include. In stages 2 to 4 the gm-cells deliver in every phase, so there I and Q lose alike.
 
 | code | dumps | loss per share | widening |
 |---|---|---|---|
