@@ -31,71 +31,49 @@ xstartbinvn startb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xstartbinvp startb start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CORE REPLICA
-* The replica sources have their own wide diode, because the core gate ngate must sit
-* near the supply at ss_cold and the W=10 L=1 rail left them out of saturation there.
-xrsink1 rbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16  $ 160 uA, so the large rbias node slews in a few ns at start-up
-xrdiode1 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=8 m=8  $ eight units, wide for the replica sources at ss_cold
-xrepsrc1 ngate rbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=20 m=20  $ 20 uA per replica unit, 400 uA in all, so ngate is ready before the inputs settle
-xrepn1 ngate ngate repx1 repx1 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046  $ 1/37.5 of the input nfet
-xrepp1 repb1 vss repx1 repx1 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914  $ 1/37.5 of the input pfet
-xrepr1 repb1 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09  $ replica of the bottom load
-xrepn2 ngate ngate repx2 repx2 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp2 repb2 vss repx2 repx2 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr2 repb2 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn3 ngate ngate repx3 repx3 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp3 repb3 vss repx3 repx3 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr3 repb3 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn4 ngate ngate repx4 repx4 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp4 repb4 vss repx4 repx4 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr4 repb4 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn5 ngate ngate repx5 repx5 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp5 repb5 vss repx5 repx5 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr5 repb5 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn6 ngate ngate repx6 repx6 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp6 repb6 vss repx6 repx6 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr6 repb6 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn7 ngate ngate repx7 repx7 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp7 repb7 vss repx7 repx7 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr7 repb7 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn8 ngate ngate repx8 repx8 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp8 repb8 vss repx8 repx8 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr8 repb8 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn9 ngate ngate repx9 repx9 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp9 repb9 vss repx9 repx9 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr9 repb9 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn10 ngate ngate repx10 repx10 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp10 repb10 vss repx10 repx10 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr10 repb10 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn11 ngate ngate repx11 repx11 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp11 repb11 vss repx11 repx11 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr11 repb11 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn12 ngate ngate repx12 repx12 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp12 repb12 vss repx12 repx12 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr12 repb12 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn13 ngate ngate repx13 repx13 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp13 repb13 vss repx13 repx13 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr13 repb13 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn14 ngate ngate repx14 repx14 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp14 repb14 vss repx14 repx14 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr14 repb14 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn15 ngate ngate repx15 repx15 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp15 repb15 vss repx15 repx15 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr15 repb15 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn16 ngate ngate repx16 repx16 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp16 repb16 vss repx16 repx16 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr16 repb16 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn17 ngate ngate repx17 repx17 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp17 repb17 vss repx17 repx17 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr17 repb17 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn18 ngate ngate repx18 repx18 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp18 repb18 vss repx18 repx18 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr18 repb18 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn19 ngate ngate repx19 repx19 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp19 repb19 vss repx19 repx19 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr19 repb19 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
-xrepn20 ngate ngate repx20 repx20 sky130_fd_pr__nfet_01v8_lvt w=3.733 l=0.15 ad=1.0826 as=1.0826 pd=8.046 ps=8.046
-xrepp20 repb20 vss repx20 repx20 sky130_fd_pr__pfet_01v8_lvt w=2.667 l=0.35 ad=0.7734 as=0.7734 pd=5.914 ps=5.914
-xrepr20 repb20 vss vss sky130_fd_pr__res_high_po_2p85 l=21.09
+* A quarter of one core side, built from the core's own fingers and resistor units, with its
+* nfet drain on its own top load as in the core. The OTA below sets ngate so that the upper
+* three of the four top units drop as much as twelve units carrying one gm finger copy, so a
+* core side carries 16 finger currents and follows the tracking reference over the corners.
+* While early is high the replica is diode-connected through xrepst, xrepboost adds 200 uA
+* and xrefsw makes the OTA pull up, so ngate charges within the early window.
+xrepn rtop ngate rx rx sky130_fd_pr__nfet_01v8_lvt w=35 l=0.15 nf=14 ad=5.075 as=5.8 pd=39.06 ps=44.64  $ 14 of the 56 input nfet fingers
+xrepp rbot vss rx rx sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ 5 of the 20 input pfet fingers
+xreprt1 vdd rtap1 vss sky130_fd_pr__res_high_po_2p85 l=9  $ four top load units in series, 4.6 kohm
+xreprt2 rtap1 rtap2 vss sky130_fd_pr__res_high_po_2p85 l=9
+xreprt3 rtap2 rtap3 vss sky130_fd_pr__res_high_po_2p85 l=9
+xreprt4 rtap3 rtop vss sky130_fd_pr__res_high_po_2p85 l=9
+xreprb rbot vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ one of the four bottom load units, 386 ohm
+xrepst ngate earlyb rtop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ start-up diode connection
+xrepboostsw rboost earlyb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ above the source, so neither device idles at zero drain voltage
+xrepboost ngate pbias rboost vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=5 m=5  $ 200 uA start-up charge
+xrefsw vref early vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* REPLICA REFERENCE
+xrefr1 vdd vref1 vss sky130_fd_pr__res_high_po_2p85 l=9  $ twelve top load units in series
+xrefr2 vref1 vref2 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr3 vref2 vref3 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr4 vref3 vref4 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr5 vref4 vref5 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr6 vref5 vref6 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr7 vref6 vref7 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr8 vref7 vref8 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr9 vref8 vref9 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr10 vref9 vref10 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr11 vref10 vref11 vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefr12 vref11 vref vss sky130_fd_pr__res_high_po_2p85 l=9
+xrefcas vref ncas refx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode finger copy
+xrefcopy refx ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet gm finger copy
+
+* REPLICA OTA
+* The 1.55 kohm of the two crossed-gate resistors hides most of the ngate capacitance above
+* about 20 MHz. The OTA reads the replica load three units down, not at the drain, to keep the
+* loop gain there below one, and so that its input pair keeps headroom at 1.62 V.
+xotatail otas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10  $ 100 uA, sets the slew of ngate after early
+xotaref ngate vref otas vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xotarep otad rtap3 otas vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xotadiode otad otad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=4 m=4
+xotaout ngate otad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=4 m=4  $ wide and weakly inverted, ngate sits 0.14 V under the supply at ss_cold
 
 * GM-STAGE CURRENT REFERENCE
 * The gm-stage current is the gate-source difference of one and eight units over a poly
@@ -143,7 +121,7 @@ xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ about 0.3 V left acr
 * node carries the opposite of the Miller current of Cgd.
 xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82  $ 0.75 mA per side, wide for gm over current and a low gate drive at ss_cold
 xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  $ takes about a fifth of the input conductance
-xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=6  $ about 830 ohm
+xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=9  $ 1.15 kohm
 xstopp topp earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ start-up bypass, about 300 ohm, narrow to keep the top node small
 xrbotp1 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25  $ four units, 97 ohm, keep the input pfet saturated at ff_hot
 xrbotp2 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
@@ -170,7 +148,7 @@ xgnp1 ndp ngp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=
 * CORE N SIDE
 xinn topn gnn rfn rfn sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82
 xipn botn vss rfn rfn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=6
+xrtopn vdd topn vss sky130_fd_pr__res_high_po_2p85 l=9
 xstopn topn earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrbotn1 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn2 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
