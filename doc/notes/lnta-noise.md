@@ -30,7 +30,9 @@ The start-up fixes (see the note on LNTA start-up) cost about 0.2 dB. The noise 
 
 ## What is left
 
-The 4.5 dB at ff_hot is not reached. Device noise scales with absolute temperature while the source stays at 290 K, so ff_hot costs about 1.3 times the excess noise of tt, and the gm falls there (see the note on the LNTA gm spread), which raises the share of the gm-stage. The input-pair floor alone is then about 3.5 dB at ff_hot. The noise-cancelling core of the reference thesis (Madadi, "Fully Integrated SAW-Less Discrete-Time Superheterodyne Receiver", section 3.1.4) cancels the input pair, but its gm-stage term 2γ/(gm,tot RS) is about 1.6 at 40 mS per side with this γ, which is worse. Either the 40 mS per side goes up (the thesis needs 100 to 200 mS), or the 4.5 dB budget is moved.
+The 4.5 dB at ff_hot is not reached. Device noise scales with absolute temperature while the source stays at 290 K, so ff_hot costs about 1.3 times the excess noise of tt, and the gm falls there (see the note on the LNTA gm spread), which raises the share of the gm-stage. The input-pair floor alone is then about 3.5 dB at ff_hot.
+
+The noise-cancelling core of the reference thesis (Madadi, "Fully Integrated SAW-Less Discrete-Time Superheterodyne Receiver", section 3.1.4) gives NF = 1 + γ/(4(1+A)) + 2γ/(gm,tot RS), where gm,tot is the gain from the input voltage to the output current of one side, the quantity our testbench prints as gm. Its input pair and the first follower devices cancel, the second term is the one core device left (about 0.25 γ at A = 1) and the third is the whole gm-stage. An earlier version of this note set that third term against our input pair alone and called the thesis core worse. Like for like, at our 46.7 mS and γ near 2 at ff_hot, the thesis core would give an excess noise factor of about 0.25 + 1.7 = 1.95, against 2.69 for our LNTA alone (5.67 dB, attempt 7 below), of which the input nfets are 1.65. The core that cancels would therefore be about 0.7 of noise factor better at the same gm, and the back end, which falls with gm,tot squared, would be the same for both. Its price is the gm-stage, which must deliver gm,tot itself with no voltage gain ahead of it (the thesis runs 5 mA there against 1.5 mA in the core), so a few mA per side more than our gm-stage.
 
 ## Recorded attempts on the noise row
 
@@ -127,3 +129,52 @@ The LNTA figures come from the lnta testbench (schematic, run build/l6_h) and th
 At the seven crossed corners the lnta testbench with step H reads much as attempt 4 does (run build/lx6_h). The NF alone is 0.1 dB lower, and the input pfet at fs_hot (44.2 mV into triode) and the replica source at ff_hot_rc_high (0.2 mV) still leave saturation. The output resistance at ff_low_supply falls from 29.0 kohm (attempt 4, scratch run build/scr/l6/orig_x) to 25.4 kohm, and the gm there is 33.6 mS.
 
 The noise row still misses at ff_hot, now by 0.13 dB. The gm at tt (53.8 mS) stays above 46 mS, as in attempt 4, and the input capacitance at ff_hot stays above 0.4 pF.
+
+### Attempt 7
+
+Attempt 7 was aimed at 6.5 dB at ff_hot through the gm that reaches the output, because stages 2 to 4 with their kT/C gave 28% of the output noise at ff_hot_rc_high and that share falls with the square of the LNTA gm. Two levers were proposed, unloading the top node by shrinking the Miller-cancel MIMs (xcnep, xcnen) and giving the gm-stage about 30% more current. It was made together with the new replica (see the note on the LNTA core replica). The steps below are scratch copies of ip/lnta.spice at ff_hot, each as the one before unless stated (lnta testbench, schematic, runs build/q_* and build/r*_l_*, chain estimates from the noise bench with the extracted sampler in scratch copies build/scr/tree_*).
+
+| step | NF alone | gm per side | return loss | Rout | chain estimate |
+|---|---|---|---|---|---|
+| design at 014be14 | 5.86 dB | 43.8 mS | 23.0 dB | 31.2 kohm | 7.15 dB |
+| new replica, gm-stage reference at 20 units instead of 15 (+33%) (C) | 5.82 dB | 45.1 mS | 23.0 dB | 17.0 kohm | |
+| as C, Miller-cancel MIMs removed | 5.84 dB | 37.8 mS | 14.6 dB | 17.0 kohm | |
+| as C, nfet cascode bias resistor (xncres) 15.0 kohm instead of 11.7 kohm, more drain room for the nfet gm fingers (E) | 5.75 dB | 51.4 mS | 23.2 dB | 18.3 kohm | |
+| as E, Miller-cancel MIMs 0.09 pF | 5.74 dB | 47.7 mS | 17.9 dB | | |
+| as E, Miller-cancel MIMs 0.24 pF | 5.78 dB | 52.7 mS | 26.3 dB | | |
+| as E, top loads 0.98 kohm instead of 0.81 kohm | 5.63 dB | 54.0 mS | 23.0 dB | | |
+| as above, cascode biases that track the finger current (G) | 5.62 dB | 55.7 mS | 23.1 dB | 21.5 kohm | 6.49 dB |
+| as G, gm-stage reference back at 15 units, tracking biases scaled to it (K) | 5.74 dB | 45.6 mS | 23.1 dB | 32.0 kohm | 6.90 dB |
+| as K, top loads 1.15 kohm | 5.64 dB | 47.0 mS | 21.7 dB | 32.0 kohm | 6.72 dB |
+| as K, top loads 1.38 kohm | 5.56 dB | 47.6 mS | 19.3 dB | 32.0 kohm | 6.58 dB |
+
+Unloading the top node does not work here. The Miller-cancel MIM runs from the crossed gate of one side to the top node of the other, which swings in phase with that gate and about ten times larger, so its current drives the crossed gate further and raises the crossed-gate gain A. Removing it lowered gm by 16% and left the noise figure unchanged, and the input capacitance rose to 1.42 pF, which took the return loss to 14.6 dB at ff_hot and 15.5 dB at tt. The noise figure alone is flat within 0.08 dB from 0.09 to 0.31 pF, while gm rises with the MIM, so 0.18 pF is kept.
+
+The gm-stage current lever works for noise but breaks the output resistance at ff_hot. With 33% more current and the gm fingers given room to use it, the chain estimate reached 6.49 dB at ff_hot, but the output resistance fell to 21.5 kohm against the 30 kohm budget, because every device of the stage runs at lower ro and the nfet gm fingers (L=0.15) keep a gm ro of only 7.8. Longer or wider cascodes brought it to 28.3 kohm at best, with the pfet reference cascode (xgpcas) in triode. The variants without a device in triode reached 25.6 and 28.1 kohm with 60.2 and 64.0 fF of output capacitance against 60 fF (runs build/q_c4_ff_hot and build/q_vB_ff_hot). The lever is therefore not taken. At equal top loads (0.98 kohm) it is worth 0.41 dB of the chain estimate (6.49 against 6.90 dB).
+
+The top loads are the lever that is taken. They are now 1.15 kohm (res_high_po_2p85, l=9) instead of 0.81 kohm, which raises the gain to the gm-stage and lowers the load's own share. At 1.38 kohm the replica OTA and the return loss fail at ff_low_supply (12.7 dB, OTA tail 128 mV into triode). Widening the OTA input pair from 4 to 16 um raised that tail margin only to -6 mV, so the loads stay at 1.15 kohm and the pair at 16 um.
+
+The LNTA of attempt 7 is at commit f7f0109 (gm-stage as at 014be14, top loads 1.15 kohm, new replica). It gives (lnta testbench and noise bench, schematic LNTA, extracted sampler; runs build/q_f_*, build/q_fx_* and build/scr/tree_c1):
+
+| corner | NF alone | gm per side | return loss | Rout | Cout | power | chain estimate |
+|---|---|---|---|---|---|---|---|
+| tt | 4.63 dB | 55.5 mS | 38.1 dB | 48.0 kohm | 50 fF | 5.05 mW | 5.42 dB |
+| ss_cold | 3.87 dB | 47.2 mS | 23.2 dB | 66.7 kohm | 51 fF | | 4.70 dB |
+| ff_hot | 5.67 dB | 46.7 mS | 21.7 dB | 31.2 kohm | 48 fF | | 6.75 dB |
+| sf_cold | 3.90 dB | 51.5 mS | 33.2 dB | 51.7 kohm | 49 fF | | |
+| sf_hot | 5.75 dB | 45.9 mS | 26.1 dB | 43.4 kohm | 48 fF | | |
+| fs_cold | 3.60 dB | 61.9 mS | 39.7 dB | 50.3 kohm | 53 fF | | |
+| fs_hot | 5.45 dB | 50.9 mS | 26.9 dB | 42.8 kohm | 51 fF | | |
+| ff_low_supply | 5.88 dB | 35.9 mS | 19.0 dB | 25.4 kohm | 56 fF | | |
+| ss_cold_rc_low | 3.91 dB | 59.1 mS | 22.8 dB | 53.1 kohm | 52 fF | | |
+| ff_hot_rc_high | 5.63 dB | 41.4 mS | 16.9 dB | 40.5 kohm | 49 fF | | 7.57 dB |
+
+The noise row now holds at the three locked corners, with 0.25 dB to spare at ff_hot. The shares at ff_hot are source 21.1%, folded source 0.5%, LNTA 60.0%, stage-1 nodes and kT/C 6.9% and stages 2 to 4 with their kT/C 11.5%, against 19.3%, 0.6%, 58.7%, 8.0% and 13.4% at 014be14 (noise bench). In units of the source noise the LNTA is 2.84 and the back end 0.87, against 3.05 and 1.11. In the LNTA alone at ff_hot the input nfets give 1.65, the nfet gm fingers 0.29, the top loads 0.25, the pfet gm fingers 0.15, the input pfets 0.12 and the nfet gm gate resistors 0.08 (1.59, 0.37, 0.33, 0.19, 0.11 and 0.08 before).
+
+At ff_hot_rc_high the chain estimate stays at 7.57 dB (7.58 before), with the LNTA at 48.8% and stages 2 to 4 with their kT/C at 27.0%. The core current follows the gm-stage reference, which falls with the high sheet resistance, so the LNTA gm there is 41.4 mS against 44.1 mS before, and the larger top loads gain nothing there. The other hot crossed corners were not run on f7f0109 in the chain estimate.
+
+The start-up row fails at ss_cold with this LNTA (122.9 ns against 100 ns, see the note on the LNTA core replica), so attempt 7 is a first cut. What we would try next, in this order:
+
+- Settle the replica loop before start falls, so that the 27 mV overshoot of the stage-1 common mode near 110 ns goes.
+- Let the core current depend less on the sheet resistance, so that ff_hot_rc_high keeps the gm of ff_hot.
+- Take the +33% gm-stage current with a gm finger of higher gm ro, which the output resistance at ff_hot needs.
