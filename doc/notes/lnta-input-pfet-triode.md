@@ -24,4 +24,4 @@ The case stands in the pending list. A mend within the architecture must lower t
 
 ## With the true replica
 
-The replica is now a quarter of a core side, built from its own fingers and load units (see the note on the LNTA core replica), so the core current no longer drifts away from the replica at fs_hot. It fell there from 0.87 to 0.79 mA per side, and the input pfet is still 41.1 mV into triode, with its drain at 89 mV and 0.41 V of saturation voltage (lnta testbench, schematic, commit f7f0109, run build/q_fx_fs_hot). The current was therefore the smaller part of the miss. The replica pfet misses by the same amount, so the replica now shows the case as well. At ff_hot_rc_high the input pfet keeps 7.4 mV.
+The replica is now a quarter of a core side, built from its own fingers and load units (see the note on the LNTA core replica), so the core current no longer drifts away from the replica at fs_hot. It fell there from 0.87 to 0.79 mA per side, and the input pfet is still 41.1 mV into triode, with its drain at 85 mV and 0.41 V of saturation voltage (lnta testbench, schematic, commit f7f0109, run build/q_fx_fs_hot). The current was therefore the smaller part of the miss. The replica pfet misses by the same amount, so the replica now shows the case as well. At ff_hot_rc_high the input pfet keeps 7.4 mV.

@@ -171,10 +171,9 @@ The LNTA of attempt 7 is at commit f7f0109 (gm-stage as at 014be14, top loads 1.
 
 The noise row now holds at the three locked corners, with 0.25 dB to spare at ff_hot. The shares at ff_hot are source 21.1%, folded source 0.5%, LNTA 60.0%, stage-1 nodes and kT/C 6.9% and stages 2 to 4 with their kT/C 11.5%, against 19.3%, 0.6%, 58.7%, 8.0% and 13.4% at 014be14 (noise bench). In units of the source noise the LNTA is 2.84 and the back end 0.87, against 3.05 and 1.11. In the LNTA alone at ff_hot the input nfets give 1.65, the nfet gm fingers 0.29, the top loads 0.25, the pfet gm fingers 0.15, the input pfets 0.12 and the nfet gm gate resistors 0.08 (1.59, 0.37, 0.33, 0.19, 0.11 and 0.08 before).
 
-At ff_hot_rc_high the chain estimate stays at 7.57 dB (7.58 before), with the LNTA at 48.8% and stages 2 to 4 with their kT/C at 27.0%. The core current follows the gm-stage reference, which falls with the high sheet resistance, so the LNTA gm there is 41.4 mS against 44.1 mS before, and the larger top loads gain nothing there. The other hot crossed corners were not run on f7f0109 in the chain estimate.
+At ff_hot_rc_high the chain estimate stays at 7.57 dB (7.58 dB in the crossed-corner record at 15a32c3), with the LNTA at 48.8% and stages 2 to 4 with their kT/C at 27.0%. The core current follows the gm-stage reference, which falls with the high sheet resistance, so the LNTA gm there is 41.4 mS against 44.1 mS before, and the larger top loads gain nothing there. The other hot crossed corners improve: sf_hot 6.92 dB, fs_hot 6.62 dB and ff_low_supply 7.10 dB, against 7.22, 6.82 and 7.56 dB in that record, so ff_low_supply and ff_hot_rc_high still miss 7 dB (noise bench, build/scr/tree_c1).
 
-The start-up row fails at ss_cold with this LNTA (122.9 ns against 100 ns, see the note on the LNTA core replica), so attempt 7 is a first cut. What we would try next, in this order:
+The stage-1 common mode settles in 83.1 ns at ss_cold (startup testbench, see the note on the LNTA core replica), and the stage-1 centre of the sampler alone reads 40.39 MHz at tt (stage1 testbench). What we would try next, in this order:
 
-- Settle the replica loop before start falls, so that the 27 mV overshoot of the stage-1 common mode near 110 ns goes.
 - Let the core current depend less on the sheet resistance, so that ff_hot_rc_high keeps the gm of ff_hot.
 - Take the +33% gm-stage current with a gm finger of higher gm ro, which the output resistance at ff_hot needs.

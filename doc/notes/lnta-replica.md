@@ -42,4 +42,4 @@ The OTA leaves a systematic error of -3% at ss_cold and +5% at ff_hot against si
 
 ## Start-up
 
-The replica loop is slower than the old diode stack. A first version without the start-up boost and with a 4 um input pair left the stage-1 common mode unsettled at 215 ns at ss_cold (startup testbench, scratch copy build/scr/tree_k15r11). In an LNTA-alone start-up run the reference node was the cause: it needs ncas and the gm-stage reference, which settle tens of nanoseconds after ngate, and until then the OTA pulled ngate down. With the boost and the reference switch the stage-1 common mode settles in 122.9 ns at ss_cold and the levels end 12.0 mV from the operating point (startup testbench, extracted sampler, scratch copy build/scr/tree_s1b, which differs from f7f0109 only in the order of the boost switch and its mirror). It swings 27 mV high about 110 ns after the ramp, after start falls, and the row (100 ns) fails there.
+The replica loop is slower than the old diode stack. A first version without the start-up boost and with a 4 um input pair left the stage-1 common mode unsettled at 215 ns at ss_cold (startup testbench, scratch copy build/scr/tree_k15r11). In an LNTA-alone start-up run the reference node was the cause: it needs ncas and the gm-stage reference, which settle tens of nanoseconds after ngate, and until then the OTA pulled ngate down. With the boost and the reference switch the stage-1 common mode settles in 83.1 ns at ss_cold, every stage in 112.7 ns, and the levels end 12.6 mV from the operating point (startup testbench, extracted sampler, every other block schematic, commit f7f0109, run build/scr/tree_c1). That is 12 ns earlier than the 95.5 ns of the CI run at f73dba7. An earlier copy with the boost switch between the mirror and ngate, where the mirror idled at zero drain voltage, read 122.9 ns, with a 27 mV overshoot of the stage-1 common mode near 110 ns (scratch copy build/scr/tree_s1b), so the figure is sensitive to the start-up path and tt and ff_hot have not been run.

@@ -134,3 +134,7 @@ The startup testbench at the three corners, on the circuits of the merged dump-p
 | ff_hot | 47.8 ns | 70.5 ns | 8.7 mV |
 
 The row holds at every corner, with less than 3 ns to spare at ss_cold in that run. The stronger bottom drive of the LNTA (sixth noise attempt, see the note on LNTA noise) was merged after it, and the clean-clone CI run at f73dba7 (extracted sampler, every other block schematic) reads 57.9, 95.5 and 49.6 ns for the stage-1 common mode, 82.7, 112.6 and 70.5 ns for every stage and 8.1, 12.4 and 8.7 mV of op shift at tt, ss_cold and ff_hot, so 4.5 ns are left at ss_cold. Until about 110 ns after the ramp the stage-1 common mode sits 17 to 20 mV low there, while the top nodes and ibias creep towards their final levels, and the gm-cell release moves ibias by about 1.5 mV and brings it to its final level. The margin therefore rests on the release time of the gm-cells, which their timer capacitor sets.
+
+## True replica
+
+The replica that sets ngate is now a quarter of a core side closed by an OTA (see the note on the LNTA core replica). While early is high it is diode-connected and a 200 uA mirror charges ngate, which takes over the role of the old 400 uA replica source. The startup testbench at ss_cold reads 83.1 ns for the stage-1 common mode, 112.7 ns for every stage and 12.6 mV of op shift (extracted sampler, commit f7f0109). tt and ff_hot have not been run with it.
