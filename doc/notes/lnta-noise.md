@@ -173,7 +173,7 @@ The noise row now holds at the three locked corners, with 0.25 dB to spare at ff
 
 At ff_hot_rc_high the chain estimate stays at 7.57 dB (7.58 dB in the crossed-corner record at 15a32c3), with the LNTA at 48.8% and stages 2 to 4 with their kT/C at 27.0%. The core current follows the gm-stage reference, which falls with the high sheet resistance, so the LNTA gm there is 41.4 mS against 44.1 mS before, and the larger top loads gain nothing there. The other hot crossed corners improve: sf_hot 6.92 dB, fs_hot 6.62 dB and ff_low_supply 7.10 dB, against 7.22, 6.82 and 7.56 dB in that record, so ff_low_supply and ff_hot_rc_high still miss 7 dB (noise bench, build/scr/tree_c1).
 
-The stage-1 common mode settles in 83.1 ns at ss_cold (startup testbench, see the note on the LNTA core replica), and the stage-1 centre of the sampler alone reads 40.39 MHz at tt (stage1 testbench). What we would try next, in this order:
+The stage-1 common mode settles in 83.1 ns at ss_cold (startup testbench, see the note on the LNTA core replica), and the stage-1 centre of the sampler alone reads 40.39, 40.44 and 40.70 MHz at tt, ss_cold and ff_hot (stage1 testbench of signoff/sampler.toml, extracted sampler, commit f7f0109). What we would try next, in this order:
 
 - Let the core current depend less on the sheet resistance, so that ff_hot_rc_high keeps the gm of ff_hot.
 - Take the +33% gm-stage current with a gm finger of higher gm ro, which the output resistance at ff_hot needs.
