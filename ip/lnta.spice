@@ -119,7 +119,7 @@ xpcres vdd pcasx vss sky130_fd_pr__res_high_po_0p35 l=16  $ about 0.3 V left acr
 * effect would take the stack past 1.62 V. The pfet gate is tied to vss, not crossed, to keep
 * its gate capacitance off the input. A small MIM from the crossed gate to the opposite top
 * node carries the opposite of the Miller current of Cgd.
-xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82  $ 0.75 mA per side, wide for gm over current and a low gate drive at ss_cold
+xinp topp gnp rfp rfp sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=56 ad=20.3 as=21.025 pd=156.24 ps=161.82  $ about 0.66 mA per side at tt, wide for gm over current and a low gate drive at ss_cold
 xipp botp vss rfp rfp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38  $ takes about a fifth of the input conductance
 xrtopp vdd topp vss sky130_fd_pr__res_high_po_2p85 l=9  $ 1.15 kohm
 xstopp topp earlyb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ start-up bypass, about 300 ohm, narrow to keep the top node small
