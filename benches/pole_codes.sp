@@ -9,14 +9,15 @@ vsupply vdd 0 {vdd}
 xlnta rfp rfn lnp lnn ibias vdd 0 lnta
 xclock clkp clkn en ph1 ph2 ph3 ph4 vdd 0 clkgen
 xsampler lnp lnn ph1 ph2 ph3 ph4 bw1 bw0 s1ip s1qp s1in s1qn vdd 0 sampler
-xgmi2 s1ip s1in s2ip s2in ibias vdd 0 gmcell
-xgmq2 s1qp s1qn s2qp s2qn ibias vdd 0 gmcell
+xgmbias ibias gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmbias
+xgmi2 s1ip s1in s2ip s2in gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
+xgmq2 s1qp s1qn s2qp s2qn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 xbpf2 s2ip s2qp s2in s2qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf
-xgmi3 s2ip s2in s3ip s3in ibias vdd 0 gmcell
-xgmq3 s2qp s2qn s3qp s3qn ibias vdd 0 gmcell
+xgmi3 s2ip s2in s3ip s3in gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
+xgmq3 s2qp s2qn s3qp s3qn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 xbpf3 s3ip s3qp s3in s3qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf
-xgmi4 s3ip s3in s4ip s4in ibias vdd 0 gmcell
-xgmq4 s3qp s3qn s4qp s4qn ibias vdd 0 gmcell
+xgmi4 s3ip s3in s4ip s4in gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
+xgmq4 s3qp s3qn s4qp s4qn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 xbpf4 s4ip s4qp s4in s4qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf
 cwph1 ph1 0 100f
 cwph2 ph2 0 100f

@@ -2,6 +2,7 @@ Iniphase sampler alone, one charge impulse into stage 1
 .param vdd=1.8 frf=760e6 prf_dbm=-200 duty=0.5 ten=1n bw1=0 bw0=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/ip/lnta.spice
+.include $ROOT/ip/gmbias.spice
 .include $ROOT/ip/gmcell.spice
 .include $ROOT/benches/drive.inc
 vsupply vdd 0 {vdd}
@@ -24,8 +25,9 @@ rphase4 phase4 ph4 30
 * the top-level wiring
 xlnta rfp rfn lnp lnn ibias vdd 0 lnta
 xsampler lnp lnn ph1 ph2 ph3 ph4 bw1 bw0 s1ip s1qp s1in s1qn vdd 0 sampler
-xgmi2 s1ip s1in s2ip s2in ibias vdd 0 gmcell
-xgmq2 s1qp s1qn s2qp s2qn ibias vdd 0 gmcell
+xgmbias ibias gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmbias
+xgmi2 s1ip s1in s2ip s2in gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
+xgmq2 s1qp s1qn s2qp s2qn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 cs2ip s2ip 0 4p
 cs2qp s2qp 0 4p
 cs2in s2in 0 4p

@@ -23,8 +23,9 @@ vph4 ph4 0 0
 xsampler lnp lnn ph1 ph2 ph3 ph4 0 0 s1ip s1qp s1in s1qn vdd 0 sampler
 
 * STAGE-2 GM-CELLS AS THE LOAD
-xgmi2 s1ip s1in s2ip s2in ibias vdd 0 gmcell
-xgmq2 s1qp s1qn s2qp s2qn ibias vdd 0 gmcell
+xgmbias ibias gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmbias
+xgmi2 s1ip s1in s2ip s2in gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
+xgmq2 s1qp s1qn s2qp s2qn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 cholds2ip s2ip 0 1n
 cholds2qp s2qp 0 1n
 cholds2in s2in 0 1n

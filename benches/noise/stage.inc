@@ -17,8 +17,9 @@ vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 vph3 ph3 0 0
 vph4 ph4 0 0
-xgmi gip gin sip sin ibias vdd 0 gmcell
-xgmq gq gq sqp sqn ibias vdd 0 gmcell
+xgmbias ibias gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmbias
+xgmi gip gin sip sin gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
+xgmq gq gq sqp sqn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 xbpf sip sqp sin sqn ph1 ph2 ph3 ph4 0 0 0 csbpf
 vdrive drive 0 dc 0 ac 0
 xhold sip sqp sin sqn hip hqp hin hqn drive noise_hold
