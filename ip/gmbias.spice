@@ -32,8 +32,7 @@ xcdbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * GATE LINE BOOST
 * While lead is high a second replica at five times the current and the same density joins
 * each gate line, so the twelve coupling capacitors charge six times faster. Its current is cut
-* when lead falls, which steps only the replica lines vsp and vsn, and that step is over
-* before start releases the gates.
+* when lead falls, after the gates have been released.
 xbnbsource bnb vsp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
 xbnbswitch dnb leadb bnb vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ long, so it leaks little at 105 C
 xbnbjoin dnb leadb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ lvt pfet, the nfet gate line sits near 1.0 V at ss_cold
@@ -68,25 +67,27 @@ xrsdp vdd sdp vss sky130_fd_pr__res_high_po_1p41 l=71.72  $ 16.75 kohm, four tim
 xctp timerp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, about 20 ns
 
 * START LOGIC
-* Every gate is at least 0.5 um long, so that the idle halves leak little at 105 C.
-* lead is high until timern has fallen and timerp has risen. start follows it about 15 ns
-* later, through the slow rise of late, so the boost has left the lines before the gates
-* are released.
+* The gates are released when timern has fallen and timerp has risen. lead holds the boost
+* on the gate lines about 15 ns longer, so the gates keep the level of the boosted lines,
+* and the step of the boost leaving reaches only the lines. Every gate is at least 0.5 um
+* long, so that the idle halves leak little at 105 C.
 xinn readyn timern vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinp readyn timern vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnandp1 lead timerp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnandp2 lead readyn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnandn1 lead timerp stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnandp1 busy timerp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnandp2 busy readyn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnandn1 busy timerp stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnandn2 stack readyn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlbn leadb lead vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlbp leadb lead vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xldn late lead vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldp late lead vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, sets the delay to start
+xsbn startb busy vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbp startb busy vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsn start startb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp start startb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xldn late busy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldp late busy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, sets the delay to lead
 xcdelay late vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xsn start late vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp start late vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsbn startb start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbp startb start vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlbn lead late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlbp lead late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnn leadb lead vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnp leadb lead vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 * routes to the six gm-cells across stages 2 to 4
