@@ -31,18 +31,24 @@ xcdbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * GATE LINE BOOST
 * While lead is high a second replica at five times the current and the same density joins
-* each gate line, so the twelve coupling capacitors charge six times faster. Its current is cut
-* when lead falls, after the gates have been released.
-xbnbsource bnb vsp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
-xbnbswitch dnb leadb bnb vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ long, so it leaks little at 105 C
-xbnbjoin dnb leadb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ lvt pfet, the nfet gate line sits near 1.0 V at ss_cold
-xrbnb dnb vbn sbnb vss sky130_fd_pr__nfet_01v8_lvt w=45.6 l=0.3 ad=13.22 as=13.22 pd=91.78 ps=91.78
+* each gate line, so the twelve coupling capacitors charge six times faster. When lead falls,
+* after the gates have been released, the join switch takes the whole boost replica off the
+* line and its current sources are turned off at their gates. Cutting the current in series
+* instead moved the gate charge of the big boost devices onto the lines and kicked vsp, and
+* through the ibias units the LNTA.
+xbnbsource dnb bgn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
+xbnbon bgn lead vsp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt nfet, vsp sits 1 to 1.3 V below vdd
+xbnboff bgn lead vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbnb dnb dnb sbnb vss sky130_fd_pr__nfet_01v8_lvt w=45.6 l=0.3 ad=13.22 as=13.22 pd=91.78 ps=91.78
 xrsbnb sbnb vss vss sky130_fd_pr__res_high_po_1p41 l=1.64  $ 632 ohm, a fifth of xrsbn
-xbpbsink bpb vsn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
-xbpbswitch dpb lead bpb vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xbpbjoin dpb lead vbp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt nfet, the pfet gate line sits near 0.47 V at ss_cold
-xrbpb dpb vbp sbpb vdd sky130_fd_pr__pfet_01v8_lvt w=228.4 l=0.5 ad=66.24 as=66.24 pd=457.38 ps=457.38
+xbnbjoinp dnb leadb vbn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ lvt transmission gate, the line sits near mid-supply
+xbnbjoinn dnb lead vbn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbpbsink dpb bgp vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=40 m=40
+xbpbon bgp lead vsn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpboff bgp leadb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbpb dpb dpb sbpb vdd sky130_fd_pr__pfet_01v8_lvt w=228.4 l=0.5 ad=66.24 as=66.24 pd=457.38 ps=457.38
 xrsbpb vdd sbpb vss sky130_fd_pr__res_high_po_1p41 l=2.534  $ 838 ohm, a fifth of xrsbp
+xbpbjoin dpb lead vbp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt nfet alone, a pfet here leaks from the idle boost node at 105 C
 
 * CASCODE BIAS REPLICAS
 * The decoupling goes to the rail that keeps the cascodes on during the supply ramp.
