@@ -60,6 +60,9 @@ xrcp vcp vcp scp vdd sky130_fd_pr__pfet_01v8_lvt w=51.36 l=0.7 ad=14.89 as=14.89
 xrscp vdd scp vss sky130_fd_pr__res_high_po_0p69 l=22.81  $ 11.60 kohm at 60 uA, pfet cascode source 0.70 V below vdd
 xcdcn vcn vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcdcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The twelve pfet cascode gates couple vcp up with the supply ramp, and its 60 uA sink took
+* over 100 ns to pull it back at ss_cold while the pfet side starved. lead holds it at vss.
+xcpclamp vcp lead vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SETTLING DETECTORS
 * The gates are released once the nfet tail line, the last of the tail lines, and the pfet

@@ -4,4 +4,4 @@ With the inverter gates tied to the input history nodes, the gate sits at VM, wh
 
 The cause is the shared gate. The nfet and pfet Vgs at useful current density add up to more than VDD minus two tails whenever the gate is pinned at VM.
 
-We split the gates and couple each one to its input through a MIM capacitor (1 pF to the nfet, 1.5 pF to the pfet). A poly resistor (now 400 kohm, see the input-loss note) sets each gate from a replica, so the tail drains sit at a fixed I*R from the rail (about 0.25 V) and every device keeps about 0.1 V over its saturation voltage at ss_cold. With 400 kohm the high-pass corner is near 0.3 MHz, and the phase lost at 40 MHz is negligible.
+We split the gates and couple each one to its input through a MIM capacitor (1 pF to the nfet, 1.5 pF to the pfet). A poly resistor of 490 kohm (see the input-loss note) sets each gate from a replica in the shared bias block, so the tail drains sit at a fixed I*R from their rail (about 0.25 V on the nfet side and 0.34 V on the pfet side at tt). With 490 kohm the high-pass corner is near 0.3 MHz, and the phase lost at 40 MHz is negligible. The margins of every device at every corner are in the note on cascode headroom.

@@ -1,0 +1,44 @@
+# gm-cell cascode headroom
+
+## Estimate and the run that tested it
+
+The third design review estimated from the kit's resistor values that the nfet cascodes of the gm-cell kept only about 75 mV of drain-source voltage at ss_cold, and about 50 mV with a -50 dBm tone on the outputs. res_high_po_0p35 is 589.99 ohm plus 1112.41 ohm per um, so the cascode source resistors of the old cell were 55.7 and 73.6 kohm at tt, where their comments said 47 and 62 kohm, and the 400 kohm gate resistors were 490 kohm.
+
+No bench printed the margins, so we added them to the gmcell bench first. Two extra cells have their inputs at VM and their outputs held 35 mV per side off VM, one in each direction, which is about what a -50 dBm tone gives at the chain output (70 mV differential, more than the 50 mV that the block budget asks for). The bench prints the operating point of every device of both cells and of their bias, and `measure/gmcell.py` reports the least vds - vdsat of those that carry current as sat_margin_mv.
+
+On the circuits of commit 014be14 (gmcell bench, scratch copy with the print added, schematic) the estimate was not confirmed in detail:
+
+| corner | device | vds | vdsat | margin |
+|---|---|---|---|---|
+| ss_cold | nfet cascode, output 35 mV low | 0.155 V | 0.100 V | 55 mV |
+| ss_cold | pfet cascode, output 35 mV high | 0.367 V | 0.163 V | 204 mV |
+| ss_cold | pfet signal device | 0.211 V | 0.133 V | 79 mV |
+| ss_cold | ibias unit of the pfet cascode replica (xu3) | 0.137 V | 0.204 V | -67 mV |
+| sf_cold | xu3 | | | -63 mV |
+| ff_low_supply | pfet cascode, output 35 mV high | 0.283 V | 0.274 V | 9 mV |
+| ff_hot_rc_high | pfet cascode | | | 33 mV |
+
+The nfet cascode source sat at 0.50 V at ss_cold, not at the 0.65 V of the estimate, because its replica ran at 9.3 uA and the resistor is below its typical value at -40 C. The real misses were elsewhere. The chip ibias unit that fed the pfet cascode replica went into triode at the cold corners, because the pfet cascode gate sits near 0.14 V there and the unit needs 0.2 V. At 105 C and 1.62 V the hot lvt pfet cascode needs 0.27 V of saturation voltage, and it had 0.28 V.
+
+## Fix
+
+- Both cascodes are twice as wide (nfet 60 um, pfet 120 um), drawn as two fingers on one drain, so the output junction is unchanged. This lowers their saturation voltage at ff_low_supply by about 60 mV.
+- The nfet cascode source moved from 0.557 V to 0.537 V (tt), which gives the cascode 20 mV of the signal device's drop.
+- The pfet cascode source moved from 0.74 V to 0.70 V below vdd, which gives the cascode and the gate-line sink 40 mV of the pfet signal device's drop.
+- The cascode and gate-line sinks in the shared bias block are nfet units at half the tail density (W = 8, L = 1), so they need 0.08 V instead of the 0.2 V of a chip unit.
+- The degeneration resistors went from 689 and 1705 ohm to 745 and 1843 ohm, because the wider cascodes raised the gm by about 1% and ss_cold_rc_low sat at the top of the 15% window.
+
+Every resistor comment now gives the kit's value from rcon + rsheet * l.
+
+## Result
+
+The least margins over the ten corners, with the outputs held 35 mV off VM in both directions (gmcell bench, commit 90b8e56, schematic):
+
+| device | least margin | corner |
+|---|---|---|
+| gate-line and cascode sinks (gmbias) | see the table in the note on the shared bias | |
+| nfet cascode | | |
+| pfet cascode | | |
+| nfet signal device | | |
+| pfet signal device | | |
+| tails | | |
