@@ -114,7 +114,8 @@ The sign-off runs the pole bench at every code and the image bench at code 11 on
 | clkgen | `ip/clkgen.spice` | divide-by-two of the 1.6 GHz clock into four non-overlapping 25% phases |
 | sampler | `ip/sampler.spice` | eight-switch mixer and CS-BPF stage 1 with its common-mode inverters |
 | csbpf | `ip/csbpf.spice` | CS-BPF stages 2 to 4 |
-| gmcell | `ip/gmcell.spice` | inverter gm-cell between tail current sources, with output common-mode inverters |
+| gmbias | `ip/gmbias.spice` | one bias and start-up block for the six gm-cells: tail, gate and cascode bias lines from ibias, gate-line boost, start signals released once the lines carry their currents |
+| gmcell | `ip/gmcell.spice` | inverter gm-cell between tail current sources, with cascodes, gate bypass switches and output common-mode inverters |
 | iniphase | `ip/iniphase.spice` | top level |
 
 ## Layout
@@ -163,7 +164,7 @@ The benches are plain ngspice decks in `benches/`. The source is a 50 ohm genera
 | startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage |
 | noise | command bench (`model/noise_bench.py`): .noise and .ac of the LNTA loaded by the sampler, and of the gm-cell and CS-BPF stages, folded from the odd LO harmonics, with the kT/C of every share | noise figure estimate, the LNTA alone, the share of every block |
 | stage1 | the sampler alone (sampler configuration), driven by the LNTA and by phase sources with 80 ps edges through 30 ohm, loaded by the stage-2 gm-cells, one charge impulse | centre and radius of stage 1 |
-| lnta, gmcell | the blocks alone | transconductance, input and output conductance, power, and for the LNTA its noise figure alone and least saturation margin |
+| lnta, gmcell | the blocks alone | transconductance, input and output conductance, power and least saturation margin, for the LNTA its noise figure alone, and for the gm-cells with gmbias their start-up after a supply ramp and their input and output capacitance |
 
 The gain is referred to the available source voltage, the voltage that the source delivers into a matched 100 ohm port.
 

@@ -32,13 +32,21 @@ Every resistor comment now gives the kit's value from rcon + rsheet * l.
 
 ## Result
 
-The least margins over the ten corners, with the outputs held 35 mV off VM in both directions (gmcell bench, commit 90b8e56, schematic):
+The least vds - vdsat over every current-carrying device of the two held cells and of the bias, with the outputs 35 mV per side off VM in both directions (gmcell bench, schematic; before on the circuits of 014be14 with the print added, after at commit ad8d27b):
 
-| device | least margin | corner |
+| corner | before | after |
 |---|---|---|
-| gate-line and cascode sinks (gmbias) | see the table in the note on the shared bias | |
-| nfet cascode | | |
-| pfet cascode | | |
-| nfet signal device | | |
-| pfet signal device | | |
-| tails | | |
+| tt | 105.5 mV, nfet tail | 113.2 mV, nfet tail |
+| ss_cold | -66.5 mV, cascode replica unit | 28.2 mV, pfet cascode sink in gmbias |
+| ff_hot | 62.8 mV, nfet tail | 66.9 mV, nfet tail |
+| sf_cold | -63.1 mV, cascode replica unit | 40.3 mV, pfet cascode sink in gmbias |
+| sf_hot | 68.2 mV, nfet cascode | 91.7 mV, nfet cascode |
+| fs_cold | 36.4 mV, pfet cascode | 89.1 mV, pfet cascode |
+| fs_hot | 76.3 mV, pfet cascode | 97.1 mV, nfet tail |
+| ff_low_supply | 8.9 mV, pfet cascode | 60.0 mV, pfet cascode |
+| ss_cold_rc_low | 2.3 mV, cascode replica unit | 84.5 mV, pfet tail |
+| ff_hot_rc_high | 32.6 mV, pfet cascode | 61.1 mV, pfet cascode |
+
+Over the ten corners the cell devices keep at least 57.8 mV (nfet cascode, sf_cold), 60.0 mV (pfet cascode, ff_low_supply), 61.4 mV (nfet tail, ff_low_supply), 63.8 mV (pfet signal device, ff_low_supply), 83.7 mV (nfet signal device, ff_low_supply) and 84.5 mV (pfet tail, ss_cold_rc_low). The least margin of all, 28.2 mV, belongs to the sink of the pfet cascode line in gmbias at ss_cold, where that line sits at 0.11 V.
+
+The wider cascodes add their gate overlap to the outputs. The output capacitance per history node, taken at 40 MHz from the differential impedance less the 4 pF load, went from 124.5 to 144.2 fF at tt (135.2 to 154.6 fF at ss_cold, 117.9 to 137.0 fF at ff_hot), and the input capacitance from 156.8 to 153.6 fF at tt. The pole bench at tt (extracted sampler) fits stages 2 to 4 at 39.89, 39.95 and 40.26 MHz against 40.04, 40.11 and 40.43 MHz on the circuits of 014be14, so the CS-BPF trim sees about 0.16 MHz less.

@@ -22,6 +22,48 @@ While start is high, the bypass switches tie every signal gate to its line, so t
 
 The release follows the settling of the lines rather than a fixed time. One nfet tail unit on vtn discharges a 0.2 pF timer from vdd, and a quarter copy of the pfet gate replica, on its own resistor, charges a 0.4 pF timer. Each timer runs only once its line carries current. The gates are released when both have run, and lead takes the boost off the lines about 15 ns later, so the gates keep the boosted level and the step of the boost leaving reaches only the lines.
 
+## Results
+
+gmcell bench (commit ad8d27b, schematic). power is the cell alone, and power share adds a sixth of gmbias. Start-up is the time from the end of the supply ramp until the output common mode of a cell on a gmbias with five more cells stays within 10 mV, and release is the time from the end of the ramp until start falls.
+
+| corner | gm (mS) | rout (kohm) | cin (fF) | cout (fF) | power (mW) | power share (mW) | sat_margin_mv | release (ns) | start-up (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.388 | 219.7 | 153.6 | 144.2 | 0.616 | 0.852 | 113.2 | 64.4 | 73.9 |
+| ss_cold | 1.436 | 341.9 | 145.5 | 154.6 | 0.455 | 0.658 | 28.2 | 79.2 | 95.3 |
+| ff_hot | 1.306 | 137.3 | 164.5 | 137.0 | 0.825 | 1.093 | 66.9 | 54.2 | 83.0 |
+| sf_cold | 1.511 | 308.8 | 144.1 | 143.0 | 0.453 | 0.655 | 40.3 | 75.1 | 84.2 |
+| sf_hot | 1.267 | 197.8 | 154.6 | 144.8 | 0.746 | 1.012 | 91.7 | 60.9 | 71.2 |
+| fs_cold | 1.505 | 235.8 | 153.2 | 148.6 | 0.496 | 0.702 | 89.1 | 70.0 | 81.7 |
+| fs_hot | 1.247 | 136.0 | 164.0 | 149.0 | 0.808 | 1.074 | 97.1 | 57.6 | 104.5 |
+| ff_low_supply | 1.277 | 145.1 | 166.6 | 158.5 | 0.550 | 0.762 | 60.0 | 55.1 | 95.3 |
+| ss_cold_rc_low | 1.595 | 334.4 | 148.1 | 139.8 | 0.449 | 0.653 | 84.5 | 70.0 | 88.5 |
+| ff_hot_rc_high | 1.214 | 133.3 | 158.0 | 159.6 | 0.834 | 1.100 | 61.1 | 62.2 | 67.1 |
+
+At ff_low_supply the output common mode used to settle 440.8 ns after the ramp, because the fixed timer released the gates before the bias lines had settled (make crossed at 15a32c3). It now settles in 95.3 ns. gmbias draws 1.42 mW at tt, so the six cells and their bias take 5.11 mW, against 5.61 mW for six cells with their own bias (0.935 mW each, gmcell bench on the circuits of 014be14). The six cells and gmbias have 218 MOSFET instance lines where the six cells had 378.
+
+## Chain start-up
+
+startup bench (schematic with the extracted sampler):
+
+| corner | commit | stage-1 common mode | every stage | op shift |
+|---|---|---|---|---|
+| tt | ad8d27b | 27.1 ns | 71.0 ns | 1.2 mV |
+| ss_cold | ad8d27b | 106.0 ns | 106.0 ns | 13.2 mV |
+| ff_hot | ad8d27b | 24.3 ns | 74.9 ns | 3.1 mV |
+
+On the circuits of 014be14 the clean-clone run read 57.9, 95.5 and 49.6 ns for the stage-1 common mode. It is faster now at tt and ff_hot, but the row of 100 ns fails at ss_cold by 6 ns.
+
+We traced the ss_cold case on scratch copies of the startup deck at ss_cold (schematic, extracted sampler):
+
+| deck | stage-1 common mode |
+|---|---|
+| circuits of 014be14 | 95.5 ns |
+| the same, with the gm-cells on a bias master of their own instead of the chip ibias | 104.5 ns |
+| commit 370ef4c | 106.3 ns |
+| the same, with the stage-2 gm-cells never bypassed | 104.1 ns |
+
+In every deck but the first, the stage-1 common mode sits 10 to 17 mV below its final level between 90 and 105 ns after the ramp, while the LNTA top nodes recover from the release of the LNTA start-up bypass (about 72 ns after the ramp). With the old cells on the chip ibias, ibias sat 1 mV low until the old gm-cell release stepped it up by about 1.8 mV about 85 ns after the ramp, and that step lifted the stage-1 common mode out of its dip early. The old figure of 95.5 ns therefore rested on that step. gmbias keeps ibias within 0.1 mV of its final level from 40 ns after the ramp on, and the bypassed stage-2 gates cost about 2 ns more (106.3 against 104.1 ns). The row stands in the pending list until the LNTA settles faster at ss_cold.
+
 ## Failures on the way
 
 - With the boost current sources of the pfet gate line behind a pfet switch, the switch passed only about 110 uA, and the boosted level sat 98 mV above the base level (operating point, tt). The switch is an nfet now.
