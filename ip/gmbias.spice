@@ -53,11 +53,11 @@ xbpbjoin dpb lead vbp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.6
 * CASCODE BIAS REPLICAS
 * The decoupling goes to the rail that keeps the cascodes on during the supply ramp.
 xcnsource vcn vsp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
-xrcn vcn vcn scn vss sky130_fd_pr__nfet_01v8_lvt w=25.68 l=0.5 ad=7.45 as=7.45 pd=51.94 ps=51.94
-xrscn scn vss vss sky130_fd_pr__res_high_po_0p69 l=17.42  $ 8.95 kohm at 60 uA, nfet cascode source 0.54 V
+xrcn vcn vcn scn vss sky130_fd_pr__nfet_01v8_lvt w=12.84 l=0.5 ad=3.72 as=3.72 pd=26.26 ps=26.26
+xrscn scn vss vss sky130_fd_pr__res_high_po_0p69 l=16.91  $ 8.70 kohm at 60 uA, nfet cascode source 0.52 V
 xcpsink vcp vsn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
-xrcp vcp vcp scp vdd sky130_fd_pr__pfet_01v8_lvt w=51.36 l=0.7 ad=14.89 as=14.89 pd=103.30 ps=103.30
-xrscp vdd scp vss sky130_fd_pr__res_high_po_0p69 l=22.81  $ 11.60 kohm at 60 uA, pfet cascode source 0.70 V below vdd
+xrcp vcp vcp scp vdd sky130_fd_pr__pfet_01v8_lvt w=38.52 l=0.7 ad=11.17 as=11.17 pd=77.62 ps=77.62
+xrscp vdd scp vss sky130_fd_pr__res_high_po_0p69 l=22.31  $ 11.35 kohm at 60 uA, pfet cascode source 0.68 V below vdd
 xcdcn vcn vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcdcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The twelve pfet cascode gates couple vcp up with the supply ramp, and its 60 uA sink took

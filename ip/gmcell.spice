@@ -17,8 +17,8 @@ xtna sna vtn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=6
 xtpa spa vtp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 xmna cna gna sna vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.7 mS before degeneration
 xmpa cpa gpa spa vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 1.35 mS before degeneration
-xkna outn vcn cna vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16 $ two fingers on one drain, wide for a low saturation voltage at 1.62 V and 105 C without more output junction
-xkpa outn vcp cpa vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.7 nf=2 ad=17.4 as=34.8 pd=120.58 ps=241.16
+xkna outn vcn cna vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cascodes set the output resistance
+xkpa outn vcp cpa vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.7 nf=2 ad=13.05 as=26.1 pd=90.58 ps=181.16 $ 1.5 times wider for its saturation voltage at 1.62 V and 105 C, on one inner drain so the output keeps its capacitance
 
 * SIGNAL PATH B, INN TO OUTP
 xcnb inn gnb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -33,8 +33,8 @@ xtnb snb vtn vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=14 ad=8.12 as=9.28 pd=6
 xtpb spb vtp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 xmnb cnb gnb snb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpb cpb gpb spb vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xknb outp vcn cnb vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
-xkpb outp vcp cpb vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.7 nf=2 ad=17.4 as=34.8 pd=120.58 ps=241.16
+xknb outp vcn cnb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xkpb outp vcp cpb vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.7 nf=2 ad=13.05 as=26.1 pd=90.58 ps=181.16
 
 * DEGENERATION
 * The resistors between the split tails pull the gm towards 2/R. Their

@@ -43,13 +43,15 @@ At ff_low_supply the output common mode used to settle 440.8 ns after the ramp, 
 
 ## Chain start-up
 
-startup bench (schematic with the extracted sampler):
+startup bench (schematic with the extracted sampler; the last two rows through the crossed-corner configuration):
 
 | corner | commit | stage-1 common mode | every stage | op shift |
 |---|---|---|---|---|
 | tt | ad8d27b | 27.1 ns | 71.0 ns | 1.2 mV |
 | ss_cold | ad8d27b | 106.0 ns | 106.0 ns | 13.2 mV |
 | ff_hot | ad8d27b | 24.3 ns | 74.9 ns | 3.1 mV |
+| ff_low_supply | ad8d27b | 62.6 ns | 79.1 ns | 6.0 mV |
+| ss_cold_rc_low | ad8d27b | 87.4 ns | 95.8 ns | 27.6 mV |
 
 On the circuits of 014be14 the clean-clone run read 57.9, 95.5 and 49.6 ns for the stage-1 common mode. It is faster now at tt and ff_hot, but the row of 100 ns fails at ss_cold by 6 ns.
 
