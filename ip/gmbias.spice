@@ -77,7 +77,7 @@ xctp timerp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, about 20 ns
 
 * START LOGIC
 * The gates are released when timern has fallen and timerp has risen. lead holds the boost
-* on the gate lines about 15 ns longer, so the gates keep the level of the boosted lines,
+* on the gate lines 7 to 22 ns longer, so the gates keep the level of the boosted lines,
 * and the step of the boost leaving reaches only the lines. Every gate is at least 0.5 um
 * long, so that the idle halves leak little at 105 C.
 xinn readyn timern vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

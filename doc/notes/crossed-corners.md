@@ -85,4 +85,4 @@ The clock starts within 1.03 to 1.22 LO cycles everywhere, and every pole radius
 - The noise estimate misses 7 dB at sf_hot, ff_low_supply and ff_hot_rc_high, with the noise_figure row.
 - The LNTA input pfet is 44 mV into triode at fs_hot and the replica source 0.2 mV at ff_hot_rc_high (see the note on the input pfet in triode), and the LNTA gm is 33.6 mS at ff_low_supply.
 - The sampler alone fits 42.78 MHz at ss_cold_rc_low.
-- New in this run: the gmcell testbench at ff_low_supply settles its output common mode 440.8 ns after the ramp, against 119.9 ns in the run at 241ccad. The gm-cell timer went from 0.9 to 0.6 pF so that the release is over before the stage-1 deadline at ss_cold (see the note on the gm-cell boost release). At ff, 1.62 V and 105 C that release comes before the gate bias lines have settled, and the gates then follow through their 490 kohm resistors. With 0.9 pF and everything else as in the design, the same testbench reads 114.7 ns there, and a less skewed lead inverter (421.9 ns) or the boost replicas left on the lines until start falls (460.7 ns) do not mend it (scratch copies, gmcell testbench at ff_low_supply). No single timer capacitor served both corners in our runs (0.7 pF already misses the stage-1 row at ss_cold by 0.5 ns), so the release must follow the settling of the bias lines rather than a fixed time. The chain startup testbench has not been run at ff_low_supply. The shared gm-cell bias block now releases the gates once its lines carry their currents, and the gmcell testbench at ff_low_supply settles in 95.3 ns (commit ad8d27b, see the note on the shared gm-cell bias).
+- New in this run: the gmcell testbench at ff_low_supply settles its output common mode 440.8 ns after the ramp, against 119.9 ns in the run at 241ccad. The gm-cell timer went from 0.9 to 0.6 pF so that the release is over before the stage-1 deadline at ss_cold (see the note on the gm-cell boost release). At ff, 1.62 V and 105 C that release comes before the gate bias lines have settled, and the gates then follow through their 490 kohm resistors. With 0.9 pF and everything else as in the design, the same testbench reads 114.7 ns there, and a less skewed lead inverter (421.9 ns) or the boost replicas left on the lines until start falls (460.7 ns) do not mend it (scratch copies, gmcell testbench at ff_low_supply). No single timer capacitor served both corners in our runs (0.7 pF already misses the stage-1 row at ss_cold by 0.5 ns), so the release must follow the settling of the bias lines rather than a fixed time. The chain startup testbench had not been run at ff_low_supply. The shared gm-cell bias block now releases the gates once its lines carry their currents. The gmcell testbench at ff_low_supply then settles in 89.9 ns (commit 332ef83), and the chain startup testbench there settles the stage-1 common mode in 62.6 ns and every stage in 79.1 ns (commit ad8d27b, see the note on the shared gm-cell bias).

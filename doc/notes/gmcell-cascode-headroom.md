@@ -22,31 +22,39 @@ The nfet cascode source sat at 0.50 V at ss_cold, not at the 0.65 V of the estim
 
 ## Fix
 
-- Both cascodes are twice as wide (nfet 60 um, pfet 120 um), drawn as two fingers on one drain, so the output junction is unchanged. This lowers their saturation voltage at ff_low_supply by about 60 mV.
-- The nfet cascode source moved from 0.557 V to 0.537 V (tt), which gives the cascode 20 mV of the signal device's drop.
-- The pfet cascode source moved from 0.74 V to 0.70 V below vdd, which gives the cascode and the gate-line sink 40 mV of the pfet signal device's drop.
+- The pfet cascode is 1.5 times wider (90 um), drawn as two fingers on one inner drain, so its drain junction on the output shrinks while its gate overlap grows. This lowers its saturation voltage at ff_low_supply by about 40 mV.
+- The pfet cascode source moved from 0.74 V to 0.68 V below vdd (tt), which gives the cascode and the sink of the pfet cascode line about 55 mV of the pfet signal device's drop.
+- The nfet cascode source moved from 0.557 V to 0.522 V (tt), which gives the cascode 35 mV of the nfet signal device's drop.
 - The cascode and gate-line sinks in the shared bias block are nfet units at half the tail density (W = 8, L = 1), so they need 0.08 V instead of the 0.2 V of a chip unit.
-- The degeneration resistors went from 689 and 1705 ohm to 745 and 1843 ohm, because the wider cascodes raised the gm by about 1% and ss_cold_rc_low sat at the top of the 15% window.
+- The degeneration resistors went from 689 and 1705 ohm to 745 and 1843 ohm, because ss_cold_rc_low sat at the top of the 15% gm window.
+
+A first try widened both cascodes twice, on one inner drain. It kept every cell device 57.8 mV or more from triode, but the gate overlap added about 20 fF to each history node (144.2 against 124.5 fF at tt, gmcell bench at ad8d27b), and the pole bench at tt moved stages 2 to 4 down by about 0.16 MHz. The nfet cascode did not need the width, and 90 um of pfet cascode is enough.
 
 Every resistor comment now gives the kit's value from rcon + rsheet * l.
 
 ## Result
 
-The least vds - vdsat over every current-carrying device of the two held cells and of the bias, with the outputs 35 mV per side off VM in both directions (gmcell bench, schematic; before on the circuits of 014be14 with the print added, after at commit ad8d27b):
+The least vds - vdsat over every current-carrying device of the two held cells and of the bias, with the outputs 35 mV per side off VM in both directions (gmcell bench, schematic; before on the circuits of 014be14 with the print added, after at commit 332ef83):
 
 | corner | before | after |
 |---|---|---|
-| tt | 105.5 mV, nfet tail | 113.2 mV, nfet tail |
-| ss_cold | -66.5 mV, cascode replica unit | 28.2 mV, pfet cascode sink in gmbias |
-| ff_hot | 62.8 mV, nfet tail | 66.9 mV, nfet tail |
-| sf_cold | -63.1 mV, cascode replica unit | 40.3 mV, pfet cascode sink in gmbias |
-| sf_hot | 68.2 mV, nfet cascode | 91.7 mV, nfet cascode |
-| fs_cold | 36.4 mV, pfet cascode | 89.1 mV, pfet cascode |
-| fs_hot | 76.3 mV, pfet cascode | 97.1 mV, nfet tail |
-| ff_low_supply | 8.9 mV, pfet cascode | 60.0 mV, pfet cascode |
-| ss_cold_rc_low | 2.3 mV, cascode replica unit | 84.5 mV, pfet tail |
-| ff_hot_rc_high | 32.6 mV, pfet cascode | 61.1 mV, pfet cascode |
+| tt | 105.5 mV, nfet tail | 112.7 mV, nfet tail |
+| ss_cold | -66.5 mV, cascode replica unit | 25.5 mV, pfet cascode sink in gmbias |
+| ff_hot | 62.8 mV, nfet tail | 66.2 mV, nfet tail |
+| sf_cold | -63.1 mV, cascode replica unit | 36.4 mV, pfet cascode sink in gmbias |
+| sf_hot | 68.2 mV, nfet cascode | 73.3 mV, nfet cascode |
+| fs_cold | 36.4 mV, pfet cascode | 84.1 mV, pfet cascode |
+| fs_hot | 76.3 mV, pfet cascode | 89.2 mV, pfet cascode |
+| ff_low_supply | 8.9 mV, pfet cascode | 48.6 mV, pfet cascode |
+| ss_cold_rc_low | 2.3 mV, cascode replica unit | 83.7 mV, pfet tail |
+| ff_hot_rc_high | 32.6 mV, pfet cascode | 54.3 mV, pfet cascode |
 
-Over the ten corners the cell devices keep at least 57.8 mV (nfet cascode, sf_cold), 60.0 mV (pfet cascode, ff_low_supply), 61.4 mV (nfet tail, ff_low_supply), 63.8 mV (pfet signal device, ff_low_supply), 83.7 mV (nfet signal device, ff_low_supply) and 84.5 mV (pfet tail, ss_cold_rc_low). The least margin of all, 28.2 mV, belongs to the sink of the pfet cascode line in gmbias at ss_cold, where that line sits at 0.11 V.
+Over the ten corners the cell devices keep at least 48.6 mV (pfet cascode, ff_low_supply), 49.4 mV (pfet signal device, ff_low_supply), 50.2 mV (nfet cascode, sf_cold), 60.7 mV (nfet tail, ff_low_supply), 69.8 mV (nfet signal device, ff_low_supply) and 83.7 mV (pfet tail, ss_cold_rc_low). The least margin of all, 25.5 mV, belongs to the sink of the pfet cascode line in gmbias at ss_cold, where that line sits near 0.1 V.
 
-The wider cascodes add their gate overlap to the outputs. The output capacitance per history node, taken at 40 MHz from the differential impedance less the 4 pF load, went from 124.5 to 144.2 fF at tt (135.2 to 154.6 fF at ss_cold, 117.9 to 137.0 fF at ff_hot), and the input capacitance from 156.8 to 153.6 fF at tt. The pole bench at tt (extracted sampler) fits stages 2 to 4 at 39.89, 39.95 and 40.26 MHz against 40.04, 40.11 and 40.43 MHz on the circuits of 014be14, so the CS-BPF trim sees about 0.16 MHz less.
+The capacitances that the CS-BPF trim sees stay close to what they were (gmcell bench at 40 MHz; the output capacitance per history node from the differential impedance less the 4 pF load):
+
+| corner | input before | input after | output before | output after |
+|---|---|---|---|---|
+| tt | 156.8 fF | 154.9 fF | 124.5 fF | 122.9 fF |
+| ss_cold | 150.7 fF | 146.7 fF | 135.2 fF | 128.5 fF |
+| ff_hot | 168.4 fF | 166.3 fF | 117.9 fF | 117.5 fF |
