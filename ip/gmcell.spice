@@ -38,8 +38,8 @@ xkpb outp vcp cpb vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.7 nf=2 ad=13.05 as=26
 
 * DEGENERATION
 * The resistors between the split tails pull the gm towards 2/R. Their
-* corner runs against the mobility spread, so gm holds to about 5% where
-* the bare devices move by 15 to 20%.
+* corner runs against the mobility spread, so gm holds within 7% at ss_cold
+* and ff_hot, where the bare devices move by 15 to 20%.
 xrdn sna snb vss sky130_fd_pr__res_high_po_5p73 l=11.99 $ 745 ohm
 xrdp spa spb vss sky130_fd_pr__res_high_po_5p73 l=31.44 $ 1843 ohm
 

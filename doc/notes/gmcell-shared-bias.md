@@ -68,6 +68,10 @@ We traced the ss_cold case on scratch copies of the startup deck at ss_cold (sch
 
 In every deck but the first, the stage-1 common mode sits 10 to 17 mV below its final level between 90 and 105 ns after the ramp, while the LNTA top nodes recover from the release of the LNTA start-up bypass (about 72 ns after the ramp). With the old cells on the chip ibias, ibias sat 1 mV low until the old gm-cell release stepped it up by about 1.8 mV about 85 ns after the ramp, and that step lifted the stage-1 common mode out of its dip early. The old figure of 95.5 ns therefore rested on that step. gmbias keeps ibias within 0.1 mV of its final level from 40 ns after the ramp on, and the bypassed stage-2 gates cost about 2 ns more (106.3 against 104.1 ns). The row stands in the pending list until the LNTA settles faster at ss_cold.
 
+## Limit
+
+The release looks at the bias lines, not at the inputs. The bench cell whose input common mode swings by up to 0.9 V between 25 and 130 ns after the start of the ramp is released while its input is still moving, and its gates then carry the rest of the swing and recover through 490 kohm. Its output common mode settles 484 ns after the end of the swing at tt, 567 ns at ss_cold and 736 ns at ff_hot (gmcell bench at 332ef83), against 231, 570 and 5 ns on the circuits of 014be14, whose fixed timer happened to release at other points of the swing. In the chain the inputs of the gm-cells are history nodes that settle before the release at every corner we ran.
+
 ## Failures on the way
 
 - With the boost current sources of the pfet gate line behind a pfet switch, the switch passed only about 110 uA, and the boosted level sat 98 mV above the base level (operating point, tt). The switch is an nfet now.
