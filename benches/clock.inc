@@ -28,15 +28,15 @@ cvm vm 0 100p
 
 * PHASE LINE LOADS
 * The mixer and all four CS-BPF stages as drawn in the chain, with their nodes held at VM,
-* plus the 100 fF of phase wiring of the top level
+* plus the clock trunk of the top level
 xsampler vm vm ph1 ph2 ph3 ph4 0 0 s1ip s1qp s1in s1qn vdd 0 sampler
 xbpf2 vm vm vm vm ph1 ph2 ph3 ph4 0 0 0 csbpf
 xbpf3 vm vm vm vm ph1 ph2 ph3 ph4 0 0 0 csbpf
 xbpf4 vm vm vm vm ph1 ph2 ph3 ph4 0 0 0 csbpf
-cwire1 ph1 0 100f
-cwire2 ph2 0 100f
-cwire3 ph3 0 100f
-cwire4 ph4 0 100f
+cwire1 ph1 0 110f
+cwire2 ph2 0 110f
+cwire3 ph3 0 110f
+cwire4 ph4 0 110f
 
 * LOCKED START STATE
 * Every run begins from both I rails low and both Q rails high, the state that locks a divider

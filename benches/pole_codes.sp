@@ -18,10 +18,10 @@ xbpf3 s3ip s3qp s3in s3qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf
 xgmi4 s3ip s3in s4ip s4in ibias vdd 0 gmcell
 xgmq4 s3qp s3qn s4qp s4qn ibias vdd 0 gmcell
 xbpf4 s4ip s4qp s4in s4qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf
-cwph1 ph1 0 100f
-cwph2 ph2 0 100f
-cwph3 ph3 0 100f
-cwph4 ph4 0 100f
+cwph1 ph1 0 110f
+cwph2 ph2 0 110f
+cwph3 ph3 0 110f
+cwph4 ph4 0 110f
 cwlnp lnp 0 10f
 cwlnn lnn 0 10f
 cloadip s4ip 0 100f

@@ -102,24 +102,119 @@ xr0qa d0qp ph3 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 p
 xr0qb d0qp ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * WIRING
-* history node routing to the switches and the gm-cells
-cw0 ip vss 15f
-cw1 qp vss 15f
-cw2 in vss 15f
-cw3 qn vss 15f
-* rotating capacitor top plate to its four switches
-cw4 cr0 vss 6f
-cw5 cr1 vss 6f
-cw6 cr2 vss 6f
-cw7 cr3 vss 6f
-* dump capacitor plate to its switches
-cwd1ip d1ip vss 2f
-cwd1qp d1qp vss 2f
-cwd1in d1in vss 2f
-cwd1qn d1qn vss 2f
-cwd0ip d0ip vss 1f
-cwd0qp d0qp vss 1f
-cwd0in d0in vss 1f
-cwd0qn d0qn vss 1f
+* From the extraction of layout/sampler.tcl at cc7a950 (Magic, capacitance only), drawn again
+* in a scratch copy without the mixer and the common-mode inverters, which these stages do not
+* have, and with the plates of this cell. Couplings of 1 fF or more stay between their nets, and
+* smaller ones go to vss on both nets. Per net this is 162 to 169 fF on a history node, 61 to
+* 62 fF on a rotating node, 12 to 25 fF on a dump and 39 fF on a phase line, against 224 to 233,
+* 59 to 61, 12 to 25 and 50 fF in the sampler. The routes to the gm-cells are carried in gmcell.
+* history nodes
+cwip ip vss 102.5f
+cwqp qp vss 101.5f
+cwin in vss 104.6f
+cwqn qn vss 107.2f
+cwipqp ip qp 8.8f
+cwipin ip in 1.8f
+cwipqn ip qn 7.3f
+cwqpin qp in 9.6f
+cwqpqn qp qn 2.8f
+cwinqn in qn 8.7f
+* history to rotating nodes, mostly inside the rotation switches
+cwipcr0 ip cr0 6.3f
+cwipcr1 ip cr1 6.2f
+cwipcr2 ip cr2 6.4f
+cwipcr3 ip cr3 6.3f
+cwqpcr0 qp cr0 6.4f
+cwqpcr1 qp cr1 6.4f
+cwqpcr2 qp cr2 6.2f
+cwqpcr3 qp cr3 6.3f
+cwincr0 in cr0 6.2f
+cwincr1 in cr1 6.4f
+cwincr2 in cr2 6.4f
+cwincr3 in cr3 6.3f
+cwqncr0 qn cr0 6.5f
+cwqncr1 qn cr1 6.2f
+cwqncr2 qn cr2 6.3f
+cwqncr3 qn cr3 6.4f
+* history nodes to the dump side of their bit gates
+cwipe1ip ip e1ip 10.9f
+cwipe0ip ip e0ip 5.1f
+cwqpe1qp qp e1qp 11.2f
+cwqpe0qp qp e0qp 5.3f
+cwine1in in e1in 11.5f
+cwine0in in e0in 5.4f
+cwqne1qn qn e1qn 11.8f
+cwqne0qn qn e0qn 5.6f
+* rotating nodes
+cwcr0 cr0 vss 26.6f
+cwcr1 cr1 vss 25.4f
+cwcr2 cr2 vss 25.5f
+cwcr3 cr3 vss 25.8f
+cwcr0cr1 cr0 cr1 4.7f
+cwcr0cr2 cr0 cr2 1.4f
+cwcr0cr3 cr0 cr3 4.4f
+cwcr1cr2 cr1 cr2 4.6f
+cwcr1cr3 cr1 cr3 1.8f
+cwcr2cr3 cr2 cr3 4.3f
+* dumps and bit gates
+cwd1ip d1ip vss 7.7f
+cwd1qp d1qp vss 7.0f
+cwd1in d1in vss 6.9f
+cwd1qn d1qn vss 8.0f
+cwd0ip d0ip vss 6.5f
+cwd0qp d0qp vss 5.1f
+cwd0in d0in vss 4.9f
+cwd0qn d0qn vss 6.2f
+cwe1ip e1ip vss 5.8f
+cwe1qp e1qp vss 3.7f
+cwe1in e1in vss 3.5f
+cwe1qn e1qn vss 4.6f
+cwe0ip e0ip vss 5.4f
+cwe0qp e0qp vss 4.2f
+cwe0in e0in vss 4.2f
+cwe0qn e0qn vss 4.3f
+cwd1ipd1qp d1ip d1qp 1.6f
+cwd1ipd1in d1ip d1in 6.0f
+cwd1ipd1qn d1ip d1qn 1.1f
+cwd1ipe1ip d1ip e1ip 5.7f
+cwd1ipe1qp d1ip e1qp 1.3f
+cwd1ipe0qn d1ip e0qn 1.2f
+cwd1qpd1in d1qp d1in 2.4f
+cwd1qpd1qn d1qp d1qn 6.2f
+cwd1qpe1qp d1qp e1qp 5.7f
+cwd1qpe1in d1qp e1in 1.3f
+cwd1ine1in d1in e1in 6.0f
+cwd1ine1qn d1in e1qn 1.3f
+cwd1qne1qn d1qn e1qn 6.2f
+cwd0ipd0qp d0ip d0qp 1.0f
+cwd0ipd0in d0ip d0in 1.8f
+cwd0ipe0ip d0ip e0ip 2.7f
+cwd0qpd0in d0qp d0in 1.5f
+cwd0qpd0qn d0qp d0qn 2.0f
+cwd0qpe0qp d0qp e0qp 2.8f
+cwd0ind0qn d0in d0qn 1.0f
+cwd0ine0in d0in e0in 3.0f
+cwd0qne0qn d0qn e0qn 3.2f
+cwe1ipe1qp e1ip e1qp 1.3f
+cwe1qpe1in e1qp e1in 1.1f
+cwe1ine1qn e1in e1qn 1.0f
+cwe0ipe0qp e0ip e0qp 2.2f
+cwe0qpe0in e0qp e0in 2.0f
+cwe0ine0qn e0in e0qn 1.9f
+* phase bus of the stage
+cwph1 ph1 vss 29.0f
+cwph2 ph2 vss 28.3f
+cwph3 ph3 vss 28.2f
+cwph4 ph4 vss 28.4f
+cwph1ph2 ph1 ph2 1.8f
+cwph1ph3 ph1 ph3 6.2f
+cwph1ph4 ph1 ph4 1.7f
+cwph2ph3 ph2 ph3 2.2f
+cwph2ph4 ph2 ph4 6.5f
+cwph3ph4 ph3 ph4 2.2f
+* bit lines
+cwbw1 bw1 vss 12.6f
+cwbw0 bw0 vss 8.6f
+cwbw1bw0 bw1 bw0 2.5f
 
 .ends

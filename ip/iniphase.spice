@@ -21,11 +21,13 @@ xgmq4 s3qp s3qn outqp outqn ibias vdd vss gmcell
 xbpf4 outip outqp outin outqn ph1 ph2 ph3 ph4 bw1 bw0 vss csbpf
 
 * WIRING
-* phase lines from the clock generator across the four stages
-cwph1 ph1 vss 100f
-cwph2 ph2 vss 100f
-cwph3 ph3 vss 100f
-cwph4 ph4 vss 100f
+* Clock trunk from the clock generator beside the sampler to the fourth stage, with the four
+* 196 um cells stacked and the gm-cells between them. That is about 0.75 mm of 2 um m3 between
+* vss shields, 143 fF per mm in Magic. The phase bus inside each stage is carried by the stage.
+cwph1 ph1 vss 110f
+cwph2 ph2 vss 110f
+cwph3 ph3 vss 110f
+cwph4 ph4 vss 110f
 * LNTA outputs to the mixer
 cwlnp lnp vss 10f
 cwlnn lnn vss 10f
