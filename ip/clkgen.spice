@@ -97,7 +97,7 @@ xmf m mb ckn ckp vdd vss vdd vss clkgen_cinv wn=0.42 wp=0.42
 xsr sb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsl m sb ckn ckp vdd vss vdd vss clkgen_cinv wn=1 wp=1
 xsf enn sb ckp ckn vdd vss vdd vss clkgen_cinv wn=0.42 wp=0.42
-xsi sb enn vdd vss clkgen_inv wn=3 wp=8
+xsi sb enn vdd vss clkgen_inv wn=4 wp=11
 xsp enn enp vdd vss clkgen_inv wn=2 wp=4
 xrr enn r vdd vss clkgen_inv wn=3 wp=8
 
@@ -123,19 +123,23 @@ xa4 n4 enn a4 vdd vss clkgen_nand2 wn=10 wp=16
 * PREDRIVERS
 * Each predriver waits for the predriver of the previous phase, so the gap is one gate delay
 * and follows the corner. While en is low r holds every predriver low and every phase high.
-xb1 a1 b4 r b1 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
-xb2 a2 b1 r b2 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
-xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
-xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=36 wp=72 wh=4 wr=4
+* The reset nfet grows with the final driver gate, so the phases are high within the first half
+* LO period of a run at ss_cold.
+xb1 a1 b4 r b1 vdd vss clkgen_aoi wn=47 wp=94 wh=4 wr=6
+xb2 a2 b1 r b2 vdd vss clkgen_aoi wn=47 wp=94 wh=4 wr=6
+xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=47 wp=94 wh=4 wr=6
+xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=47 wp=94 wh=4 wr=6
 
 * PHASE DRIVERS
-* About 0.82 pF of switch gates and wiring per line at tt. The pfet is about four times the
+* About 0.97 pF of switch gates and wiring per line at tt. The pfet is about four times the
 * nfet, which balances rise and fall at ss_cold, where the regular pfet is weakest. A wider
 * nfet ends the old phase sooner and widens the gap, so the nfet width trims the gap (about
-* 1.5 ps per um). A stronger pfet closes the gap at ff_hot, which holds only 5.3 ps.
-xc1 b1 ph1 vdd vss clkgen_drive wn=46 wp=190 nf=6
-xc2 b2 ph2 vdd vss clkgen_drive wn=46 wp=190 nf=6
-xc3 b3 ph3 vdd vss clkgen_drive wn=46 wp=190 nf=6
-xc4 b4 ph4 vdd vss clkgen_drive wn=46 wp=190 nf=6
+* 1.5 ps per um), and 58 um keeps it under 35 ps at ss_cold. A stronger pfet closes the gap at
+* ff_hot, which holds only 6.8 ps. The drivers are sized for the share to finish at ss_cold,
+* not for the edges alone, because unfinished shares pull the ss_cold centres down.
+xc1 b1 ph1 vdd vss clkgen_drive wn=58 wp=247 nf=6
+xc2 b2 ph2 vdd vss clkgen_drive wn=58 wp=247 nf=6
+xc3 b3 ph3 vdd vss clkgen_drive wn=58 wp=247 nf=6
+xc4 b4 ph4 vdd vss clkgen_drive wn=58 wp=247 nf=6
 
 .ends clkgen

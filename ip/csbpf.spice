@@ -8,13 +8,13 @@ xch2 in vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 xch3 qn vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * ROTATING CAPACITORS
-* About 280 fF of MIM plus the junctions and overlap of four 28 um switches on each top plate
-* gives CH/CR near 12.7 with the node loads, a = 0.927, 40 MHz at 3.2 GS/s. Trimmed on the
-* fitted centres of stages 2 to 4.
-xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77
-xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77
-xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77
-xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=11.77 l=11.77
+* About 244 fF of MIM, with the junctions and overlap of four 28 um switches and about 61 fF of
+* wiring on each top plate, gives CH/CR near 12.7 with the node loads, a = 0.927, 40 MHz at
+* 3.2 GS/s. Trimmed on the fitted centres of stages 2 to 4 at tt, ss_cold and ff_hot.
+xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
+xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
+xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
+xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves
@@ -43,14 +43,17 @@ xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12
 * shares in ph1 and ph3, bw0 in ph2 and ph4. In the phase after each share the I+ and I-
 * (Q+ and Q-) dumps of the bit are shorted, which clears their differential charge without a
 * reference. Alternating the bits balances the phase lines and keeps the two losses independent.
-xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 57 fF with the switch junctions, 1.2% of loss per share
-xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
-xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 $ 35 fF with the switch junctions, 0.6% per share
-xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
-xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
-xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25
+* The plates are small because the switch junctions and the wiring carry much of each dump, and
+* the coupling between the I+ and I- dumps across their resets counts twice. Trimmed on the
+* radii of the pole benches against code 00.
+xd1ip d1ip vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ 1.1% of loss per share
+xd1qp d1qp vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xd1in d1in vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xd1qn d1qn vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+xd0ip d0ip vss sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 $ 0.53% per share
+xd0qp d0qp vss sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+xd0in d0in vss sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+xd0qn d0qn vss sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 
 * bit gates
 * The bit gates are static, so they are made wide to take most of the dump resistance off the
@@ -104,10 +107,11 @@ xr0qb d0qp ph1 d0qn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 p
 * WIRING
 * From the extraction of layout/sampler.tcl at cc7a950 (Magic, capacitance only), drawn again
 * in a scratch copy without the mixer and the common-mode inverters, which these stages do not
-* have, and with the plates of this cell. Couplings of 1 fF or more stay between their nets, and
-* smaller ones go to vss on both nets. Per net this is 162 to 169 fF on a history node, 61 to
-* 62 fF on a rotating node, 12 to 25 fF on a dump and 39 fF on a phase line, against 224 to 233,
-* 59 to 61, 12 to 25 and 50 fF in the sampler. The routes to the gm-cells are carried in gmcell.
+* have, and with the plates that this cell had before its retrim. Couplings of 1 fF or more
+* stay between their nets, and smaller ones go to vss on both nets. Per net this is 162 to
+* 169 fF on a history node, 61 to 62 fF on a rotating node, 12 to 25 fF on a dump and 39 fF on
+* a phase line, against 224 to 233, 59 to 61, 12 to 25 and 50 fF in the sampler. The routes
+* to the gm-cells are carried in gmcell.
 * history nodes
 cwip ip vss 102.5f
 cwqp qp vss 101.5f
