@@ -11,3 +11,7 @@ Almost all of it is the four phase lines and their drivers. Each line carries 82
 ## Decision
 
 We keep the clock over its block budget, because the IP has room. The chain bench at tt reads 30.65 mW for the whole IP against the 36 mW row, against 28.75 mW before the change (build/fin_chain_tt, circuits of cc7a950). The same run reads 33.50 dB of gain (33.82 dB before) and 0.003 degrees of quadrature error.
+
+## With the extracted wiring of stages 2 to 4
+
+Carrying the sampler's extracted wiring into csbpf raised each line to 968 fF at tt, and the phase drivers and predrivers grew by about 30% so that the rotation shares still finish at ss_cold (see the note on the extracted csbpf wiring). The clock bench now reads 22.7 mW at tt, 30.4 mW at ff_hot and 17.0 mW at ss_cold, and the chain bench at tt reads 34.23 mW for the whole IP against the 36 mW row (circuits of 3582f31, scratch copy fin6).
