@@ -44,7 +44,7 @@ Schematic csbpf and clkgen, extracted sampler, circuits of commit 3582f31 (scrat
 | pole_codes, codes 01 to 11 | ff_hot | 39.51 to 40.05 MHz | 39.53 to 40.57 MHz | 0.9149 to 0.9255 |
 | pole (crossed) | fs_cold | 40.94 MHz | 36.47 to 37.98 MHz | 0.9226 to 0.9259 |
 
-The centres at code 00 were 39.92 MHz (stage 1) and 40.04 to 40.43 MHz (stages 2 to 4) at tt before the change (pole, 014be14). The lowest centre is now code 11 at ss_cold (38.62 MHz) and the highest code 00 at ff_hot (41.20 MHz), which leaves 0.62 and 0.80 MHz to the band edges. Code 11 sits 0.95 MHz below code 00 at tt, 0.66 MHz at ss_cold and 1.03 MHz at ff_hot (stage 2). The image_code11 bench reads 27.48 dB at tt (27.52 dB in the CI run at f73dba7).
+The centres at code 00 were 39.92 MHz (stage 1) and 40.04 to 40.43 MHz (stages 2 to 4) at tt before the change (pole, 014be14). The lowest centre is now code 11 at ss_cold (38.62 MHz) and the highest code 00 at ff_hot (41.20 MHz), which leaves 0.62 and 0.80 MHz to the band edges. Code 11 sits 0.95 MHz below code 00 at tt, 0.66 MHz at ss_cold and 1.03 MHz at ff_hot (stage 2). The image_code11 bench reads 27.48 dB at tt, 27.81 dB at ss_cold and 26.85 dB at ff_hot (27.52, 27.59 and 27.26 dB in the CI run at f73dba7). The startup bench at ss_cold settles the stage-1 common mode in 95.6 ns and every stage in 113.0 ns, as before.
 
 The clock bench with the final drivers (fin6):
 
@@ -54,7 +54,7 @@ The clock bench with the final drivers (fin6):
 | tt | 17.1 ps | 62 ps | 70 ps | 218 ps | 968 fF | 22.7 mW |
 | ss_cold | 34.1 ps | 79 ps | 77 ps | 181 ps | 934 fF | 17.0 mW |
 
-Every en position starts within 1.10 LO cycles at tt, 1.22 at ss_cold and 1.04 at ff_hot. The clock takes 3.5 mW more at tt than before (19.2 mW at cc7a950), against its 14 mW block budget, which it already missed. The chain bench at tt reads 34.23 mW for the whole IP against the 36 mW row (30.65 mW in the CI run at f73dba7), 32.53 dB of gain (33.67 dB there) and 0.007 degrees of quadrature error. The gain fell because the history nodes of stages 2 to 4 are heavier.
+Every en position starts within 1.10 LO cycles at tt, 1.22 at ss_cold and 1.04 at ff_hot, and the clock_equal bench starts within 1.30 LO cycles at ss_cold and 0.43 at ff_hot. The clock takes 3.5 mW more at tt than before (19.2 mW at cc7a950), against its 14 mW block budget, which it already missed. The chain bench at tt reads 34.23 mW for the whole IP against the 36 mW row (30.65 mW in the CI run at f73dba7), 32.53 dB of gain (33.67 dB there) and 0.007 degrees of quadrature error. The gain fell because the history nodes of stages 2 to 4 are heavier.
 
 At fs_cold stages 2 to 4 stay below 38 MHz, about 0.5 MHz above the earlier design (35.9 to 37.4 MHz at cc7a950). That case stands in the pending list with the gm-cell common mode.
 
