@@ -205,7 +205,8 @@ cwe1ine1qn e1in e1qn 1.0f
 cwe0ipe0qp e0ip e0qp 2.2f
 cwe0qpe0in e0qp e0in 2.0f
 cwe0ine0qn e0in e0qn 1.9f
-* phase bus of the stage
+* Phase bus of the stage. It lives here, as the sampler carries its own in its extraction, and
+* the top level carries only the trunk from the clock generator.
 cwph1 ph1 vss 29.0f
 cwph2 ph2 vss 28.3f
 cwph3 ph3 vss 28.2f
