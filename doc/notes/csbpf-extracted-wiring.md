@@ -44,7 +44,7 @@ Schematic csbpf and clkgen, extracted sampler, circuits of commit 3582f31 (scrat
 | pole_codes, codes 01 to 11 | ff_hot | 39.51 to 40.05 MHz | 39.53 to 40.57 MHz | 0.9149 to 0.9255 |
 | pole (crossed) | fs_cold | 40.94 MHz | 36.47 to 37.98 MHz | 0.9226 to 0.9259 |
 
-The centres at code 00 were 39.92 MHz (stage 1) and 40.04 to 40.43 MHz (stages 2 to 4) at tt before the change (pole, 014be14). The lowest centre is now code 11 at ss_cold (38.62 MHz) and the highest code 00 at ff_hot (41.20 MHz), which leaves 0.62 and 0.80 MHz to the band edges. Code 11 sits 0.95 MHz below code 00 at tt, 0.66 MHz at ss_cold and 1.03 MHz at ff_hot (stage 2). The image_code11 bench reads 27.48 dB at tt, 27.81 dB at ss_cold and 26.85 dB at ff_hot (27.52, 27.59 and 27.26 dB in the CI run at f73dba7). The startup bench at ss_cold settles the stage-1 common mode in 95.6 ns and every stage in 113.0 ns, as before.
+The centres at code 00 were 39.92 MHz (stage 1) and 40.04 to 40.43 MHz (stages 2 to 4) at tt before the change (pole, 014be14). The lowest centre is now code 11 at ss_cold (38.62 MHz) and the highest code 00 at ff_hot (41.20 MHz), which leaves 0.62 and 0.80 MHz to the band edges. Code 11 sits 0.95 MHz below code 00 at tt, 0.66 MHz at ss_cold and 1.03 MHz at ff_hot (stage 2). The image_code11 bench reads 27.48 dB at tt, 27.81 dB at ss_cold and 26.85 dB at ff_hot (27.52, 27.59 and 27.26 dB in the CI run at f73dba7). The image bench on mismatch samples 1 and 2 reads 30.84 to 32.99 dB at tt and 30.28 to 32.42 dB at ff_hot. The startup bench at ss_cold settles the stage-1 common mode in 95.6 ns and every stage in 113.0 ns, as before.
 
 The clock bench with the final drivers (fin6):
 
