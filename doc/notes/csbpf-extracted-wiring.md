@@ -18,7 +18,7 @@ Each stage carries its own phase bus, as the sampler does in its extraction. The
 
 ## What was seen
 
-With the extracted wiring and the old trims (CR 11.77 um, scratch copy w1177 of 339cbb2), the pole bench at tt fitted stages 2 to 4 at 45.08 to 45.55 MHz, against 40.04 to 40.43 MHz at 014be14. Stage 1 stayed at 39.84 MHz. Most of the shift is the 55 fF more on each rotating node, whose charge rotates with CR.
+With the extracted wiring and the old trims (CR 11.77 um, scratch copy w1177 of 339cbb2), the pole bench at tt fitted stages 2 to 4 at 45.08 to 45.55 MHz, against 40.04 to 40.43 MHz at 014be14. Stage 1 stayed at 39.84 MHz. Most of the shift comes from the 55 fF more on each rotating node, whose charge rotates with CR. The history nodes gained about 150 fF each, worth only about -1.3 MHz at the sensitivity given below.
 
 CR at 10.8 um (scratch copy c108, dump plates 2.6 and 2.55 um) then put stages 2 to 4 at 40.09 to 40.52 MHz at tt and 40.29 to 40.91 MHz at ff_hot, but at 37.71 to 38.50 MHz at ss_cold. The spread between tt and ss_cold had grown from about 0.8 to 2.4 MHz. The heavier phase lines slowed the edges at ss_cold (10-90% rise 86 to 97 ps, time above 90% of the supply 179 to 167 ps, clock bench, c108), and the rotation shares were left less finished. After the trim the rotating node holds about the same total as before (241 fF of MIM and 61 fF of wiring, against 286 and 6 fF), so the share time constant itself should not have moved much. We did not run the single-switch bench to confirm this.
 
@@ -28,7 +28,7 @@ CR at 10.8 um (scratch copy c108, dump plates 2.6 and 2.55 um) then put stages 2
 - With 60 um the gap at ss_cold was 36.1 ps, over the 35 ps budget, so the driver nfet is 58 um. That gives 34.1 ps at ss_cold and 6.8 ps at ff_hot (clock, scratch copy fin6).
 - The larger final-driver gate made the predriver reset too slow at the start of a run. At ss_cold the clock bench stopped with "ph1 is not held high while en is low" for the first en position, because the phases crossed mid-supply only 0.68 ns into the run. The reset nfet of each predriver went from 4 to 6 um and the enn inverter from 3 and 8 um to 4 and 11 um, and the phases now cross mid-supply about 0.6 ns into the run (clock, ss_cold, scratch copies fin2 and fin4). Widening the enable NAND gates along with the reset nfet did not help (fin3), we think because their inputs load enn.
 - CR is 10.85 um square (244 fF of MIM, against 286 fF before).
-- The dump plates are 1.9 um (bw1) and 2.25 um (bw0), against 3.9 and 3.25 um. The sampler's plates (2.6 and 2.55 um), which carry the same wiring, lost 0.59%, 1.24% and 1.79% per share at codes 01, 10 and 11 on stage 2 (pole_codes, tt, scratch copy fin), about 14% more than the 0.53%, 1.07% and 1.57% of the earlier design. The csbpf history node is lighter than the sampler's, which is the likely reason. The new plates give 0.53%, 1.08% and 1.58%, and widen stage 2 by 3.6%, 7.3% and 10.7% (pole_codes and pole, tt, fin6, against the code-00 radius of the pole bench).
+- The dump plates are 1.9 um (bw1) and 2.25 um (bw0), against 3.9 and 3.25 um. The sampler's plates (2.6 and 2.55 um), which carry the same wiring, lost 0.59%, 1.24% and 1.79% per share at codes 01, 10 and 11 on stage 2 (pole_codes, tt, scratch copy fin), about 14% more than the 0.53%, 1.07% and 1.57% of the earlier design (cc7a950). The csbpf history node is lighter than the sampler's, which is the likely reason. The new plates give 0.53%, 1.08% and 1.58%, and widen stage 2 by 3.6%, 7.3% and 10.7% (pole_codes and pole, tt, fin6, against the code-00 radius of the pole bench).
 
 ## Results
 
