@@ -319,3 +319,84 @@ them, and come from the schematic except where the extracted sampler is named.
        from 5.21 to 4.6 um.
      - The stage1 bench on the extracted sampler (sampler configuration, row if_centre) and the
        pole bench, which simulates the extracted sampler in the chain.
+
+Review of the landed chain
+--------------------------
+
+The chain as landed before the shared gm-cell bias was reviewed with its netlists, benches, noise
+analysis and a clean-clone sign-off run read. The rows below are the cases of that review that
+the circuits answer. Figures come from the schematic blocks with the extracted sampler, from the
+runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 29
+     - csbpf carried 15 fF on each history node, 6 fF on each rotating node and 1 to 2 fF on each
+       dump, where the drawn sampler with the same units and switches extracts 209 to 214, 60 to
+       62 and about 9 fF. With the sampler's figures the pole bench fitted stages 2 to 4 at 43.9
+       to 44.3 MHz at tt.
+     - high
+     - csbpf carries, net by net, the extraction of the sampler's layout script drawn without the
+       mixer and the common-mode inverters (162 to 169 fF per history node, 61 to 62 fF per
+       rotating node, the dumps with their couplings, 39 fF of phase bus per stage), and the top
+       level 110 fF of clock trunk per phase line. CR went from 11.77 to 10.85 um, the dump
+       plates to 1.9 and 2.25 um, and the phase drivers grew by 30% for the heavier lines (see
+       the note on the extracted csbpf wiring).
+     - The pole and pole_codes benches at every corner (rows if_centre, filter_stability and
+       their code rows), image_code11 at every corner, the clock bench (rows clock_start and
+       clock_overlap), and make codes on four mismatch samples. Open: at fs_cold stages 2 to 4
+       stay below 38 MHz (pending row crossed_fs_cold_centre).
+   * - 30
+     - The gm-cell comments gave 47 and 62 kohm for cascode source resistors of 55.7 and
+       73.6 kohm, and no bench printed a saturation margin. The run that was added showed the
+       ibias unit of the pfet cascode replica 66.5 mV into triode at ss_cold and the pfet
+       cascode 8.9 mV from triode at ff_low_supply, with the outputs 35 mV per side off VM.
+     - high
+     - A 90 um pfet cascode, both cascode sources moved, half-density sinks, and every resistor
+       comment from the kit's rcon and rsheet. The replicas, gate-line boost and start-up of the
+       six gm-cells are one shared block (gmbias) with decoupled lines, which takes the six
+       cells from 378 to 218 transistors and releases the gates once the lines carry current.
+     - The gmcell bench prints the least vds - vdsat of every current-carrying device of its
+       held cells and of gmbias, with the outputs 35 mV per side off VM in both directions, at
+       every corner (sat_margin_mv), and make crossed runs it at the seven crossed corners
+       (see the note on gm-cell cascode headroom).
+   * - 31
+     - The LNTA replica used device widths in other width bins of the kit's models than the core
+       fingers, a bottom resistor that was not the scaled core load, and a diode connection
+       where the core drain follows its top load. The core current moved with the corner (about
+       0.9 mA per side at fs_hot against 0.75 mA).
+     - medium
+     - A quarter replica of one core side (14 of the 56 nfet fingers, 5 of the 20 pfet fingers,
+       four top-load units in series, one of the four bottom units), with its drain on its own
+       top load and an OTA that sets ngate against a string of the same resistor carrying one gm
+       finger copy (see the note on the LNTA core replica).
+     - The lnta bench at every corner, which prints the least saturation margin, and at the
+       crossed corners (make crossed). Open: the input pfet stays in triode at fs_hot (pending
+       row crossed_lnta_triode).
+   * - 32
+     - The noise row was held out of reach after six attempts that bounded the input pair only,
+       while the back end, whose share falls with the square of the LNTA gm, and the loading of
+       the LNTA top node were left untried.
+     - high
+     - Attempt 7 (see the note on LNTA noise): removing the Miller-cancel capacitor lowered the
+       crossed-gate gain and was not taken, 33% more gm-stage current met the noise but cost the
+       output resistance and was not taken, and 1.15 kohm top loads were taken.
+     - The noise bench at every corner (row noise_figure) and at the crossed corners (make
+       crossed). Open: the hot crossed corners ff_low_supply and ff_hot_rc_high stay above
+       7 dB (pending row crossed_noise_hot).
+   * - 33
+     - In stage 1 the mixer adds I in ph1 and ph3 and Q in ph2 and ph4, so each dump bit takes
+       the new I and Q packets in different phases, about (L1 - L0)/2 of I/Q gain error at a
+       code, while the comments said that I and Q lose alike.
+     - low
+     - The sampler's comment and the README say what is true. No change to the circuit, because
+       every code holds 25 dB with mismatch.
+     - The image benches of codes 01, 10 and 11 (row image_rejection_code11 and make codes),
+       which include the error.

@@ -48,3 +48,24 @@ Every sample holds 25 dB, but sample 4 keeps only 0.05 dB of margin, against 0.5
 | 11 | 29.26, 28.27, 27.82, 26.88 | 29.46, 29.80, 28.64, 26.69 | 29.08, 27.81, 27.18, 27.28 |
 
 Code 11 keeps 1.69 dB of margin on its weakest sample (sample 4 at ss_cold), and the nominal sample reads 27.52, 27.59 and 27.26 dB. Since the parallel units are written as one instance each, a sample draws one mismatch value per merged instance, so these samples are not the same draws as those of the earlier records above, where the weakest sample read 25.05 dB at ss_cold after the dump rework. The stage-1 common mode stayed within 0.746 to 0.769 V at tt, 0.655 to 0.692 V at ss_cold and 0.846 to 0.863 V at ff_hot.
+
+## With the extracted csbpf wiring
+
+`make codes CODE_JOBS=4` ran codes 01, 10 and 11 on four mismatch samples at every corner on the circuits of commit 5a5a6fe: csbpf with the wiring of the sampler's extraction and its retrimmed CR and dump plates, the stronger phase drivers, the LNTA core replica of the seventh noise attempt and the shared gm-cell bias. The sampler is extracted from its layout and every other block is schematic. The figures are typed from the post logs of that run (build/codes).
+
+| corner | sample | code 01 (dB) | code 10 (dB) | code 11 (dB) | stage-1 common mode at code 11 (V) |
+|---|---|---|---|---|---|
+| tt | 1 | 30.31 | 29.14 | 28.16 | 0.754 |
+| tt | 2 | 29.12 | 27.99 | 26.99 | 0.765 |
+| tt | 3 | 29.16 | 28.06 | 27.10 | 0.753 |
+| tt | 4 | 29.47 | 28.33 | 27.40 | 0.740 |
+| ss_cold | 1 | 29.94 | 28.68 | 27.65 | 0.668 |
+| ss_cold | 2 | 29.53 | 28.42 | 27.40 | 0.685 |
+| ss_cold | 3 | 29.88 | 28.76 | 27.77 | 0.665 |
+| ss_cold | 4 | 29.36 | 28.12 | 27.17 | 0.643 |
+| ff_hot | 1 | 29.96 | 28.81 | 27.82 | 0.852 |
+| ff_hot | 2 | 28.54 | 27.42 | 26.42 | 0.862 |
+| ff_hot | 3 | 28.43 | 27.35 | 26.40 | 0.852 |
+| ff_hot | 4 | 29.01 | 27.91 | 26.99 | 0.841 |
+
+Every code holds 25 dB on every sample at every corner. The weakest is code 11 on sample 3 at ff_hot, 26.40 dB, so ff_hot now binds by about 0.8 dB against ss_cold. The samples draw other values than in the runs above, because the merged gm-cell and LNTA instances draw their mismatch once per instance.
