@@ -68,4 +68,4 @@ Code 11 keeps 1.69 dB of margin on its weakest sample (sample 4 at ss_cold), and
 | ff_hot | 3 | 28.43 | 27.35 | 26.40 | 0.852 |
 | ff_hot | 4 | 29.01 | 27.91 | 26.99 | 0.841 |
 
-Every code holds 25 dB on every sample at every corner. The weakest is code 11 on sample 3 at ff_hot, 26.40 dB, so ff_hot now binds by about 0.8 dB against ss_cold. The samples draw other values than in the runs above, because the merged gm-cell and LNTA instances draw their mismatch once per instance.
+Every code holds 25 dB on every sample at every corner. The weakest is code 11 on sample 3 at ff_hot, 26.40 dB, so ff_hot now binds by about 0.8 dB against ss_cold. A sample number does not name the same draw as in the runs above, because the device lists of csbpf, the gm-cells and the LNTA changed.
