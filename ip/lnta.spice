@@ -11,12 +11,12 @@ xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 
 * START-UP TIMERS
 * Mirror units charge two timer capacitors from the supply ramp on. While the first timer
-* is low, early shorts the top loads so that the core charges the input DC blocks fast.
-* While the second is low, start ties the crossed gates to ngate and the gm-stage gates to
-* their references. start falls well after early, once the top nodes have recovered, because
-* a gm gate that follows the slow recovery through its coupling network moves the stage-1
-* common mode by about 12 mV per mV. At the operating point both timer nodes sit at vdd,
-* so every bypass is off in .op and .ac.
+* is low, early shorts the top loads so that the core charges the input DC blocks fast, and
+* ties the crossed gates to ngate. While the second is low, start ties the gm-stage gates to
+* their references. The top nodes creep for about 100 ns after early while the DC blocks
+* settle, and an nfet gm gate follows that creep through its coupling network and moves the
+* stage-1 common mode by several mV per mV, so start is held until the creep is over. At the
+* operating point both timer nodes sit at vdd, so every bypass is off in .op and .ac.
 xtimersrc timer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA
 xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5  $ 0.56 pF, early falls about 25 ns after the ramp at ss_cold
 xearlyinvn early timer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ skewed low
@@ -24,9 +24,15 @@ xearlyinvp early timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 xearlybinvn earlyb early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearlybinvp earlyb early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstartsrc starttimer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA
-xstartcap starttimer vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5  $ 0.94 pF, start falls about 70 ns after the ramp at ss_cold
-xstartinvn start starttimer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstartinvp start starttimer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstartcap starttimer vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2.0 pF
+* Three inverters, so start falls within a nanosecond. The slow edge of a single inverter
+* let the gm gates drift off their references for over 10 ns before they were free.
+xstartslown startslow starttimer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartslowp startslow starttimer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstartsharpn startsharp startslow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartsharpp startsharp startslow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstartinvn start startsharp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartinvp start startsharp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstartbinvn startb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstartbinvp startb start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -63,7 +69,15 @@ xrefr10 vref9 vref10 vss sky130_fd_pr__res_high_po_2p85 l=9
 xrefr11 vref10 vref11 vss sky130_fd_pr__res_high_po_2p85 l=9
 xrefr12 vref11 vref vss sky130_fd_pr__res_high_po_2p85 l=9
 xrefcas vref ncas refx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode finger copy
-xrefcopy refx ngm vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet gm finger copy
+xrefcopy refx nref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ nfet gm finger copy
+
+* REPLICA FINGER REFERENCE
+* One gm finger of its own at the density of the gm-stage reference. On ngm the replica
+* followed the current that the creeping top nodes drive into the gm gate networks, and the
+* core then crept with it for about 40 ns longer.
+xrsrc1 nref ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=5 m=5  $ a third of xgnsrc1
+xrcas1 nref ncas nrefx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrref1 nrefx nref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * REPLICA OTA
 * The 1.55 kohm of the two crossed-gate resistors hides most of the ngate capacitance above
@@ -129,7 +143,7 @@ xrbotp3 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotp4 botp vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnp gnp rfn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, so the gate swing is near the input swing
 xrbnp ngate gnp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm, about 7 ns
-xsbnp gnp startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, pfet because ngate sits near the supply
+xsbnp gnp earlyb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, pfet because ngate sits near the supply
 xcnep gnp topn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ about 0.18 pF, cancels the Miller current of Cgd
 
 * GM-STAGE P SIDE
@@ -138,6 +152,7 @@ xcgpp pgp botp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1  $ 2.1 pF, so most of th
 xcgnp ngp topp sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.65 pF against the 60 um nfet gates
 xrgpp pgm pgp vss sky130_fd_pr__res_high_po_0p35 l=2  $ 3.1 kohm
 xsgpp pgp start pgm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ start-up bypass, about 0.5 ns on the pfet gates
+xdgpp pgp startb pgp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half-size dummy, takes up the channel charge of the bypass at the release
 xrgnp ngm ngp vss sky130_fd_pr__res_high_po_0p35 l=6  $ 6.3 kohm, a light load on the gm gates, the bypass below covers start-up
 xsgnp ngp start ngm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ start-up bypass, about 0.3 ns on the nfet gates against 4.5 ns
 xgpp1 pdp pgp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=10 m=10  $ ten fingers, current source and bottom-node gm
@@ -156,7 +171,7 @@ xrbotn3 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xrbotn4 botn vss vss sky130_fd_pr__res_high_po_2p85 l=2.25
 xccnn gnn rfp sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xrbnn ngate gnn vss sky130_fd_pr__res_high_po_0p35 l=2
-xsbnn gnn startb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbnn gnn earlyb ngate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcnen gnn topp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * GM-STAGE N SIDE
@@ -164,6 +179,7 @@ xcgpn pgn botn sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xcgnn ngn topn sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrgpn pgm pgn vss sky130_fd_pr__res_high_po_0p35 l=2
 xsgpn pgn start pgm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdgpn pgn startb pgn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrgnn ngm ngn vss sky130_fd_pr__res_high_po_0p35 l=6
 xsgnn ngn start ngm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgpn1 pdn pgn vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58 mult=10 m=10
