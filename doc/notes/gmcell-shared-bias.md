@@ -66,7 +66,7 @@ We traced the ss_cold case on scratch copies of the startup deck at ss_cold (sch
 | commit 370ef4c | 106.3 ns |
 | the same, with the stage-2 gm-cells never bypassed | 104.1 ns |
 
-In every deck but the first, the stage-1 common mode sits 10 to 17 mV below its final level between 90 and 105 ns after the ramp, while the LNTA top nodes recover from the release of the LNTA start-up bypass (about 72 ns after the ramp). With the old cells on the chip ibias, ibias sat 1 mV low until the old gm-cell release stepped it up by about 1.8 mV about 85 ns after the ramp, and that step lifted the stage-1 common mode out of its dip early. The old figure of 95.5 ns therefore rested on that step. gmbias keeps ibias within 0.1 mV of its final level from 40 ns after the ramp on, and the bypassed stage-2 gates cost about 2 ns more (106.3 against 104.1 ns). The row stands in the pending list until the LNTA settles faster at ss_cold.
+In every deck but the first, the stage-1 common mode sits 10 to 17 mV below its final level between 90 and 105 ns after the ramp, while the LNTA top nodes recover from the release of the LNTA start-up bypass (about 72 ns after the ramp). With the old cells on the chip ibias, ibias sat 1 mV low until the old gm-cell release stepped it up by about 1.8 mV about 85 ns after the ramp, and that step lifted the stage-1 common mode out of its dip early. The old figure of 95.5 ns therefore rested on that step. gmbias keeps ibias within 0.1 mV of its final level from 40 ns after the ramp on, and the bypassed stage-2 gates cost about 2 ns more (106.3 against 104.1 ns). After the merge of the LNTA core replica the row failed at tt as well. Both were mended in the LNTA start-up (see the note on stage-1 start-up after the LNTA replica), and the gm-cells were left as they are. With the gm-cell gate lines held at their operating points by ideal sources in a scratch copy (ss_cold, en held low, circuits of 508cb4f), the stage-1 common mode moved by only 4 mV before the gm-cell release and overshot as much as before, so the drag of the gate lines on the stage-1 nodes is not what failed the row.
 
 ## Limit
 

@@ -137,4 +137,4 @@ The row holds at every corner, with less than 3 ns to spare at ss_cold in that r
 
 ## True replica
 
-The replica that sets ngate is now a quarter of a core side closed by an OTA (see the note on the LNTA core replica). While early is high it is diode-connected and a 200 uA mirror charges ngate, which takes over the role of the old 400 uA replica source. The startup testbench at ss_cold reads 83.1 ns for the stage-1 common mode, 112.7 ns for every stage and 12.6 mV of op shift (extracted sampler, commit f7f0109). tt and ff_hot have not been run with it.
+The replica that sets ngate is now a quarter of a core side closed by an OTA (see the note on the LNTA core replica). While early is high it is diode-connected and a 200 uA mirror charges ngate, which takes over the role of the old 400 uA replica source. The startup testbench at ss_cold reads 83.1 ns for the stage-1 common mode, 112.7 ns for every stage and 12.6 mV of op shift (extracted sampler, commit f7f0109). tt and ff_hot have not been run with it. On the circuits of the merge (508cb4f) the row read 113.1 ns at ss_cold and 134.9 ns at tt, because the core top nodes creep for about 100 ns after early and the nfet gm gates follow that creep once start falls. start is now held until the creep is over (see the note on stage-1 start-up after the LNTA replica).
