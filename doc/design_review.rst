@@ -400,3 +400,16 @@ runs named in each row.
        every code holds 25 dB with mismatch.
      - The image benches of codes 01, 10 and 11 (row image_rejection_code11 and make codes),
        which include the error.
+   * - 34
+     - With the LNTA core replica and the shared gm-cell bias merged, the stage-1 common mode
+       settled 113.1 ns after the ramp at ss_cold and 134.5 ns at tt, against the project's
+       100 ns. The core top nodes creep for about 100 ns after the early phase, the nfet gm gates
+       followed that creep once start fell, and the release of the bypass switches kicked the
+       gm gates.
+     - high
+     - start is held until the creep is over (2.0 pF timer, three inverters), the crossed gates
+       are released with early, every gm gate carries a half-size dummy of its bypass switch,
+       and the replica reference copies a gm finger of its own (see the note on stage-1 start-up
+       after the LNTA replica).
+     - The startup bench at every corner (row startup_common_mode), and by hand at the seven
+       crossed corners (see the note on crossed corners).

@@ -177,3 +177,7 @@ The stage-1 common mode settles in 83.1 ns at ss_cold (startup testbench, see th
 
 - Let the core current depend less on the sheet resistance, so that ff_hot_rc_high keeps the gm of ff_hot.
 - Take the +33% gm-stage current with a gm finger of higher gm ro, which the output resistance at ff_hot needs.
+
+## On the landed chain
+
+With the extracted wiring in stages 2 to 4, the shared gm-cell bias and the LNTA start-up of the note on stage-1 start-up after the LNTA replica, the estimate reads 5.53 dB at tt, 4.81 dB at ss_cold and 6.88 dB at ff_hot (noise bench at commit de0cc77, run build/chk/b), so the row holds with 0.12 dB to spare. At the crossed corners it reads 7.10 dB at sf_hot, 6.80 dB at fs_hot, 7.25 dB at ff_low_supply and 7.90 dB at ff_hot_rc_high (make crossed at de0cc77), against 6.92, 6.62, 7.10 and 7.57 dB for attempt 7 alone. At ff_hot_rc_high the LNTA alone reads 5.65 dB against 5.63 dB, the gm-cells 1.20 mS against 1.245 mS, and stages 2 to 4 with their kT/C give 32.0% of the output noise against 27.0%. Which part of that rise comes from the heavier wiring of stages 2 to 4 and which from the gm-cell rework has not been traced. The hot crossed corners stand in the pending list (crossed_noise_hot).

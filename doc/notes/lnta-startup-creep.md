@@ -1,6 +1,6 @@
 # Stage-1 start-up after the LNTA replica
 
-The LNTA holds its gm-stage gates on their references until its core has stopped creeping back from the early phase, about 160 ns after the ramp at ss_cold. The crossed gates are released with early, start falls through three inverters, the pfet gm gates carry half-size dummies of their bypass switches, and the replica reference copies a gm finger of its own instead of the gm-stage reference node ngm. With these changes the stage-1 common mode settles in 87.5 ns at ss_cold and 70.5 ns at tt (startup testbench, commit bfe7c9d, schematic with the extracted sampler).
+The LNTA holds its gm-stage gates on their references until its core has stopped creeping back from the early phase, about 160 ns after the ramp at ss_cold. The crossed gates are released with early, start falls through three inverters, every gm gate carries a half-size dummy of its bypass switch, and the replica reference copies a gm finger of its own instead of the gm-stage reference node ngm. With these changes the stage-1 common mode settles in 70.5 ns at tt, 87.4 ns at ss_cold and 63.8 ns at ff_hot, and in 55.1 to 87.8 ns at the seven crossed corners (startup testbench at commit de0cc77, schematic with the extracted sampler).
 
 ## What was seen
 
@@ -34,9 +34,9 @@ Scratch copies with en held low (schematic, extracted sampler). The figure is th
 | as above, half-size dummies on all four gm gates | 87.9 ns | 137.4 ns |
 | as above, replica reference on a finger of its own | 88.3 ns | 120.1 ns |
 | as above, start timer at 2.0 pF | 88.3 ns | 71.4 ns |
-| as above, without the dummies on the nfet gm gates (taken) | 88.3 ns | |
+| as above, without the dummies on the nfet gm gates | 88.3 ns | |
 
-With the timer at 1.55 pF, start fell at about 118 ns at tt, while the top nodes there were still 48 mV high and falling by 0.9 mV per ns. The dummies on the nfet gm gates kept the step at the release of start at 2 mV against 5 mV at ss_cold. They added about 6 fF to each nfet gm gate and took 1.2% of the LNTA gm and 0.03 dB of noise figure at ff_hot (lnta and noise testbenches), so they were left out.
+With the timer at 1.55 pF, start fell at about 118 ns at tt, while the top nodes there were still 48 mV high and falling by 0.9 mV per ns. The dummies on the nfet gm gates kept the step at the release of start at 2 mV against 5 mV at ss_cold. They added about 6 fF to each nfet gm gate and took 1.2% of the LNTA gm and 0.03 dB of noise figure at ff_hot (lnta and noise testbenches), so they were first left out, and then taken for ff_low_supply (below).
 
 | signal | ss_cold | tt |
 |---|---|---|
@@ -44,17 +44,26 @@ With the timer at 1.55 pF, start fell at about 118 ns at tt, while the top nodes
 | gm-cell start falls | 98 ns | 88 ns |
 | LNTA start falls | 180 ns | 145 ns |
 
+## ff_low_supply
+
+Without the dummies on the nfet gm gates (commit 37e8fe0) the startup testbench at ff_low_supply, run through the crossed-corner configuration, read 112.3 ns. There start falls at about 123 ns (absolute time), while the top nodes still creep down by about 1 mV per ns. The release stepped the nfet gm gates down by 4.7 mV, and the stage-1 common mode rose to 11.2 mV above its final level at 132 ns. With half-size dummies on the nfet gm gates the step was 1.5 mV, the peak 7.8 mV, and the same deck read 57.4 ns (scratch copies of the testbench deck with the LNTA nodes saved, build/scr/fls0 and fls1). The dummies are taken.
+
 ## Results
 
-startup testbench at commit bfe7c9d (schematic with the extracted sampler; the crossed corners through the crossed-corner configuration):
+startup testbench at commit de0cc77 (schematic with the extracted sampler; the crossed corners through the crossed-corner configuration, `signoff sim signoff/crossed/crossed_chain.toml startup --corner C`):
 
 | corner | stage-1 common mode | every stage | op shift |
 |---|---|---|---|
-| tt | 70.5 ns | 71.6 ns | 1.4 mV |
-| ss_cold | 87.5 ns | 103.5 ns | 16.7 mV |
-| ff_hot | | | |
-| ff_low_supply | | | |
-| ss_cold_rc_low | | | |
+| tt | 70.5 ns | 71.9 ns | 1.4 mV |
+| ss_cold | 87.4 ns | 104.4 ns | 16.7 mV |
+| ff_hot | 63.8 ns | 69.5 ns | 2.9 mV |
+| sf_cold | 78.0 ns | 78.3 ns | 7.2 mV |
+| sf_hot | 79.4 ns | 79.4 ns | 2.3 mV |
+| fs_cold | 87.8 ns | 87.8 ns | 8.7 mV |
+| fs_hot | 79.4 ns | 79.9 ns | 4.2 mV |
+| ff_low_supply | 55.1 ns | 75.1 ns | 6.0 mV |
+| ss_cold_rc_low | 78.7 ns | 92.9 ns | 27.3 mV |
+| ff_hot_rc_high | 85.1 ns | 85.1 ns | 1.1 mV |
 
 At ss_cold the figure is now set by the recovery from the dip at 60 ns, and the release of start at about 180 ns moves the stage-1 common mode by about 5 mV. At tt it is set by an overshoot of 10 mV at 90 ns. The dip comes from the end of the early phase. While the top loads are shorted, the DC blocks finish their charge, the core current falls from about 3 mA to 0.5 mA per side, and the top nodes rise by about 330 mV in 7 ns. The nfet gm gates follow through 0.65 pF in spite of their bypass and carry up to 800 uA more per side for a few ns.
 
@@ -67,3 +76,5 @@ lnta testbench at bfe7c9d against 508cb4f (schematic):
 | ff_hot | 46.67, was 46.68 | 21.75, was 21.75 | 5.670, was 5.669 | 22.9, was 22.9 | 7.21, was 7.11 |
 
 The power is the five mirror units of the replica finger reference. The start timer capacitor grows from 0.94 to 2.0 pF.
+
+With the dummies on the nfet gm gates as well (lnta testbench at de0cc77, run build/chk/b): gm 54.81, 46.58 and 46.19 mS, return loss 37.81, 23.37 and 21.63 dB, noise figure alone 4.642, 3.884 and 5.681 dB, sat_margin_mv 153.5, 40.9 and 22.9 at tt, ss_cold and ff_hot; the chain noise estimate reads 6.88 dB at ff_hot (noise bench, same run).
