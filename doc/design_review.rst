@@ -389,8 +389,8 @@ runs named in each row.
        crossed-gate gain and was not taken, 33% more gm-stage current met the noise but cost the
        output resistance and was not taken, and 1.15 kohm top loads were taken.
      - The noise bench at every corner (row noise_figure) and at the crossed corners (make
-       crossed). Open: the hot crossed corners ff_low_supply and ff_hot_rc_high stay above
-       7 dB (pending row crossed_noise_hot).
+       crossed). Open: the hot crossed corners sf_hot, ff_low_supply and ff_hot_rc_high stay
+       above 7 dB (pending row crossed_noise_hot).
    * - 33
      - In stage 1 the mixer adds I in ph1 and ph3 and Q in ph2 and ph4, so each dump bit takes
        the new I and Q packets in different phases, about (L1 - L0)/2 of I/Q gain error at a
