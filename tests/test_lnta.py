@@ -4,6 +4,7 @@ import pytest
 
 from measure import lnta
 from measure.waveform import MeasureError
+from tests.test_saturation import OPERATING
 
 NOISE = """frequency = 7.600000e+08
 inoise_spectrum = 1.0e-17
@@ -19,19 +20,6 @@ onoise_r.xdut.xrtopp.x0.rbody = 1.5e-16
 onoise_r.xdut.xrtopp.x0.rbody_thermal = 1.5e-16
 onoise_r.xdut.xrtopp.x0.rhead = 0.5e-16
 onoise.m.xhnp1.msky130_fd_pr__nfet_01v8_lvt = 1.0e-16
-"""
-
-OPERATING = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
-     device m.xdut.xinp.msky130 m.xdut.xipp.msky130 m.xhnp1.msky130_fd_p
-      model a b c
-        vds    0.6   -0.30    0.7
-      vdsat    0.1    0.35    0.2
-
- BSIM4v5: Berkeley Short Channel IGFET Model-4
-     device m.xdut.xgpcopycas1.ms
-      model d
-        vds    0.5
-      vdsat    0.2
 """
 
 
