@@ -11,46 +11,46 @@ Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band 
 
 ## Results
 
-The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit f73dba7, with an empty HOME. Its last line read SIGNOFF OPEN, because two rows miss and stand in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
+The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit bc84626, with an empty HOME. Its last line read SIGNOFF OPEN, because one row (model_agreement) is not built yet and stands in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function (quadrature error) | at most 5 deg | 0.003 | 0.029 | 0.001 |
-| image_rejection (four samples) | at least 25 dB | 29.38 to 33.09 | 29.50 to 33.81 | 29.59 to 32.91 |
-| if_centre (four stages) | 38 to 42 MHz | 39.92 to 40.43 | 39.21 to 39.81 | 39.55 to 40.48 |
-| conversion_gain | at least 20 dB | 33.67 | 31.19 | 33.29 |
-| return_loss | at least 10 dB | 25.45 | 25.22 | 23.00 |
-| noise_figure (estimate) | at most 7 dB | 5.65 | 4.88 | **7.15** |
-| clock_start | at most 10 LO cycles | 1.09 | 1.22 | 1.03 |
-| clock_overlap | at least 0 ps | 15.5 | 32.6 | 5.3 |
-| power | at most 36 mW | 30.65 | | |
-| filter_stability (four stages) | at most 0.98 | 0.9256 to 0.9292 | 0.9267 to 0.9278 | 0.9231 to 0.9294 |
-| startup | at most 200 ns | 82.7 | 112.6 | 70.5 |
+| function_typical, function (quadrature error) | at most 5 deg | 0.004 | 0.032 | 0.0004 |
+| image_rejection (four samples) | at least 25 dB | 29.96 to 30.62 | 28.23 to 31.44 | 29.54 to 30.09 |
+| if_centre (four stages) | 38 to 42 MHz | 39.99 to 40.84 | 39.35 to 39.88 | 40.52 to 41.22 |
+| conversion_gain | at least 20 dB | 32.22 | 30.25 | 31.67 |
+| return_loss | at least 10 dB | 37.60 | 23.30 | 21.62 |
+| noise_figure (estimate) | at most 7 dB | 5.53 | 4.81 | 6.88 |
+| clock_start | at most 10 LO cycles | 1.10 | 1.22 | 1.04 |
+| clock_overlap | at least 0 ps | 17.1 | 34.1 | 6.8 |
+| power | at most 36 mW | 33.19 | | |
+| filter_stability (four stages) | at most 0.98 | 0.9255 to 0.9286 | 0.9266 to 0.9283 | 0.9230 to 0.9278 |
+| startup | at most 200 ns | 71.9 | 104.4 | 69.5 |
 | model_agreement | at most 3 dB | not built | not built | not built |
-| image_rejection_stretch (stretch, nominal sample) | at least 30 dB | 30.49 | 30.90 | 30.07 |
-| noise_figure_stretch (stretch) | at most 6 dB | 5.65 | 4.88 | **7.15** |
+| image_rejection_stretch (stretch, four samples) | at least 30 dB | **29.96** to 30.62 | **28.23** to 31.44 | **29.54** to 30.09 |
+| noise_figure_stretch (stretch) | at most 6 dB | 5.53 | 4.81 | **6.88** |
 
 The project adds rows of its own for the design review and the bandwidth codes:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 57.9 | 95.5 | 49.6 |
-| startup_no_latch (settled level against the operating point) | at most 50 mV | 8.1 | 12.4 | 8.7 |
-| stage1_cm_mismatch (four samples, within 50 mV of 0.753, 0.665 and 0.850 V) | window | 0.746 to 0.768 V | 0.655 to 0.692 V | 0.846 to 0.863 V |
-| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.53 | 1.28 | 0.42 |
-| image_rejection_code11 (nominal sample) | at least 25 dB | 27.52 | 27.59 | 27.26 |
-| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 39.02 to 40.02 | 38.66 to 39.61 | 38.50 to 40.03 |
-| filter_stability_code01, 10, 11 | at most 0.98 | 0.9175 to 0.9265 | 0.9185 to 0.9246 | 0.9149 to 0.9272 |
+| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 70.5 | 87.4 | 63.8 |
+| startup_no_latch (settled level against the operating point) | at most 50 mV | 1.4 | 16.7 | 2.9 |
+| stage1_cm_mismatch (four samples, within 50 mV of 0.753, 0.665 and 0.850 V) | window | 0.741 to 0.758 V | 0.644 to 0.674 V | 0.843 to 0.856 V |
+| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.54 | 1.30 | 0.43 |
+| image_rejection_code11 (nominal sample) | at least 25 dB | 27.60 | 27.94 | 26.95 |
+| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 39.09 to 40.35 | 38.69 to 39.58 | 39.53 to 40.60 |
+| filter_stability_code01, 10, 11 | at most 0.98 | 0.9174 to 0.9258 | 0.9184 to 0.9253 | 0.9148 to 0.9254 |
 
-The noise figure misses 7 dB at ff_hot by 0.15 dB after six recorded attempts on the LNTA (see the note on LNTA noise). There the input nfets of the LNTA give 1.6 times the source noise and the back end about 1.1 times. One attempt reached 6.68 dB, but only by taking the signal off the pfet half of the LNTA, which its block definition does not allow, and crossing the pfet gates to the other input raised the noise. The row stands in the pending list as out of reach, with that figure. The stage-1 common mode settles within the row at every corner, with 4.5 ns to spare at ss_cold (see the note on LNTA start-up). The Python model's error part is not built yet.
+Every binding row that is built holds at the three corners. The noise estimate holds 7 dB with 0.12 dB to spare at ff_hot, after the seventh attempt on the LNTA (see the note on LNTA noise); the stretch rows miss, and the stretch image row misses on some samples at every corner. The stage-1 common mode settles within the project's 100 ns at every corner, after the LNTA start-up was reworked for its core replica (see the note on stage-1 start-up after the LNTA replica). The Python model's error part is not built yet. At the crossed corners, which the sign-off does not run, the noise estimate misses 7 dB at three hot crossings, stages 2 and 3 sit below 38 MHz at fs_cold, and the LNTA input pfet leaves saturation at fs_hot; these stand in `signoff/pending` (see the note on crossed corners).
 
 Records too long for CI, each with the commit that made it:
 
 | record | target | result |
 |---|---|---|
 | image rejection on 30 mismatch samples at tt | `make mismatch` at 241ccad (the LNTA before the fourth noise attempt) | least 28.47 dB, mean 30.35 dB, standard deviation 0.74 dB; stage-1 common mode 0.735 to 0.769 V |
-| bandwidth codes on four mismatch samples | `make codes` at 0888a0c (the circuits of the CI run at f73dba7) | every code holds 25 dB on every sample at every corner, code 11 at 26.69 dB or more (sample 4 at ss_cold); earlier records, with code 11 at 24.89 dB on one sample at ss_cold before the dump path was resized, are in the note on bandwidth codes on mismatch samples |
-| crossed corners | `make crossed` at 15a32c3 (the circuits of the CI run at f73dba7) | stages 2 to 4 at 35.9 to 37.4 MHz at fs_cold, noise estimate up to 7.58 dB at the hot crossings, LNTA input pfet in triode at fs_hot, LNTA gm 33.6 mS at ff_low_supply, stage 1 alone at 42.78 MHz at ss_cold_rc_low, gm-cell start-up 440.8 ns at ff_low_supply (note on crossed corners) |
+| bandwidth codes on four mismatch samples | `make codes` at 5a5a6fe (stages 2 to 4 with the extracted wiring, the LNTA and gm-cells before the start-up rework) | every code holds 25 dB on every sample at every corner, code 11 at 26.40 dB or more (sample 3 at ff_hot); earlier records are in the note on bandwidth codes on mismatch samples |
+| crossed corners | `make crossed` at de0cc77 (the circuits of the CI run at bc84626), with the chain startup bench run by hand at every crossed corner | stages 2 and 3 at 36.58 and 36.96 MHz at fs_cold, noise estimate 7.10 to 7.90 dB at sf_hot, ff_low_supply and ff_hot_rc_high, LNTA input pfet 41.8 mV into triode at fs_hot, LNTA gm 35.6 mS at ff_low_supply, stage 1 alone at 42.79 MHz at ss_cold_rc_low; every gm-cell device in saturation and the stage-1 common mode settled within 100 ns everywhere (note on crossed corners) |
 
 ## Sign-off
 
@@ -62,7 +62,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the chain bench at tt and prints its figures (4.5 minutes on this 8-core machine with the circuits of commit f73dba7, while it ran about seven other ngspice runs; not timed on an idle machine) |
+| `make sim` | builds the sampler layout, then runs the chain bench at tt and prints its figures (4.1 minutes, 247 s, in a fresh clone at commit bc84626 with an empty HOME, on this 8-core machine with nothing else running) |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 | `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |
@@ -106,7 +106,7 @@ The static bits bw1 and bw0 widen the band by dumping a fixed share of the diffe
 
 The loss and widening are for stage 2 in the pole and pole_codes benches at tt (extracted sampler, circuits of cc7a950), with the loss taken from the radius against code 00. Wide static bit gates take most of the dump resistance, so the share switches on the phase lines stay at 8 um (bw1) and 5 um (bw0) and every share settles within a fifth of the phase at ss_cold (see the note on ss_cold dump settling). While a bit is set its bit gates add to the history capacitance, which narrows the band a little and takes back about 3% of the widening of code 11.
 
-The sign-off runs the pole bench at every code and the image bench at code 11 on the nominal sample at every corner (see Results). In that run code 11 widened stages 2 to 4 by 11.6 to 12.6% at tt, 9.7 to 10.0% at ss_cold and 11.1 to 12.5% at ff_hot, and stage 1 by 15.0, 13.0 and 14.5%.
+The sign-off runs the pole bench at every code and the image bench at code 11 on the nominal sample at every corner (see Results). In the CI run at bc84626 code 11 widened stages 2 and 3 by 10.5 and 11.4% at tt, 10.4 and 11.3% at ss_cold and 10.6 and 11.5% at ff_hot, stage 4 by only 5.8, 6.8 and 6.0%, and stage 1 by 11.2, 11.5 and 10.9%. Why stage 4 widens about half as much as stages 2 and 3 has not been traced; the code rows hold.
 
 | block | file | function |
 |---|---|---|
@@ -132,11 +132,11 @@ All switches stand in one row with their diffusion tops lined up. Drains and sou
 | CR unit | 4.65 um square, four per CR (about 187 fF) |
 | mixer switch | four fingers of 8 um |
 | rotation switch | two fingers of 14 um |
-| cell | 336 x 196 um, 65,316 um2 |
+| cell | 331.6 x 196.5 um, 65,149 um2 (bounding box of the GDS built in the CI run at bc84626) |
 
 The sizes are constants at the top of the script, and the unit sizes of CH and CR in `ip/sampler.spice` must follow them. The schematic lists every capacitor unit and carries no wire loads, since the extraction now gives them.
 
-`signoff run signoff/sampler.toml` in the `.ci/run` at commit f73dba7 passed DRC (Magic and KLayout), LVS (112 devices and 14 ports), extraction (capacitance only), its planted LVS fault and the stage-1 row. The extracted wiring per net below is from the run at commit c5785aa (1239 fF in all), before the dump path was resized. The resized dumps carry about 9 fF of wiring each (see the note on sampler dump wiring), and the whole cell about 1326 fF.
+`signoff run signoff/sampler.toml` in the `.ci/run` at commit bc84626 passed DRC (Magic and KLayout), LVS, extraction (capacitance only), its planted LVS fault and the stage-1 row, with a cell area of 65,149 um2. The extracted wiring per net below is from the run at commit c5785aa (1239 fF in all), before the dump path was resized. The resized dumps carry about 9 fF of wiring each (see the note on sampler dump wiring), and the whole cell about 1326 fF.
 
 | nets | wiring |
 |---|---|
@@ -146,7 +146,7 @@ The sizes are constants at the top of the script, and the unit sizes of CH and C
 | phases ph1 to ph4 | 51.2 to 51.4 fF |
 | dump nodes | 9 to 19 fF |
 
-The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring), and to 4.65 um when the dump path was resized. The stage1 bench on the extracted sampler, driven by the LNTA in the design, fits 40.40 MHz at tt, 40.45 MHz at ss_cold and 40.71 MHz at ff_hot (`.ci/run` at f73dba7), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain.
+The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring), and to 4.65 um when the dump path was resized. The stage1 bench on the extracted sampler, driven by the LNTA in the design, fits 40.41 MHz at tt, 40.47 MHz at ss_cold and 40.72 MHz at ff_hot (`.ci/run` at bc84626), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain.
 
 ## Benches
 

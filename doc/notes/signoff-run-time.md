@@ -78,3 +78,7 @@ A second `.ci/run` in a clean clone at commit 5b32dbc, with an empty HOME and th
 The gm-cell and the LNTA now write each group of parallel units as one instance, with m= to place the units in parallel and mult= so that the kit draws the mismatch of that many units. This takes each gm-cell from 75 to 59 transistors (four of them new, for the start-up release) and the LNTA from 209 to 103, so the chain holds about 710 transistors against about 910. The merged netlists print the same figures as the unit-by-unit ones: the lnta and noise benches at tt read 52.468 mS, 25.423 dB of return loss, 4.8465 dB of NF alone and 5.7525 dB of chain estimate both ways, and the gmcell bench at tt read 1.4277 mS, 208.5 kohm and 113.32 ns of start-up both ways (runs on scratch copies, the LNTA of commit 0ba97ed and the gm-cell of commit dc5def6). The mismatch samples draw new values, because one merged instance takes one draw where the units took one each.
 
 A `.ci/run` in a clean clone at commit f73dba7, with an empty HOME and the machine otherwise idle, took 2224 s (37.1 minutes) on 8 cores, of which 1983 s went to the spec check of signoff/iniphase.toml and 175 s to its faults. Its image runs took about 10 minutes each at eight in parallel, against 23 to 24 minutes in the run at ec1c6cb. The circuits differ from those of the run at 5b32dbc by the merged units, the start-up release of the LNTA and gm-cells, the stronger bottom drive of the LNTA and the resized dump path with its larger clock drivers, so the saving is not from the merge alone. The run ended with SIGNOFF OPEN for signoff/iniphase.toml (noise_figure and model_agreement open, both in the pending list), SIGNOFF PASS for signoff/sampler.toml, and exit 0. It is still 7 minutes over the 30-minute aim.
+
+## After stages 2 to 4, the gm-cell bias and the LNTA replica
+
+A `.ci/run` in a clean clone at commit bc84626, with an empty HOME and the machine otherwise idle, took 1813 s (30.2 minutes) on 8 cores, of which 1584 s went to the spec check of signoff/iniphase.toml and 162 s to its faults. The clone stood in /tmp, where there is no lock beside it, so both lock checks read N/A there; every other check ran. The run ended with SIGNOFF OPEN for signoff/iniphase.toml (model_agreement open, in the pending list), SIGNOFF PASS for signoff/sampler.toml, and exit 0. It is 0.2 minutes over the 30-minute aim. The circuits differ from those of the run at f73dba7 by the extracted wiring of stages 2 to 4, the shared gm-cell bias (378 transistors in the six gm-cells before, 218 in the six cells and their bias block now, see the note on the shared gm-cell bias) and the LNTA core replica. The run on 2 cores (taskset -c 0,1) has not been timed at this commit.
