@@ -18,13 +18,13 @@ xpdiode1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 * stage-1 common mode by several mV per mV, so start is held until the creep is over. At the
 * operating point both timer nodes sit at vdd, so every bypass is off in .op and .ac.
 xtimersrc timer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA
-xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5  $ 0.56 pF, early falls about 25 ns after the ramp at ss_cold
+xtimercap timer vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5  $ 0.56 pF at the kit's 2 fF/um2, early falls about 42 ns after the ramp at ss_cold
 xearlyinvn early timer vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ skewed low
 xearlyinvp early timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearlybinvn earlyb early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xearlybinvp earlyb early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstartsrc starttimer pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 10 uA
-xstartcap starttimer vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2.0 pF
+xstartcap starttimer vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2.0 pF at the kit's 2 fF/um2, start falls about 160 ns after the ramp at ss_cold and 100 ns at ff_low_supply
 * Three inverters, so start falls within a nanosecond. The slow edge of a single inverter
 * let the gm gates drift off their references for over 10 ns before they were free.
 xstartslown startslow starttimer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
