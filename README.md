@@ -48,7 +48,7 @@ Records too long for CI, each with the commit that made it:
 
 | record | target | result |
 |---|---|---|
-| image rejection on 30 mismatch samples at tt | `make mismatch` at 241ccad (the LNTA before the fourth noise attempt) | least 28.47 dB, mean 30.35 dB, standard deviation 0.74 dB; stage-1 common mode 0.735 to 0.769 V |
+| image rejection on 30 mismatch samples at tt | `make mismatch` at 2246441 (the circuits of the CI run at bc84626) | least 29.60 dB, mean 30.42 dB, standard deviation 0.39 dB; stage-1 common mode 0.730 to 0.774 V; the log ends with FAILED because `signoff sim` at tt also judged the ss_cold and ff_hot windows of stage1_cm_mismatch on the tt samples, though those rows name their corners |
 | bandwidth codes on four mismatch samples | `make codes` at 5a5a6fe (stages 2 to 4 with the extracted wiring, the LNTA and gm-cells before the start-up rework) | every code holds 25 dB on every sample at every corner, code 11 at 26.40 dB or more (sample 3 at ff_hot); earlier records are in the note on bandwidth codes on mismatch samples |
 | crossed corners | `make crossed` at de0cc77 (the circuits of the CI run at bc84626), with the chain startup bench run by hand at every crossed corner | stages 2 and 3 at 36.58 and 36.96 MHz at fs_cold, noise estimate 7.10 to 7.90 dB at sf_hot, ff_low_supply and ff_hot_rc_high, LNTA input pfet 41.8 mV into triode at fs_hot, LNTA gm 35.6 mS at ff_low_supply, stage 1 alone at 42.79 MHz at ss_cold_rc_low; every gm-cell device in saturation and the stage-1 common mode settled within 100 ns everywhere (note on crossed corners) |
 
