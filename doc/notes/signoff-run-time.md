@@ -82,3 +82,5 @@ A `.ci/run` in a clean clone at commit f73dba7, with an empty HOME and the machi
 ## After stages 2 to 4, the gm-cell bias and the LNTA replica
 
 A `.ci/run` in a clean clone at commit bc84626, with an empty HOME and the machine otherwise idle, took 1813 s (30.2 minutes) on 8 cores, of which 1584 s went to the spec check of signoff/iniphase.toml and 162 s to its faults. The clone stood in /tmp, where there is no lock beside it, so both lock checks read N/A there; every other check ran. The run ended with SIGNOFF OPEN for signoff/iniphase.toml (model_agreement open, in the pending list), SIGNOFF PASS for signoff/sampler.toml, and exit 0. It is 0.2 minutes over the 30-minute aim. The circuits differ from those of the run at f73dba7 by the extracted wiring of stages 2 to 4, the shared gm-cell bias (218 MOSFET instance lines in the six cells and their bias block, where the six cells had 378, see the note on the shared gm-cell bias) and the LNTA core replica. The run on 2 cores (taskset -c 0,1) has not been timed at this commit.
+
+A second `.ci/run` in a clean clone at commit 1c7f35b (the circuits of bc84626; the commits between change documents and one test import), under /work so that the lock beside it was compared, ran with `taskset -c 0,1` and an empty HOME. It took 6243 s (104.1 minutes) on 2 cores, of which 5709 s went to the spec check of signoff/iniphase.toml and 459 s to its faults, and exited 0 with the same verdicts as the 8-core run and every figure equal to it; both lock checks passed. For its first 49 minutes the other six cores ran `make mismatch` (pinned to cores 2 to 7), so the figure may be a little pessimistic. It is within the 120 minutes of CI with 16 minutes to spare.
