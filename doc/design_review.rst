@@ -403,7 +403,7 @@ runs named in each row.
    * - 34
      - With the LNTA core replica and the shared gm-cell bias merged, the stage-1 common mode
        settled 113.1 ns after the ramp at ss_cold and 134.5 ns at tt, against the project's
-       100 ns. The core top nodes creep for about 100 ns after the early phase, the nfet gm gates
+       100 ns (sign-off of the CI run at 6ef0f84, extracted sampler). The core top nodes creep for about 100 ns after the early phase, the nfet gm gates
        followed that creep once start fell, and the release of the bypass switches kicked the
        gm gates.
      - high
