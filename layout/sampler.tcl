@@ -23,6 +23,13 @@ set bus_width 0.34
 set top_bus_base 15.0
 set gate_bus_base -1.6
 
+# phase buses below the row: m4, 1.6 um wide (about 4 ohm end to end over their 130 um at the
+# kit's 47 mohm per square of met4), each between 0.4 um m4 vss shields 0.4 um away
+set phase_width 1.6
+set phase_shield 0.4
+set phase_space 0.4
+set phase_step [expr {($phase_width + $phase_shield) / 2 + $phase_space}]
+
 set sd 0.29               ;# source and drain strip between gates
 set row_top $rotation_finger
 set device_gap 0.6
@@ -57,6 +64,13 @@ proc via2 {x y} {
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.17}] [expr {$x + 0.25}] [expr {$y + 0.17}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
 }
+# via2 and via3 stacked on a via1, with m2 and m3 landings of more than the least area
+proc via_stack {x y} {
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
 proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
@@ -73,9 +87,9 @@ set top_levels {
     {cr2 e0qn} {shield d1ip} {cr3 d1qp} {shield d1in} {d1qn} {e1ip} {e1qp} {e1in} {e1qn}
     {shield} {ip} {shield} {qp} {shield} {in} {shield} {qn} {shield} {vdd} {vss}
 }
+set phase_levels {shield ph1 shield ph2 shield ph3 shield ph4 shield}
 set gate_levels {
-    {shield} {ph1} {shield} {ph2} {shield} {ph3} {shield} {ph4} {shield} {bw1} {bw0}
-    {shield} {ip} {shield} {qp} {shield} {in} {shield} {qn}
+    {bw1} {bw0} {shield} {ip} {shield} {qp} {shield} {in} {shield} {qn}
 }
 set shields 0
 set top_buses {}
@@ -88,6 +102,16 @@ foreach nets $top_levels {
     }
     incr level
 }
+set phase_buses {}
+set level 0
+foreach net $phase_levels {
+    if {$net eq "shield"} { set net shield[incr shields] }
+    set phase_y($net) [expr {$gate_bus_base - $level * $phase_step}]
+    if {[string match ph* $net]} { set gate_y($net) $phase_y($net) }
+    lappend phase_buses $net
+    incr level
+}
+set gate_bus_base [expr {$phase_y($net) - $bus_pitch}]
 set gate_buses {}
 set level 0
 foreach nets $gate_levels {
@@ -114,10 +138,16 @@ proc top_tap {net x y} {
 proc gate_tap {net x y} {
     global gate_y gate_span stub_end
     lappend gate_span($net) $x
-    # Every phase stub runs to the same depth, so the four phases carry equal wire.
-    if {[string match ph* $net]} { set end $stub_end } else { set end [expr {$gate_y($net) - 0.2}] }
-    rect m1 [expr {$x - 0.13}] $end [expr {$x + 0.13}] $y
-    via1 $x $gate_y($net)
+    # Every phase stub runs to the same depth, so the four phases carry equal wire, and rises
+    # to its m4 bus through a stack of vias.
+    if {[string match ph* $net]} {
+        rect m1 [expr {$x - 0.13}] $stub_end [expr {$x + 0.13}] $y
+        via1 $x $gate_y($net)
+        via_stack $x $gate_y($net)
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$gate_y($net) - 0.2}] [expr {$x + 0.13}] $y
+        via1 $x $gate_y($net)
+    }
 }
 
 # DEVICES
@@ -436,10 +466,33 @@ foreach net $gate_buses {
     rect m2 $gleft($net) [expr {$gate_y($net) - $bus_width / 2}] [expr {[lindex $xs end] + 0.4}] [expr {$gate_y($net) + $bus_width / 2}]
 }
 
+# PHASE BUSES
+# The four share one span, one width and one feed point, the middle of their switches. The
+# shields run from the vss link left of the row to the right end of the phase buses.
+set xs [lsort -real $phase_taps]
+set phase_left [expr {[lindex $xs 0] - 0.8}]
+set phase_right [expr {[lindex $xs end] + 0.8}]
+set phase_feed [expr {($phase_left + $phase_right) / 2}]
+foreach net $phase_buses {
+    if {[string match shield* $net]} {
+        rect m4 -0.25 [expr {$phase_y($net) - $phase_shield / 2}] $phase_right [expr {$phase_y($net) + $phase_shield / 2}]
+        via3 0 $phase_y($net)
+    } else {
+        rect m4 $phase_left [expr {$phase_y($net) - $phase_width / 2}] $phase_right [expr {$phase_y($net) + $phase_width / 2}]
+    }
+}
+
 # PORTS
-# Labels sit on the left end of each port bus.
+# Labels sit on the left end of each port bus, and on the feed point of each phase bus.
 set number 1
 foreach net {inp inn ph1 ph2 ph3 ph4 bw1 bw0 ip qp in qn vdd vss} {
+    if {[info exists phase_y($net)]} {
+        rect m4 [expr {$phase_feed - 0.15}] [expr {$phase_y($net) - 0.15}] [expr {$phase_feed + 0.15}] [expr {$phase_y($net) + 0.15}]
+        label $net c m4
+        port make $number
+        incr number
+        continue
+    }
     if {[info exists gate_y($net)] && ![info exists top_y($net)]} {
         set px [expr {$gleft($net) + 0.2}]; set py $gate_y($net)
     } else {

@@ -15,11 +15,6 @@ def output_gain(waves, rf_hz, window=WINDOW):
     return abs(output) / available_voltage(waves, rf_hz, window)
 
 
-def offset_mv(waves):
-    """Stage-1 I offset at the operating point (the first sample), set by the mismatch sample alone."""
-    return float(column(waves, "v(xdut.s1ip)")[0] - column(waves, "v(xdut.s1in)")[0]) * 1e3
-
-
 def stage1_common_mode(waves, window=WINDOW):
     """Mean of the stage-1 I nodes over the tone window, which the rotation shares with the Q nodes."""
     time = waves["time"]
@@ -28,13 +23,9 @@ def stage1_common_mode(waves, window=WINDOW):
 
 
 def figures(wanted, image, window=WINDOW):
-    offsets = offset_mv(wanted), offset_mv(image)
     return {
         "stage1_cm_v": stage1_common_mode(wanted, window),
         "irr_db": tone.ratio_db(output_gain(wanted, WANTED_HZ, window), output_gain(image, IMAGE_HZ, window)),
-        "offset_wanted_mv": offsets[0],
-        "offset_image_mv": offsets[1],
-        "sample_shift_uv": abs(offsets[0] - offsets[1]) * 1e3,
     }
 
 

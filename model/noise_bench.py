@@ -7,6 +7,10 @@ from model.spice import SpiceError, read_raw, run
 
 LARGEST_HARMONIC = 15
 SOURCE_RESISTORS = ("rsourcep", "rsourcen")
+SOURCE_OHMS = 50.0
+BOLTZMANN = 1.380649e-23
+T0_KELVIN = 290.0
+SOURCE_TOLERANCE = 0.01
 STAGE_DECKS = (("front", "front.inc"), ("middle", "stage.inc middle.inc"), ("last", "stage.inc last.inc"))
 
 
@@ -76,6 +80,38 @@ def contributions(path):
     if abs(sum(totals.values()) - spectrum) > 0.01 * spectrum:
         raise BenchError(f"{path}: devices add up to {sum(totals.values()):.3e}, spectrum {spectrum:.3e}")
     return totals
+
+
+def source_ratio(path, resistors=SOURCE_RESISTORS, ohms=SOURCE_OHMS):
+    """Output noise of the source resistors over 4kT0R|H|^2/n, which is 1 when they sit at 290 K.
+
+    One emf drives the n resistors, split evenly between them, so each reaches the output with
+    H/n and together they give n * 4kT0R|H/n|^2. H is the gain that .noise uses to refer the
+    output to the input.
+    """
+    vectors = read_raw(path)
+    missing = [name for name in ["onoise_spectrum", "inoise_spectrum"] + [f"onoise_{r}" for r in resistors]
+               if name not in vectors]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    referred = vectors["inoise_spectrum"][0]
+    if referred <= 0:
+        raise BenchError(f"{path}: input-referred noise {referred:.3e} is not positive")
+    gain_squared = vectors["onoise_spectrum"][0] / referred
+    expected = 4 * BOLTZMANN * T0_KELVIN * ohms * gain_squared / len(resistors)
+    return sum(vectors[f"onoise_{r}"][0] for r in resistors) / expected
+
+
+def source_check(paths):
+    """The ratio farthest from 1 over the given runs; a source not at 290 K fails the bench."""
+    if not paths:
+        raise BenchError("no run to check the source on")
+    ratios = [source_ratio(path) for path in paths]
+    worst = max(ratios, key=lambda ratio: abs(ratio - 1))
+    if abs(worst - 1) > SOURCE_TOLERANCE:
+        raise BenchError(f"source noise is {worst:.4f} of 4kT0R|H|^2 at 290 K, beyond 1%: the source "
+                         "resistors are not at 290 K")
+    return worst
 
 
 def is_source(device):
@@ -159,12 +195,15 @@ def main():
         env = environment()
         folder = simulate(env)
         kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
+        source = source_check([os.path.join(folder, f"front_k{abs(harmonic)}.raw")
+                               for harmonic in noise.folding_harmonics(LARGEST_HARMONIC)])
         source_wanted, parts, lnta_alone, stages = estimate(folder, kelvin)
     except (BenchError, SpiceError, ValueError) as error:
         print(f"noise bench error: {error}", file=sys.stderr)
         sys.exit(2)
     print("# estimate from .noise and kT/C, referred to the source at 290 K")
     print(f"nf_db = {noise.noise_figure_db(source_wanted, parts):.4f}")
+    print(f"source_check = {source:.5f}")
     print(f"lnta_nf_db = {lnta_alone:.4f}")
     for name, value in noise.shares(source_wanted, parts).items():
         print(f"share_{name}_pct = {value:.3f}")

@@ -43,15 +43,6 @@ def test_image_rejection_both_orders():
     assert image.figures(weak, strong)["irr_db"] == pytest.approx(-28.0, abs=0.01)
 
 
-def test_image_sample_shift():
-    wanted = signals.chain_waves()
-    other = signals.chain_waves(rf_hz=840e6)
-    other["v(xdut.s1ip)"] = other["v(xdut.s1ip)"] + 0.5e-3
-    figures = image.figures(wanted, other)
-    assert figures["offset_wanted_mv"] == pytest.approx(20.0, abs=1e-6)
-    assert figures["sample_shift_uv"] == pytest.approx(500.0, abs=1e-3)
-
-
 def test_image_command_reads_both_runs(tmp_path, capsys):
     signals.write(tmp_path / "wanted.dat", signals.chain_waves(rf_hz=760e6, gain_db=25.0))
     signals.write(tmp_path / "image.dat", signals.chain_waves(rf_hz=840e6, gain_db=0.0))

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import noise
-from model.noise_bench import BenchError, contributions, is_source, split_front
+from model.noise_bench import BenchError, contributions, is_source, source_check, source_ratio, split_front
 from model.spice import SpiceError, read_raw, run
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -105,14 +105,20 @@ def test_noise_factor_rejects_a_silent_source():
 
 # WHOLE ESTIMATE ON KNOWN NETWORKS
 
-def run_case(tmp_path, name, celsius):
+def simulate_case(tmp_path, name, celsius, held=True):
+    """Run a case at the given temperature, with its source at 290 K unless held is False."""
     with open(os.path.join(CASES, f"{name}.cir")) as handle:
         text = handle.read()
-    text = text.replace(".param tsource=0", f".param tsource={16.85 - celsius}\n.temp {celsius}")
+    offset = 16.85 - celsius if held else 0.0
+    text = text.replace(".param tsource=0", f".param tsource={offset}\n.temp {celsius}")
     deck = tmp_path / f"{name}.cir"
     deck.write_text(text)
     run(str(deck), str(tmp_path))
-    totals = contributions(str(tmp_path / f"{name}.raw"))
+    return str(tmp_path / f"{name}.raw")
+
+
+def run_case(tmp_path, name, celsius):
+    totals = contributions(simulate_case(tmp_path, name, celsius))
     source = sum(value for device, value in totals.items() if is_source(device))
     added = sum(value for device, value in totals.items() if not is_source(device))
     return noise.to_db(noise.noise_factor(source, added))
@@ -125,6 +131,61 @@ def test_matched_pad_reads_its_loss_at_the_corner_temperature(tmp_path, celsius,
 
 def test_noiseless_gain_block_reads_zero(tmp_path):
     assert run_case(tmp_path, "gain", 105.0) == pytest.approx(0.0, abs=1e-6)
+
+
+# SOURCE AT 290 K
+
+def test_held_source_reads_one(tmp_path):
+    assert source_ratio(simulate_case(tmp_path, "pad", 105.0), resistors=("rsourcep",)) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_source_at_the_corner_temperature_reads_its_kelvin_ratio(tmp_path):
+    path = simulate_case(tmp_path, "pad", 105.0, held=False)
+    assert source_ratio(path, resistors=("rsourcep",)) == pytest.approx(378.15 / 290.0, rel=1e-3)
+
+
+def test_balanced_source_shares_the_gain_between_its_resistors(tmp_path):
+    # each resistor reaches the output with about half the gain: 50/100 and 55/105 of the emf
+    assert source_ratio(simulate_case(tmp_path, "balanced", -40.0)) == pytest.approx(1.00057, abs=2e-4)
+    cold = source_ratio(simulate_case(tmp_path, "balanced", -40.0, held=False))
+    assert cold == pytest.approx(233.15 / 290.0 * 1.00057, rel=1e-3)
+
+
+def test_source_check_fails_a_source_not_at_290_k(tmp_path):
+    (tmp_path / "held").mkdir()
+    (tmp_path / "hot").mkdir()
+    held = simulate_case(tmp_path / "held", "balanced", 105.0)
+    hot = simulate_case(tmp_path / "hot", "balanced", 105.0, held=False)
+    assert source_check([held]) == pytest.approx(1.0, abs=2e-3)
+    for paths in ([held, hot], [hot, held]):
+        with pytest.raises(BenchError):
+            source_check(paths)
+
+
+def write_source_raw(path, source_p, source_n, output=1e-20, referred=1e-20 / 4):
+    path.write_text("Title: x\nFlags: real\nNo. Variables: 5\nNo. Points: 1\nVariables:\n\t0\tfrequency\tf\n"
+                    "\t1\tonoise_rsourcep\tv\n\t2\tonoise_rsourcen\tv\n\t3\tonoise_spectrum\tv\n"
+                    f"\t4\tinoise_spectrum\tv\nValues:\n 0\t1e6\n\t{source_p}\n\t{source_n}\n\t{output}\n\t{referred}\n")
+    return str(path)
+
+
+def test_source_check_takes_the_ratio_farthest_from_one(tmp_path):
+    # |H|^2 = 4 from the spectra; the two resistors share 4kT0R|H|^2/2, half each
+    unit = 4 * 1.380649e-23 * 290 * 50 * 4 / 2 / 2
+    low = write_source_raw(tmp_path / "low.raw", 0.995 * unit, 0.995 * unit)
+    high = write_source_raw(tmp_path / "high.raw", 1.002 * unit, 1.002 * unit)
+    for paths in ([low, high], [high, low]):
+        assert source_check(paths) == pytest.approx(0.995, abs=1e-6)
+
+
+def test_source_check_needs_the_source_vectors(tmp_path):
+    path = tmp_path / "nosource.raw"
+    path.write_text("Title: x\nFlags: real\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tfrequency\tf\n"
+                    "\t1\tonoise_spectrum\tv\n\t2\tinoise_spectrum\tv\nValues:\n 0\t1e6\n\t1e-20\n\t1e-20\n")
+    with pytest.raises(BenchError):
+        source_ratio(str(path))
+    with pytest.raises(BenchError):
+        source_check([])
 
 
 # BAD INPUT
