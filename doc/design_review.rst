@@ -95,8 +95,10 @@ First review
      - A reset in plain ngspice could draw a new mismatch sample for the image tone.
      - low
      - Both tones in one run, with alterparam and reset.
-     - The image bench prints the stage-1 offset at the operating point of both runs, and the
-       project row image_same_sample requires them to be equal on every sample.
+     - Covered by the sign-off's own promise that a run keeps its mismatch sample across
+       alterparam and reset, which the sign-off states itself; the project row that compared the
+       stage-1 offset of both runs read 0 on every sample, because en low joins the nodes at the
+       operating point, and it was dropped (finding 21).
 
 Second review
 -------------
@@ -413,3 +415,41 @@ runs named in each row.
        after the LNTA replica).
      - The startup bench at every corner (row startup_common_mode), and by hand at the seven
        crossed corners (see the note on crossed corners).
+   * - 35
+     - The project row image_same_sample checked that a run keeps its mismatch across alterparam
+       and reset, which the sign-off states itself, and it read 0 on every sample because en low
+       joins the nodes at the operating point.
+     - low
+     - The row and the offset figures of the image bench are gone, and row 9 names the sign-off's
+       promise as its cover.
+     - Nothing of the project's own; the sign-off states the promise.
+   * - 36
+     - The noise bench set its source resistors' dtemp from a parameter and never checked the
+       source. Without the dtemp, 7.15 dB at ff_hot would have read about 6.25 dB and passed.
+     - high
+     - The front decks check, at every folding harmonic, that the two source resistors give
+       4kT0R|H|^2/2 at 290 K within 1%, and the bench stops with an error otherwise (see the note
+       on the source temperature of the noise bench).
+     - The noise bench at every corner (row noise_figure), which prints source_check, and the
+       unit tests on a pad and a balanced source, which read 378.15/290 and 233.15/290 when the
+       source follows the corner and fail a missing source vector.
+   * - 37
+     - The stage1 bench drove the drawn sampler from pulses with 80 ps edges and 16 ps gaps, the
+       clock generator's tt output, at every corner.
+     - medium
+     - The bench includes the clock generator and loads its phases as the chain does (stage 2 on
+       the gm-cell outputs, stages 3 and 4 held at VM, 110 fF of trunk), see the note on the
+       drive of the stage-1 row.
+     - The stage1 bench at the three corners (sampler configuration, row if_centre): 40.56,
+       40.28 and 41.24 MHz at tt, ss_cold and ff_hot with the met4 phase buses (build/st1-new),
+       against 40.41, 40.47 and 40.72 MHz with the pulses. At the crossed corners it reads 39.28
+       to 42.57 MHz (pending row crossed_stage1_rc_low).
+   * - 38
+     - The phase buses were 0.34 um of met2 fed from the left end, about 47 ohm end to end and
+       about 10 ps to the farthest mixer switch, which a capacitance-only extraction does not see.
+     - medium
+     - 1.6 um met4 buses between met4 vss shields, each gate stub on one common depth with a via
+       stack, the four buses of one span and width and fed at the middle of the phase switches,
+       about 3.8 ohm end to end (see the note on the phase buses of the drawn sampler).
+     - Magic DRC and netgen LVS of the sampler configuration and its stage-1 row (row 37). Each
+       phase line extracts 59.0 to 59.8 fF of wiring, against 49.8 to 50.0 fF before.

@@ -50,7 +50,7 @@ Records too long for CI, each with the commit that made it:
 |---|---|---|
 | image rejection on 30 mismatch samples at tt | `make mismatch` at 2246441 (the circuits of the CI run at bc84626) | least 29.60 dB, mean 30.42 dB, standard deviation 0.39 dB; stage-1 common mode 0.730 to 0.774 V; the log ends with FAILED because `signoff sim` at tt also judged the ss_cold and ff_hot windows of stage1_cm_mismatch on the tt samples, though those rows name their corners |
 | bandwidth codes on four mismatch samples | `make codes` at 5a5a6fe (stages 2 to 4 with the extracted wiring, the LNTA and gm-cells before the start-up rework) | every code holds 25 dB on every sample at every corner, code 11 at 26.40 dB or more (sample 3 at ff_hot); earlier records are in the note on bandwidth codes on mismatch samples |
-| crossed corners | `make crossed` at de0cc77 (the circuits of the CI run at bc84626), with the chain startup bench run by hand at every crossed corner | stages 2 and 3 at 36.58 and 36.96 MHz at fs_cold, noise estimate 7.10 to 7.90 dB at sf_hot, ff_low_supply and ff_hot_rc_high, LNTA input pfet 41.8 mV into triode at fs_hot, LNTA gm 35.6 mS at ff_low_supply, stage 1 alone at 42.79 MHz at ss_cold_rc_low; every gm-cell device in saturation and the stage-1 common mode settled within 100 ns everywhere (note on crossed corners) |
+| crossed corners | `make crossed` at ac4fcea (the circuits of this sign-off run), with the chain startup bench run by hand at every crossed corner at de0cc77 | stages 2 and 3 at 36.52 and 36.90 MHz at fs_cold, noise estimate 7.10 to 7.90 dB at sf_hot, ff_low_supply and ff_hot_rc_high, LNTA input pfet 41.8 mV into triode at fs_hot, LNTA gm 35.6 mS and output resistance 25.4 kohm at ff_low_supply, LNTA alone 5.46 to 5.90 dB at the hot crossings, stage 1 alone at 42.57 MHz at ss_cold_rc_low; every gm-cell device in saturation and the stage-1 common mode settled within 100 ns everywhere (note on crossed corners) |
 
 ## Sign-off
 
@@ -124,7 +124,7 @@ The sampler is drawn by `layout/sampler.tcl`, one Magic script that paints the k
 
 ![sampler layout](doc/sampler-layout.png)
 
-All switches stand in one row with their diffusion tops lined up. Drains and sources rise on m1 to m2 buses above the row, and gates fall to m2 buses below it. From the left the row holds the dump switches under their capacitors, the common-mode inverters, the rotation switches under the CR array and the mixer. Rotation and mixer switches are grouped by history node between substrate taps, and the LNTA node sits on the inner drains of every mixer switch. CH and CR are 4 x 4 unit arrays in a Latin square, so every row and column holds each capacitor once and all four share one centroid, inside a ring of dummies whose top plates are shorted to vss. Each phase drives two mixer switches, four rotation switches, four dump shares and two dump resets, and the four phase buses and their stubs have exactly the same length.
+All switches stand in one row with their diffusion tops lined up. Drains and sources rise on m1 to m2 buses above the row, and gates fall on m1 to buses below it. The four phase buses are 1.6 um of m4 between m4 vss shields, about 3.8 ohm end to end, and their ports sit at the middle of the phase switches, so each bus is fed at its middle; the other gate buses are m2. From the left the row holds the dump switches under their capacitors, the common-mode inverters, the rotation switches under the CR array and the mixer. Rotation and mixer switches are grouped by history node between substrate taps, and the LNTA node sits on the inner drains of every mixer switch. CH and CR are 4 x 4 unit arrays in a Latin square, so every row and column holds each capacitor once and all four share one centroid, inside a ring of dummies whose top plates are shorted to vss. Each phase drives two mixer switches, four rotation switches, four dump shares and two dump resets, and the four phase buses and their stubs have the same length and width.
 
 | item | size |
 |---|---|
@@ -155,15 +155,15 @@ The benches are plain ngspice decks in `benches/`. The source is a 50 ohm genera
 | bench | what it does | figures |
 |---|---|---|
 | chain | whole chain, 760 MHz at -50 dBm available, bw 00 | quadrature error, gain to the differential I output, return loss, power |
-| image | 760 MHz then 840 MHz on one mismatch sample, clkp duty 50.5% | image rejection on the differential I output, stage-1 offset of both runs |
+| image | 760 MHz then 840 MHz on one mismatch sample, clkp duty 50.5% | image rejection on the differential I output, stage-1 common mode over the window |
 | pole | one charge impulse into each stage in place, node voltages sampled at the end of each phase | signed centre and radius of each stage |
 | clock | clock generator driving the real sampler and csbpf switches, en edge at eight positions in one clock period | start count per position, least and largest gap, and per phase the width, gap to the next phase, top level, time above 90% of the supply and 10-90% rise and fall times, line capacitance, power |
 | clock_equal | the same, started with equal latch rails and en high | start count |
 | pole_codes | the pole bench at codes 01, 10 and 11 in turn | centre, radius and widening of each stage at each code |
 | image_code01, image_code10, image_code11 | the image bench at one code, 86 ns per tone with a window of one IF period | image rejection at that code |
 | startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage |
-| noise | command bench (`model/noise_bench.py`): .noise and .ac of the LNTA loaded by the sampler, and of the gm-cell and CS-BPF stages, folded from the odd LO harmonics, with the kT/C of every share | noise figure estimate, the LNTA alone, the share of every block |
-| stage1 | the sampler alone (sampler configuration), driven by the LNTA and by phase sources with 80 ps edges through 30 ohm, loaded by the stage-2 gm-cells, one charge impulse | centre and radius of stage 1 |
+| noise | command bench (`model/noise_bench.py`): .noise and .ac of the LNTA loaded by the sampler, and of the gm-cell and CS-BPF stages, folded from the odd LO harmonics, with the kT/C of every share; it stops with an error unless the source resistors give 4kT0R\|H\|^2 at 290 K within 1% | noise figure estimate, the LNTA alone, the share of every block, the source check |
+| stage1 | the drawn sampler in its chain place (sampler configuration): driven by the LNTA and by the clock generator, whose phases carry stages 2 to 4 and the clock trunk as in the chain, loaded by the stage-2 gm-cells, one charge impulse | centre and radius of stage 1 |
 | lnta, gmcell | the blocks alone | transconductance, input and output conductance, power and least saturation margin, for the LNTA its noise figure alone, and for the gm-cells with gmbias their start-up after a supply ramp and their input and output capacitance |
 
 The gain is referred to the available source voltage, the voltage that the source delivers into a matched 100 ohm port.
@@ -175,7 +175,7 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | fault | slip | caught by |
 |---|---|---|
 | reversed_rotation | the CS-BPF rotation switches take Q+ and Q- in each other's place | row if_centre (pole bench) |
-| swapped_phases | the decode of ph2 and ph4 take each other's latch outputs | row clock_start (clock bench) |
+| swapped_phases | the decode of ph2 and ph4 take each other's latch outputs | row clock_equal_start (clock_equal bench, the shortest that sees the phase order) |
 | cr_unit_wrong_node | one unit of the drawn CR array goes up to the bus of the next rotating capacitor (built with `make layout`) | LVS of the sampler configuration |
 
 The fault that moves a figure of the model (a smaller LNTA load resistor against the noise bench) is not built yet. The IP has no logic, so it has no logic bench, flow or logic fault.
