@@ -50,6 +50,13 @@ gkick1 s1in s1ip kick1 0 1m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* OPERATING POINT
+* en is low, so every switch is on and the common-mode inverters carry the sampler's current
+op
+set width=400
+show m : vds vdsat id > stage1_op.txt
+
 tran 10p 28n 0 10p
 wrdata pole.dat v(ph1) v(ph2) v(ph3) v(ph4) v(kick1) v(s1ip) v(s1qp) v(s1in) v(s1qn)
 .endc

@@ -5,13 +5,14 @@ from measure.waveform import MeasureError, emit
 IDLE_CURRENT_A = 10e-9  # below this a device is switched off
 
 
-def read_margins(path, duts=("xdut",)):
+def read_margins(path, duts=("xdut",), closed_v=None):
     """|vds| - |vdsat| of every device under the instances duts, from an ngspice
     'show m : vds vdsat id' print, keyed by its path below the top (xdut.xinp).
 
     A device that carries no drain current (an open start-up switch, or the idle half of a
     timer inverter) has no saturation to keep, so it is left out. A print without id rows
-    counts every device.
+    counts every device. With closed_v given, a device with less than that across it is
+    taken for a closed switch, which works in triode by design, and is left out too.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -29,6 +30,8 @@ def read_margins(path, duts=("xdut",)):
                 if len(parts) <= 2 or parts[1] not in duts:
                     continue
                 if flow is not None and abs(flow) < IDLE_CURRENT_A:
+                    continue
+                if closed_v is not None and abs(drain) < closed_v:
                     continue
                 margins[".".join(parts[1:-1])] = abs(drain) - abs(saturation)
         rows.clear()
@@ -52,9 +55,9 @@ def read_margins(path, duts=("xdut",)):
     return margins
 
 
-def emit_least(path, duts=("xdut",)):
+def emit_least(path, duts=("xdut",), closed_v=None):
     """Print the least margin as sat_margin_mv, with the device that sets it."""
-    margins = read_margins(path, duts)
+    margins = read_margins(path, duts, closed_v)
     least = min(margins, key=margins.get)
     print(f"least saturation margin: {least}")
     emit("sat_margin_mv", 1e3 * margins[least])

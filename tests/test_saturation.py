@@ -88,3 +88,21 @@ def test_margins_need_a_file_and_a_device(tmp_path):
         saturation.read_margins(str(tmp_path / "missing.txt"))
     with pytest.raises(MeasureError):
         saturation.read_margins(write(tmp_path, OPERATING), duts=("xnone",))
+
+
+SWITCHED = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xsampler.x202.msky m.xsampler.x185.msky m.xsampler.x172.msky
+      model a b c
+        vds    0.0000    1.0420   -0.7522
+      vdsat    0.231    0.487    0.224
+         id  2.5e-08  5.2e-05  -5.2e-05
+"""
+
+
+def test_closed_switches_are_left_out_only_when_asked(tmp_path):
+    path = write(tmp_path, SWITCHED)
+    every = saturation.read_margins(path, duts=("xsampler",))
+    assert min(every, key=every.get) == "xsampler.x202"
+    held = saturation.read_margins(path, duts=("xsampler",), closed_v=0.01)
+    assert set(held) == {"xsampler.x185", "xsampler.x172"}
+    assert held["xsampler.x172"] == pytest.approx(0.5282)

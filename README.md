@@ -163,7 +163,7 @@ The benches are plain ngspice decks in `benches/`. The source is a 50 ohm genera
 | image_code01, image_code10, image_code11 | the image bench at one code, 86 ns per tone with a window of one IF period | image rejection at that code |
 | startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage |
 | noise | command bench (`model/noise_bench.py`): .noise and .ac of the LNTA loaded by the sampler, and of the gm-cell and CS-BPF stages, folded from the odd LO harmonics, with the kT/C of every share; it stops with an error unless the source resistors give 4kT0R\|H\|^2 at 290 K within 1% | noise figure estimate, the LNTA alone, the share of every block, the source check |
-| stage1 | the drawn sampler in its chain place (sampler configuration): driven by the LNTA and by the clock generator, whose phases carry stages 2 to 4 and the clock trunk as in the chain, loaded by the stage-2 gm-cells, one charge impulse | centre and radius of stage 1 |
+| stage1 | the drawn sampler in its chain place (sampler configuration): driven by the LNTA and by the clock generator, whose phases carry stages 2 to 4 and the clock trunk as in the chain, loaded by the stage-2 gm-cells, one charge impulse | centre and radius of stage 1, least saturation margin of the sampler's common-mode inverters at the operating point (closed switches left out) |
 | lnta, gmcell | the blocks alone | transconductance, input and output conductance, power and least saturation margin, for the LNTA its noise figure alone, and for the gm-cells with gmbias their start-up after a supply ramp and their input and output capacitance |
 
 The gain is referred to the available source voltage, the voltage that the source delivers into a matched 100 ohm port.
