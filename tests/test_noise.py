@@ -162,11 +162,18 @@ def test_source_check_fails_a_source_not_at_290_k(tmp_path):
             source_check(paths)
 
 
-def write_source_raw(path, source_p, source_n, output=1e-20, referred=1e-20 / 4):
-    path.write_text("Title: x\nFlags: real\nNo. Variables: 5\nNo. Points: 1\nVariables:\n\t0\tfrequency\tf\n"
-                    "\t1\tonoise_rsourcep\tv\n\t2\tonoise_rsourcen\tv\n\t3\tonoise_spectrum\tv\n"
-                    f"\t4\tinoise_spectrum\tv\nValues:\n 0\t1e6\n\t{source_p}\n\t{source_n}\n\t{output}\n\t{referred}\n")
+def write_raw(path, vectors):
+    """One-point ASCII raw file at 1 MHz with the given vectors, in order."""
+    names = "".join(f"\t{index}\t{name}\tv\n" for index, name in enumerate(vectors, start=1))
+    values = "".join(f"\t{value}\n" for value in vectors.values())
+    path.write_text(f"Title: x\nFlags: real\nNo. Variables: {len(vectors) + 1}\nNo. Points: 1\nVariables:\n"
+                    f"\t0\tfrequency\tf\n{names}Values:\n 0\t1e6\n{values}")
     return str(path)
+
+
+def write_source_raw(path, source_p, source_n, output=1e-20, referred=1e-20 / 4):
+    return write_raw(path, {"onoise_rsourcep": source_p, "onoise_rsourcen": source_n,
+                            "onoise_spectrum": output, "inoise_spectrum": referred})
 
 
 def test_source_check_takes_the_ratio_farthest_from_one(tmp_path):
@@ -179,11 +186,9 @@ def test_source_check_takes_the_ratio_farthest_from_one(tmp_path):
 
 
 def test_source_check_needs_the_source_vectors(tmp_path):
-    path = tmp_path / "nosource.raw"
-    path.write_text("Title: x\nFlags: real\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tfrequency\tf\n"
-                    "\t1\tonoise_spectrum\tv\n\t2\tinoise_spectrum\tv\nValues:\n 0\t1e6\n\t1e-20\n\t1e-20\n")
+    path = write_raw(tmp_path / "nosource.raw", {"onoise_spectrum": 1e-20, "inoise_spectrum": 1e-20})
     with pytest.raises(BenchError):
-        source_ratio(str(path))
+        source_ratio(path)
     with pytest.raises(BenchError):
         source_check([])
 
@@ -204,12 +209,9 @@ def test_garbled_raw_file_fails(tmp_path):
 
 
 def test_devices_that_do_not_add_up_fail(tmp_path):
-    path = tmp_path / "short.raw"
-    path.write_text("Title: x\nFlags: real\nNo. Variables: 4\nNo. Points: 1\nVariables:\n\t0\tfrequency\tf\n"
-                    "\t1\tonoise_r1\tv\n\t2\tonoise_r1_thermal\tv\n\t3\tonoise_spectrum\tv\n"
-                    "Values:\n 0\t1e6\n\t1e-20\n\t1e-20\n\t3e-20\n")
+    path = write_raw(tmp_path / "short.raw", {"onoise_r1": 1e-20, "onoise_r1_thermal": 1e-20, "onoise_spectrum": 3e-20})
     with pytest.raises(BenchError):
-        contributions(str(path))
+        contributions(path)
 
 
 def test_front_split_keeps_source_and_lnta_apart():
