@@ -27,8 +27,12 @@ First review
        100 kohm or more, LNTA 30 kohm or more, front-end I/Q error within 0.3% and 0.3 degrees.
      - The pole bench prints the radius of every stage at every corner (row filter_stability). The
        image bench runs four mismatch samples at ff_hot. The gm-cell bench prints its differential
-       output resistance. Open: the LNTA output resistance misses 30 kohm at ff_hot, and the
-       gm-cell input networks cost about 0.35% per phase (see the notes).
+       output resistance. In the CI run at 7b3b188 the radii lie between 0.9230 and 0.9286 at the
+       three corners and the four samples at ff_hot reject the image by 29.54 to 30.09 dB. At
+       ff_hot the LNTA output resistance reads 31.2 kohm and the gm-cell differential output
+       resistance 133.6 kohm (lnta and gmcell benches on the circuits of ac4fcea). Open: the
+       gm-cell input networks cost about 0.35% per phase (see the notes), and the LNTA reads
+       25.4 kohm at the crossed corner ff_low_supply (pending row crossed_lnta_rout_low_supply).
    * - 2
      - The mixer carries the LNTA output node from I+ to Q+ to I- to Q-, the rotation order of CR,
        so its capacitance acts as a second rotating capacitor and moves the stage-1 centre by
@@ -262,8 +266,8 @@ them, and come from the schematic except where the extracted sampler is named.
        phase, balanced final drivers.
      - The clock bench prints width, top level, time above 90% of the supply, rise and fall and
        the gap after every phase at every corner (rows clock_start and clock_overlap). The gap
-       is 15.7 ps at tt, 33.1 ps at ss_cold and 5.3 ps at ff_hot (clock bench with the extracted
-       sampler).
+       is 17.0 ps at tt, 34.0 ps at ss_cold and 6.7 ps at ff_hot, and the clock starts within
+       1.10, 1.22 and 1.04 LO cycles (clock bench with the extracted sampler, CI run at 7b3b188).
    * - 22
      - Charge sharing left unfinished at ss_cold moves the centre out of band.
      - high

@@ -11,23 +11,23 @@ Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band 
 
 ## Results
 
-The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit bc84626, with an empty HOME. Its last line read SIGNOFF OPEN, because one row (model_agreement) is not built yet and stands in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
+The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit 7b3b188, with an empty HOME. Its last line read SIGNOFF OPEN, because one row (model_agreement) is not built yet and stands in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_typical, function (quadrature error) | at most 5 deg | 0.004 | 0.032 | 0.0004 |
-| image_rejection (four samples) | at least 25 dB | 29.96 to 30.62 | 28.23 to 31.44 | 29.54 to 30.09 |
-| if_centre (four stages) | 38 to 42 MHz | 39.99 to 40.84 | 39.35 to 39.88 | 40.52 to 41.22 |
-| conversion_gain | at least 20 dB | 32.22 | 30.25 | 31.67 |
+| image_rejection (four samples) | at least 25 dB | 29.96 to 30.62 | 28.21 to 31.45 | 29.54 to 30.09 |
+| if_centre (four stages) | 38 to 42 MHz | 39.98 to 40.82 | 39.32 to 39.84 | 40.51 to 41.20 |
+| conversion_gain | at least 20 dB | 32.23 | 30.25 | 31.67 |
 | return_loss | at least 10 dB | 37.60 | 23.30 | 21.62 |
 | noise_figure (estimate) | at most 7 dB | 5.53 | 4.81 | 6.88 |
 | clock_start | at most 10 LO cycles | 1.10 | 1.22 | 1.04 |
-| clock_overlap | at least 0 ps | 17.1 | 34.1 | 6.8 |
-| power | at most 36 mW | 33.19 | | |
-| filter_stability (four stages) | at most 0.98 | 0.9255 to 0.9286 | 0.9266 to 0.9283 | 0.9230 to 0.9278 |
+| clock_overlap | at least 0 ps | 17.0 | 34.0 | 6.7 |
+| power | at most 36 mW | 33.29 | | |
+| filter_stability (four stages) | at most 0.98 | 0.9255 to 0.9286 | 0.9266 to 0.9282 | 0.9230 to 0.9277 |
 | startup | at most 200 ns | 71.9 | 104.4 | 69.5 |
 | model_agreement | at most 3 dB | not built | not built | not built |
-| image_rejection_stretch (stretch, four samples) | at least 30 dB | **29.96** to 30.62 | **28.23** to 31.44 | **29.54** to 30.09 |
+| image_rejection_stretch (stretch, four samples) | at least 30 dB | **29.96** to 30.62 | **28.21** to 31.45 | **29.54** to 30.09 |
 | noise_figure_stretch (stretch) | at most 6 dB | 5.53 | 4.81 | **6.88** |
 
 The project adds rows of its own for the design review and the bandwidth codes:
@@ -39,8 +39,8 @@ The project adds rows of its own for the design review and the bandwidth codes:
 | stage1_cm_mismatch (four samples, within 50 mV of 0.753, 0.665 and 0.850 V) | window | 0.741 to 0.758 V | 0.644 to 0.674 V | 0.843 to 0.856 V |
 | clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.54 | 1.30 | 0.43 |
 | image_rejection_code11 (nominal sample) | at least 25 dB | 27.60 | 27.94 | 26.95 |
-| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 39.09 to 40.35 | 38.69 to 39.58 | 39.53 to 40.60 |
-| filter_stability_code01, 10, 11 | at most 0.98 | 0.9174 to 0.9258 | 0.9184 to 0.9253 | 0.9148 to 0.9254 |
+| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 39.08 to 40.33 | 38.66 to 39.54 | 39.52 to 40.58 |
+| filter_stability_code01, 10, 11 | at most 0.98 | 0.9174 to 0.9258 | 0.9185 to 0.9252 | 0.9149 to 0.9254 |
 
 Every binding row that is built holds at the three corners. The noise estimate holds 7 dB with 0.12 dB to spare at ff_hot, after the seventh attempt on the LNTA (see the note on LNTA noise); the stretch rows miss, and the stretch image row misses on some samples at every corner. The stage-1 common mode settles within the project's 100 ns at every corner, after the LNTA start-up was reworked for its core replica (see the note on stage-1 start-up after the LNTA replica). The Python model's error part is not built yet. At the crossed corners, which the sign-off does not run, the noise estimate misses 7 dB at three hot crossings, stages 2 and 3 sit below 38 MHz at fs_cold, and the LNTA input pfet leaves saturation at fs_hot; these stand in `signoff/pending` (see the note on crossed corners).
 
@@ -50,7 +50,7 @@ Records too long for CI, each with the commit that made it:
 |---|---|---|
 | image rejection on 30 mismatch samples at tt | `make mismatch` at 2246441 (the circuits of the CI run at bc84626) | least 29.60 dB, mean 30.42 dB, standard deviation 0.39 dB; stage-1 common mode 0.730 to 0.774 V; the log ends with FAILED because `signoff sim` at tt also judged the ss_cold and ff_hot windows of stage1_cm_mismatch on the tt samples, though those rows name their corners |
 | bandwidth codes on four mismatch samples | `make codes` at 5a5a6fe (stages 2 to 4 with the extracted wiring, the LNTA and gm-cells before the start-up rework) | every code holds 25 dB on every sample at every corner, code 11 at 26.40 dB or more (sample 3 at ff_hot); earlier records are in the note on bandwidth codes on mismatch samples |
-| crossed corners | `make crossed` at ac4fcea (the circuits of this sign-off run), with the chain startup bench run by hand at every crossed corner at de0cc77 | stages 2 and 3 at 36.52 and 36.90 MHz at fs_cold, noise estimate 7.10 to 7.90 dB at sf_hot, ff_low_supply and ff_hot_rc_high, LNTA input pfet 41.8 mV into triode at fs_hot, LNTA gm 35.6 mS and output resistance 25.4 kohm at ff_low_supply, LNTA alone 5.46 to 5.90 dB at the hot crossings, stage 1 alone at 42.57 MHz at ss_cold_rc_low; every gm-cell device in saturation and the stage-1 common mode settled within 100 ns everywhere (note on crossed corners) |
+| crossed corners | `make crossed` at ac4fcea (the circuits of the CI run at 7b3b188), with the chain startup bench run by hand at every crossed corner at de0cc77 | stages 2 and 3 at 36.52 and 36.90 MHz at fs_cold, noise estimate 7.10 to 7.90 dB at sf_hot, ff_low_supply and ff_hot_rc_high, LNTA input pfet 41.8 mV into triode at fs_hot, LNTA gm 35.6 mS and output resistance 25.4 kohm at ff_low_supply, LNTA alone 5.46 to 5.90 dB at the hot crossings, stage 1 alone at 42.57 MHz at ss_cold_rc_low; every gm-cell device in saturation and the stage-1 common mode settled within 100 ns everywhere (note on crossed corners) |
 
 ## Sign-off
 
@@ -132,11 +132,11 @@ All switches stand in one row with their diffusion tops lined up. Drains and sou
 | CR unit | 4.65 um square, four per CR (about 187 fF) |
 | mixer switch | four fingers of 8 um |
 | rotation switch | two fingers of 14 um |
-| cell | 331.6 x 196.5 um, 65,149 um2 (bounding box of the GDS built in the CI run at bc84626) |
+| cell | 331.6 x 201.3 um, 66,741 um2 (bounding box of the GDS built in the CI run at 7b3b188) |
 
 The sizes are constants at the top of the script, and the unit sizes of CH and CR in `ip/sampler.spice` must follow them. The schematic lists every capacitor unit and carries no wire loads, since the extraction now gives them.
 
-`signoff run signoff/sampler.toml` in the `.ci/run` at commit bc84626 passed DRC (Magic and KLayout), LVS, extraction (capacitance only), its planted LVS fault and the stage-1 row, with a cell area of 65,149 um2. The extracted wiring per net below is from the run at commit c5785aa (1239 fF in all), before the dump path was resized. The resized dumps carry about 9 fF of wiring each (see the note on sampler dump wiring), and the whole cell about 1326 fF.
+`signoff run signoff/sampler.toml` in the `.ci/run` at commit 7b3b188 passed DRC (Magic and KLayout), LVS, extraction (capacitance only), its planted LVS fault and the stage-1 row, with a cell area of 66,741 um2. The extracted wiring per net below is from the run at commit c5785aa (1239 fF in all), before the dump path was resized. The resized dumps carry about 9 fF of wiring each (see the note on sampler dump wiring), and the whole cell about 1326 fF.
 
 | nets | wiring |
 |---|---|
@@ -146,7 +146,7 @@ The sizes are constants at the top of the script, and the unit sizes of CH and C
 | phases ph1 to ph4 | 51.2 to 51.4 fF |
 | dump nodes | 9 to 19 fF |
 
-The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring), and to 4.65 um when the dump path was resized. The stage1 bench on the extracted sampler, driven by the LNTA in the design, fits 40.41 MHz at tt, 40.47 MHz at ss_cold and 40.72 MHz at ff_hot (`.ci/run` at bc84626), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain.
+The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring), and to 4.65 um when the dump path was resized. The stage1 bench on the extracted sampler, driven by the LNTA and the clock generator of the design, fits 40.56 MHz at tt, 40.28 MHz at ss_cold and 41.23 MHz at ff_hot (`.ci/run` at 7b3b188), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain. The phase buses moved to m4 after the extraction in the table, which gave each phase line about 9 fF more wiring, 59.0 to 59.8 fF in the extraction of the stage1 runs on the circuits of ac4fcea (see the note on the phase buses of the drawn sampler).
 
 ## Benches
 

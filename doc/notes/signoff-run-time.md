@@ -84,3 +84,31 @@ A `.ci/run` in a clean clone at commit f73dba7, with an empty HOME and the machi
 A `.ci/run` in a clean clone at commit bc84626, with an empty HOME and the machine otherwise idle, took 1813 s (30.2 minutes) on 8 cores, of which 1584 s went to the spec check of signoff/iniphase.toml and 162 s to its faults. The clone stood in /tmp, where there is no lock beside it, so both lock checks read N/A there; every other check ran. The run ended with SIGNOFF OPEN for signoff/iniphase.toml (model_agreement open, in the pending list), SIGNOFF PASS for signoff/sampler.toml, and exit 0. It is 0.2 minutes over the 30-minute aim. The circuits differ from those of the run at f73dba7 by the extracted wiring of stages 2 to 4, the shared gm-cell bias (218 MOSFET instance lines in the six cells and their bias block, where the six cells had 378, see the note on the shared gm-cell bias) and the LNTA core replica. The run on 2 cores (taskset -c 0,1) has not been timed at this commit.
 
 A second `.ci/run` in a clean clone at commit 1c7f35b (the circuits of bc84626; the commits between change documents and one test import), under /work so that the lock beside it was compared, ran with `taskset -c 0,1` and an empty HOME. It took 6243 s (104.1 minutes) on 2 cores, of which 5709 s went to the spec check of signoff/iniphase.toml and 459 s to its faults, and exited 0 with the same verdicts as the 8-core run and every figure equal to it; both lock checks passed. For its first 49 minutes the other six cores ran `make mismatch` (pinned to cores 2 to 7), so the figure may be a little pessimistic. It is within the 120 minutes of CI with 16 minutes to spare.
+
+## Budget of 200 CPU minutes and the 2-core run
+
+The whole `.ci/run` must stay within 200 CPU minutes, so that it also finishes on the 2 cores of the documented machine within 110 minutes. We timed it with `/usr/bin/time -v` around `.ci/run` in clean clones under /work, with an empty HOME, and count CPU time as user plus system time of the run and its children.
+
+| run | commit | cores | wall time | CPU time |
+|---|---|---|---|---|
+| `.ci/run`, a few single-bench runs of ours sharing the machine at times | 6723c1a | 8 | 28 min 54 s | 188.5 min |
+| `.ci/run`, machine otherwise idle | 7b3b188 | 8 | 28 min 22 s (1702 s) | 196.5 min |
+
+Both exited 0 with SIGNOFF OPEN for signoff/iniphase.toml (model_agreement open, in the pending list) and SIGNOFF PASS for signoff/sampler.toml. Between the two commits the stage1 bench gained the clock generator and three csbpf loads (41 s of sign-off against 21 s), the sampler's phase buses moved to met4, and the swapped_phases fault moved from the clock bench to the clock_equal bench, which took the faults of signoff/iniphase.toml from 188 s to 89 s. The spec check of signoff/iniphase.toml took 1532 s against 1488 s, and single runs differed by up to 12% between the two, so part of the 8 CPU minutes between them is the spread of the machine.
+
+CPU time by bench in the run at 7b3b188, taken as the wall time of each ngspice run with eight at a time:
+
+| bench | runs | CPU time |
+|---|---|---|
+| image | 12 (four samples at three corners) | 108.8 min |
+| startup | 3 | 17.5 min |
+| image_code11 | 3 | 15.5 min |
+| chain | 3 | 14.6 min |
+| pole_codes | 3 | 14.2 min |
+| clock | 3 | 7.7 min |
+| pole | 3 | 5.8 min |
+| clock_equal | 3 | 1.2 min |
+
+The faults, the noise bench, the sampler configuration, the unit tests and the layout take the other 11 minutes. Every transient is as long as its window or its limit needs: the tone benches read four IF periods after 50 ns, by which the wanted output of the filters is within 0.1% of its final amplitude (0.35% after 40 ns, in windows of 25 ns on an image run at tt at 6723c1a), the startup bench must run 200 ns past the ramp and 10 ns more to judge its row, and the clock bench 12 LO cycles past each en edge. We found no further cut that keeps every row, sample, corner and window.
+
+The model's transistor runs may therefore cost about 3 CPU minutes, which holds short block runs (the lnta and gmcell benches take seconds, the stage1 bench about 45 s per corner) but not one more chain transient, which takes 5 to 9 minutes at a corner.
