@@ -445,7 +445,7 @@ runs named in each row.
        the gm-cell outputs, stages 3 and 4 held at VM, 110 fF of trunk), see the note on the
        drive of the stage-1 row.
      - The stage1 bench at the three corners (sampler configuration, row if_centre): 40.56,
-       40.28 and 41.24 MHz at tt, ss_cold and ff_hot with the met4 phase buses (build/st1-new),
+       40.28 and 41.23 MHz at tt, ss_cold and ff_hot with the met4 phase buses (CI run at 7b3b188),
        against 40.41, 40.47 and 40.72 MHz with the pulses. At the crossed corners it reads 39.28
        to 42.57 MHz (pending row crossed_stage1_rc_low).
    * - 38
