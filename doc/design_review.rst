@@ -457,3 +457,14 @@ runs named in each row.
        about 3.8 ohm end to end (see the note on the phase buses of the drawn sampler).
      - Magic DRC and netgen LVS of the sampler configuration and its stage-1 row (row 37). Each
        phase line extracts 59.0 to 59.8 fF of wiring, against 49.8 to 50.0 fF before.
+   * - 39
+     - The clean-clone run took 58.8 minutes on 8 cores, about 400 core-minutes, with 15 image
+       runs of about 16 minutes, three of them nominal runs that only the stretch row read. The
+       documented machine has 2 cores.
+     - high
+     - The stretch image row is judged on the mismatch samples (lock), the six gm-cells share one
+       bias block, the swapped_phases fault is aimed at the clock_equal bench, and the whole
+       .ci/run is budgeted at 200 CPU minutes.
+     - The recorded runs in the note on sign-off run time. At 7b3b188 the .ci/run took 28 min
+       22 s and 196.5 CPU minutes on 8 cores, and 86 min 9 s and 164.9 CPU minutes on 2 cores
+       (taskset -c 0,1), with equal figures.
