@@ -8,8 +8,6 @@ from model.spice import SpiceError, read_raw, run
 LARGEST_HARMONIC = 15
 SOURCE_RESISTORS = ("rsourcep", "rsourcen")
 SOURCE_OHMS = 50.0
-BOLTZMANN = 1.380649e-23
-T0_KELVIN = 290.0
 SOURCE_TOLERANCE = 0.01
 STAGE_DECKS = (("front", "front.inc"), ("middle", "stage.inc middle.inc"), ("last", "stage.inc last.inc"))
 
@@ -98,7 +96,7 @@ def source_ratio(path, resistors=SOURCE_RESISTORS, ohms=SOURCE_OHMS):
     if referred <= 0:
         raise BenchError(f"{path}: input-referred noise {referred:.3e} is not positive")
     gain_squared = vectors["onoise_spectrum"][0] / referred
-    expected = 4 * BOLTZMANN * T0_KELVIN * ohms * gain_squared / len(resistors)
+    expected = 4 * noise.BOLTZMANN * noise.T0_K * ohms * gain_squared / len(resistors)
     return sum(vectors[f"onoise_{r}"][0] for r in resistors) / expected
 
 
