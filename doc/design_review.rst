@@ -467,4 +467,6 @@ runs named in each row.
        .ci/run is budgeted at 200 CPU minutes.
      - The recorded runs in the note on sign-off run time. At 7b3b188 the .ci/run took 28 min
        22 s and 196.5 CPU minutes on 8 cores, and 86 min 9 s and 164.9 CPU minutes on 2 cores
-       (taskset -c 0,1), with equal figures.
+       (taskset -c 0,1), with equal figures. Open: the same work at d75229d took 34 min 51 s
+       and 228.9 CPU minutes on 8 cores while the machine ran slower (pending row
+       signoff_run_time).

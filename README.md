@@ -63,7 +63,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 | command | what it does |
 |---|---|
 | `make sim` | builds the sampler layout, then runs the chain bench at tt and prints its figures (4.1 minutes, 247 s, in a fresh clone at commit bc84626 with an empty HOME, on this 8-core machine with nothing else running) |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` (as `.ci/run`: 28 minutes and 196.5 CPU minutes on this 8-core machine, 86 minutes on 2 cores with `taskset -c 0,1`, in clean clones at commit 7b3b188 with an empty HOME) |
+| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` (as `.ci/run`: 28 to 35 minutes and 196.5 to 228.9 CPU minutes on this 8-core machine, 86 minutes on 2 cores with `taskset -c 0,1`, in clean clones at commits 7b3b188 and d75229d with an empty HOME) |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 | `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |
 | `make crossed` | runs the lnta, gmcell, clock, pole, noise and stage1 benches once at seven crossed corners and writes `doc/notes/crossed-corners-results.md` (long, not part of CI) |

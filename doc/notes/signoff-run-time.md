@@ -94,8 +94,9 @@ The whole `.ci/run` must stay within 200 CPU minutes, so that it also finishes o
 | `.ci/run`, a few single-bench runs of ours sharing the machine at times | 6723c1a | 8 | 28 min 54 s | 188.5 min |
 | `.ci/run`, machine otherwise idle | 7b3b188 | 8 | 28 min 22 s (1702 s) | 196.5 min |
 | `.ci/run` with `taskset -c 0,1`, machine otherwise idle | 7b3b188 | 2 | 86 min 9 s (5170 s) | 164.9 min |
+| `.ci/run`, machine otherwise idle | d75229d | 8 | 34 min 51 s (2091 s) | 228.9 min |
 
-Every run exited 0 with SIGNOFF OPEN for signoff/iniphase.toml (model_agreement open, in the pending list) and SIGNOFF PASS for signoff/sampler.toml, and both lock checks passed. The two runs at 7b3b188 printed the same figures (their values files are equal). On 2 cores the spec check of signoff/iniphase.toml took 4713 s and its faults 317 s. The same work took 32 CPU minutes less there than with eight runs at a time, because eight ngspice runs share the memory and cache of the machine. Between the two commits the stage1 bench gained the clock generator and three csbpf loads (41 s of sign-off against 21 s), the sampler's phase buses moved to met4, and the swapped_phases fault moved from the clock bench to the clock_equal bench, which took the faults of signoff/iniphase.toml from 188 s to 89 s. The spec check of signoff/iniphase.toml took 1532 s against 1488 s, and single runs differed by up to 12% between the two, so part of the 8 CPU minutes between them is the spread of the machine.
+Every run exited 0 with SIGNOFF OPEN for signoff/iniphase.toml (model_agreement open, in the pending list) and SIGNOFF PASS for signoff/sampler.toml, and both lock checks passed. The runs at 7b3b188 and d75229d printed the same figures (their values files are equal); d75229d differs from 7b3b188 only in documents, tests and where the noise bench takes two constants from. On 2 cores the spec check of signoff/iniphase.toml took 4713 s and its faults 317 s. The same work took 32 CPU minutes less there than with eight runs at a time, because eight ngspice runs share the memory and cache of the machine. Between the two commits the stage1 bench gained the clock generator and three csbpf loads (41 s of sign-off against 21 s), the sampler's phase buses moved to met4, and the swapped_phases fault moved from the clock bench to the clock_equal bench, which took the faults of signoff/iniphase.toml from 188 s to 89 s. The spec check of signoff/iniphase.toml took 1532 s against 1488 s, and single runs differed by up to 12% between the two, so part of the 8 CPU minutes between them is the spread of the machine.
 
 CPU time by bench in the run at 7b3b188, taken as the wall time of each ngspice run with eight at a time:
 
@@ -112,4 +113,6 @@ CPU time by bench in the run at 7b3b188, taken as the wall time of each ngspice 
 
 The faults, the noise bench, the sampler configuration, the unit tests and the layout take the other 11 minutes. Every transient is as long as its window or its limit needs: the tone benches read four IF periods after 50 ns, by which the wanted output of the filters is within 0.1% of its final amplitude (0.35% after 40 ns, in windows of 25 ns on an image run at tt at 6723c1a), the startup bench must run 200 ns past the ramp and 10 ns more to judge its row, and the clock bench 12 LO cycles past each en edge. We found no further cut that keeps every row, sample, corner and window.
 
-The model's transistor runs may therefore cost about 3 CPU minutes by the 8-core count, which is the larger of the two. That holds short block runs (the lnta and gmcell benches take seconds, the stage1 bench about 45 s per corner) but not one more chain transient, which takes 5 to 9 minutes at a corner. The 2-core run has 24 minutes left before its 110, so there the CPU count and not the wall time binds.
+The run at d75229d did the same work as the 8-core run at 7b3b188, yet most ngspice runs took longer (the image runs by 3 to 23%, the chain runs by 23 to 43%, while a few short runs did not), so the machine itself ran slower then, and that run missed both the 200 CPU minutes and the 30-minute aim. The budget therefore has no margin for the spread of this machine, and it stands in the pending list.
+
+The model's transistor runs may therefore cost about 3 CPU minutes by the 8-core count at 7b3b188, and nothing by the run at d75229d. That holds short block runs (the lnta and gmcell benches take seconds, the stage1 bench about 45 s per corner) but not one more chain transient, which takes 5 to 9 minutes at a corner. The 2-core run has 24 minutes left before its 110, so there the CPU count and not the wall time binds.
