@@ -60,8 +60,11 @@ $(VENV)/done: requirements.txt
 # Each block's shortest bench once at every corner outside the sign-off, failures recorded
 comma := ,
 space := $(empty) $(empty)
-CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_low_supply ss_cold_rc_low ff_hot_rc_high
+CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_low_supply ss_hot ss_cold_rc_low ff_hot_rc_high
 CROSSED_LIST := $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS)))
+# the other supply and temperature ends of tt, ss and ff, for the pole bench alone
+END_CORNERS := tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_high_cold ss_high_hot ff_low_cold ff_high_cold
+END_LIST := $(subst $(space),$(comma),$(strip $(END_CORNERS)))
 CROSSED_JOBS ?= 4
 
 crossed: $(VENV)/done
@@ -72,6 +75,8 @@ crossed: $(VENV)/done
 		-j $(CROSSED_JOBS) --out build/crossed/chain > build/crossed/chain.log 2>&1 || echo "FAILED chain benches" >> build/crossed/chain.log
 	$(SIGNOFF) sim signoff/crossed/crossed_sampler.toml stage1 --corner $(CROSSED_LIST) \
 		-j $(CROSSED_JOBS) --out build/crossed/sampler > build/crossed/sampler.log 2>&1 || echo "FAILED sampler bench" >> build/crossed/sampler.log
+	$(SIGNOFF) sim signoff/crossed/crossed_chain.toml pole --corner $(END_LIST) \
+		-j $(CROSSED_JOBS) --out build/crossed/ends > build/crossed/ends.log 2>&1 || echo "FAILED pole bench at the ends" >> build/crossed/ends.log
 	python3 -m measure.crossed build/crossed > doc/notes/crossed-corners-results.md
 
 # MISMATCH

@@ -1,5 +1,5 @@
 Iniphase CS-BPF poles, one charge impulse into each stage in place
-.param vdd=1.8 frf=760e6 prf_dbm=-200 duty=0.5 ten=1n bw1=0 bw0=0
+.param vdd=1.8 frf=760e6 prf_dbm=-200 duty=0.5 ten=1n bw1=0 bw0=0 cload=100f
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/benches/drive.inc
 vsupply vdd 0 {vdd}
@@ -25,10 +25,10 @@ cwph3 ph3 0 110f
 cwph4 ph4 0 110f
 cwlnp lnp 0 10f
 cwlnn lnn 0 10f
-cloadip s4ip 0 100f
-cloadin s4in 0 100f
-cloadqp s4qp 0 100f
-cloadqn s4qn 0 100f
+cloadip s4ip 0 {cload}
+cloadin s4in 0 {cload}
+cloadqp s4qp 0 {cload}
+cloadqn s4qn 0 {cload}
 
 * IMPULSES
 * 1 mA for 80 ps puts 80 fC into I+ and takes it from I-, about 20 mV on 4 pF. Stage 4 goes
