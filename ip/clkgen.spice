@@ -131,15 +131,16 @@ xb3 a3 b2 r b3 vdd vss clkgen_aoi wn=47 wp=94 wh=4 wr=6
 xb4 a4 b3 r b4 vdd vss clkgen_aoi wn=47 wp=94 wh=4 wr=6
 
 * PHASE DRIVERS
-* About 0.97 pF of switch gates and wiring per line at tt. The pfet is about four times the
+* About 1.16 pF of switch gates and wiring per line at tt. The pfet is about four times the
 * nfet, which balances rise and fall at ss_cold, where the regular pfet is weakest. A wider
 * nfet ends the old phase sooner and widens the gap, so the nfet width trims the gap (about
-* 1.5 ps per um), and 58 um keeps it under 35 ps at ss_cold. A stronger pfet closes the gap at
-* ff_hot, which holds only 6.8 ps. The drivers are sized for the share to finish at ss_cold,
-* not for the edges alone, because unfinished shares pull the ss_cold centres down.
-xc1 b1 ph1 vdd vss clkgen_drive wn=58 wp=247 nf=6
-xc2 b2 ph2 vdd vss clkgen_drive wn=58 wp=247 nf=6
-xc3 b3 ph3 vdd vss clkgen_drive wn=58 wp=247 nf=6
-xc4 b4 ph4 vdd vss clkgen_drive wn=58 wp=247 nf=6
+* 1 ps per um). 61.15 um puts it at 5 ps at ff_hot and 35 ps at ss_cold, the two ends of the
+* clock budget, and a stronger pfet would close it at ff_hot. The drivers are sized for the
+* share to finish at ss_cold, not for the edges alone, because unfinished shares pull the slow
+* centres down.
+xc1 b1 ph1 vdd vss clkgen_drive wn=61.15 wp=247 nf=6
+xc2 b2 ph2 vdd vss clkgen_drive wn=61.15 wp=247 nf=6
+xc3 b3 ph3 vdd vss clkgen_drive wn=61.15 wp=247 nf=6
+xc4 b4 ph4 vdd vss clkgen_drive wn=61.15 wp=247 nf=6
 
 .ends clkgen

@@ -1,4 +1,4 @@
-.subckt csbpf ip qp in qn ph1 ph2 ph3 ph4 bw1 bw0 vss
+.subckt csbpf ip qp in qn ph1 ph2 ph3 ph4 bw1 bw0 vss cr_side=10.24
 
 * HISTORY CAPACITORS
 * 4 pF sets the IF gain of 1.03 per mS of gm-cell and the kT/C share
@@ -8,35 +8,40 @@ xch2 in vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 xch3 qn vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * ROTATING CAPACITORS
-* About 244 fF of MIM, with the junctions and overlap of four 28 um switches and about 61 fF of
-* wiring on each top plate, gives CH/CR near 12.7 with the node loads, a = 0.927, 40 MHz at
-* 3.2 GS/s. Trimmed on the fitted centres of stages 2 to 4 at tt, ss_cold and ff_hot.
-xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
-xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
-xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
-xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
+* 216 fF of MIM (2 fF/um2 over the side plus 0.15 um), with the junctions and overlap of four
+* 44 um switches and about 61 fF of wiring on each top plate, gives CH/CR near 12.7 with the
+* node loads, a = 0.927, 40 MHz at 3.2 GS/s. Stage 4 takes 205 fF, because its nodes carry
+* the 0 to 100 fF of the outputs in place of the 155 fF of a gm-cell input, and so it sits
+* with stages 2 and 3 at the middle of that range. Both are trimmed on the fitted centres over
+* the supply and temperature ends of tt, ss and ff.
+xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side}
+xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side}
+xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side}
+xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side}
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves
-* I+ to Q+ to I- to Q-. W = 28 um in two fingers keeps the sharing time constant near 35 ps
-* at ss_cold, where the gate clears the switch threshold only about 30 ps after mid-supply.
-* The rotating capacitor sits on the shared inner drain, so its junction does not grow.
-xs01 cr0 ph1 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs02 cr0 ph2 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs03 cr0 ph3 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs04 cr0 ph4 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs11 cr1 ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs12 cr1 ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs13 cr1 ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs14 cr1 ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs21 cr2 ph1 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs22 cr2 ph2 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs23 cr2 ph3 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs24 cr2 ph4 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs31 cr3 ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs32 cr3 ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+* I+ to Q+ to I- to Q-. The slowest share is at ss, 1.62 V and 105 C, where a 28 um switch has
+* about 130 ohm with its gate at 1.66 V and the nodes at 0.72 V, and 6.5% of each share was
+* left 60 ps before the phase fell. W = 44 um in two fingers leaves about 2% there. The
+* rotating capacitor sits on the shared inner drain, so it carries half the junction of the
+* node side.
+xs01 cr0 ph1 qp vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs02 cr0 ph2 in vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs03 cr0 ph3 qn vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs04 cr0 ph4 ip vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs11 cr1 ph1 in vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs12 cr1 ph2 qn vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs13 cr1 ph3 ip vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs14 cr1 ph4 qp vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs21 cr2 ph1 qn vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs22 cr2 ph2 ip vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs23 cr2 ph3 qp vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs24 cr2 ph4 in vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs31 cr3 ph1 ip vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs32 cr3 ph2 qp vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs33 cr3 ph3 in vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
+xs34 cr3 ph4 qn vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=2 ad=6.38 as=12.76 pd=44.58 ps=89.16
 
 * BANDWIDTH DUMP CAPACITORS
 * Each bit dumps all four nodes at once, so I and Q lose alike and no image is added. bw1
