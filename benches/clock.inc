@@ -32,7 +32,7 @@ cvm vm 0 100p
 xsampler vm vm ph1 ph2 ph3 ph4 0 0 s1ip s1qp s1in s1qn vdd 0 sampler
 xbpf2 vm vm vm vm ph1 ph2 ph3 ph4 0 0 0 csbpf
 xbpf3 vm vm vm vm ph1 ph2 ph3 ph4 0 0 0 csbpf
-xbpf4 vm vm vm vm ph1 ph2 ph3 ph4 0 0 0 csbpf cr_side=9.98
+xbpf4 vm vm vm vm ph1 ph2 ph3 ph4 0 0 0 csbpf cr_side=3.23
 cwire1 ph1 0 110f
 cwire2 ph2 0 110f
 cwire3 ph3 0 110f

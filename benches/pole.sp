@@ -18,7 +18,7 @@ xgmq3 s2qp s2qn s3qp s3qn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 xbpf3 s3ip s3qp s3in s3qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf
 xgmi4 s3ip s3in s4ip s4in gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 xgmq4 s3qp s3qn s4qp s4qn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
-xbpf4 s4ip s4qp s4in s4qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf cr_side=9.98
+xbpf4 s4ip s4qp s4in s4qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf cr_side=3.23
 cwph1 ph1 0 110f
 cwph2 ph2 0 110f
 cwph3 ph3 0 110f

@@ -25,7 +25,7 @@ xgmi2 s1ip s1in s2ip s2in gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 xgmq2 s1qp s1qn s2qp s2qn gtn gtp gbn gbp gcn gcp gstart gstartb vdd 0 gmcell
 xbpf2 s2ip s2qp s2in s2qn ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf
 xbpf3 vm vm vm vm ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf
-xbpf4 vm vm vm vm ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf cr_side=9.98
+xbpf4 vm vm vm vm ph1 ph2 ph3 ph4 bw1 bw0 0 csbpf cr_side=3.23
 cwph1 ph1 0 110f
 cwph2 ph2 0 110f
 cwph3 ph3 0 110f

@@ -208,7 +208,7 @@ and is entered here in the same form. These changes have not had a review of the
        33.6 MHz. The same chain with ideal phase sources fitted 40.2 to 41.7 MHz.
      - high
      - Rotation switches of 28 um in two fingers, the rotating capacitor on the shared inner
-       drain. Each phase line carries about 0.67 pF.
+       drain (44 um in csbpf since row 40). Each phase line carried about 0.67 pF.
      - The pole bench at every corner (rows if_centre and filter_stability).
    * - 18
      - A gap set by skewed drivers followed the rise to fall ratio and ranged from 2 ps at
@@ -271,8 +271,9 @@ them, and come from the schematic except where the extracted sampler is named.
    * - 22
      - Charge sharing left unfinished at ss_cold moves the centre out of band.
      - high
-     - Rotation switches of 28 um in two fingers, which gives a sharing time constant of about
-       34 ps at ss_cold against 186 ps above 90% of the supply, about 5.5 time constants.
+     - Rotation switches of 28 um in two fingers, which gave a sharing time constant of about
+       34 ps at ss_cold against 186 ps above 90% of the supply, about 5.5 time constants. Row 40
+       widened those of csbpf to 44 um for ss at 105 C.
      - The pole bench at every corner (rows if_centre and filter_stability).
    * - 23
      - A code 11 that widens the band by 30% cannot hold 25 dB.
@@ -470,3 +471,15 @@ runs named in each row.
        (taskset -c 0,1), with equal figures. Open: the same work at d75229d took 34 min 51 s
        and 228.9 CPU minutes on 8 cores while the machine ran slower (pending row
        signoff_run_time).
+   * - 40
+     - At ss, 1.62 V and 105 C, 28 um rotation switches left 6.5% of each share, and stages 2 to
+       4 fitted 35.8 to 36.6 MHz.
+     - high
+     - 44 um switches, CR retrimmed.
+     - make crossed, at ss_hot and every supply and temperature end.
+   * - 41
+     - Unloaded outputs put stage 4 at 42.25 MHz at ff_hot, because its nodes lack the gm-cell
+       input of stages 2 and 3.
+     - low
+     - Smaller CR in stage 4.
+     - Row if_centre_unloaded at every corner, and make crossed.

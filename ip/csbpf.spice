@@ -1,4 +1,4 @@
-.subckt csbpf ip qp in qn ph1 ph2 ph3 ph4 bw1 bw0 vss cr_side=10.24
+.subckt csbpf ip qp in qn ph1 ph2 ph3 ph4 bw1 bw0 vss cr_side=3.282
 
 * HISTORY CAPACITORS
 * 4 pF sets the IF gain of 1.03 per mS of gm-cell and the kT/C share
@@ -8,16 +8,19 @@ xch2 in vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 xch3 qn vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * ROTATING CAPACITORS
-* 216 fF of MIM (2 fF/um2 over the side plus 0.15 um), with the junctions and overlap of four
-* 44 um switches and about 61 fF of wiring on each top plate, gives CH/CR near 12.7 with the
-* node loads, a = 0.927, 40 MHz at 3.2 GS/s. Stage 4 takes 205 fF, because its nodes carry
-* the 0 to 100 fF of the outputs in place of the 155 fF of a gm-cell input, and so it sits
-* with stages 2 and 3 at the middle of that range. Both are trimmed on the fitted centres over
-* the supply and temperature ends of tt, ss and ff.
-xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side}
-xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side}
-xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side}
-xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side}
+* Nine units of 3.282 um per rotating capacitor, 212 fF of MIM (2 fF/um2 over the side plus
+* 0.15 um), with the junctions and overlap of four 44 um switches and about 61 fF of wiring on
+* each top plate, give CH/CR near 12.7 with the node loads, a = 0.927, 40 MHz at 3.2 GS/s.
+* About 40% of CR is wiring and junction against about 10% of CH, so with one plate the ratio
+* moved by about 2.5% over the MIM corners. The side of a unit moves with the MIM corner too
+* (0.15 +- 0.095 um), and nine small units make CR follow the corner about as CH does. The
+* wiring is held at its typical extraction in every corner. Stage 4 takes 3.23 um (206 fF),
+* because its nodes carry the 0 to 100 fF of the outputs in place of the 155 fF of a gm-cell
+* input, and so it sits with stages 2 and 3 at the middle of that range.
+xcr0 cr0 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side} mult=9 m=9
+xcr1 cr1 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side} mult=9 m=9
+xcr2 cr2 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side} mult=9 m=9
+xcr3 cr3 vss sky130_fd_pr__cap_mim_m3_1 w={cr_side} l={cr_side} mult=9 m=9
 
 * ROTATION SWITCHES
 * In phase k the rotating capacitor j shares with node j+k (ip qp in qn), so charge moves

@@ -21,7 +21,7 @@ xbpf3 s3ip s3qp s3in s3qn ph1 ph2 ph3 ph4 bw1 bw0 vss csbpf
 * STAGE 4
 xgmi4 s3ip s3in outip outin gtn gtp gbn gbp gcn gcp gstart gstartb vdd vss gmcell
 xgmq4 s3qp s3qn outqp outqn gtn gtp gbn gbp gcn gcp gstart gstartb vdd vss gmcell
-xbpf4 outip outqp outin outqn ph1 ph2 ph3 ph4 bw1 bw0 vss csbpf cr_side=9.98
+xbpf4 outip outqp outin outqn ph1 ph2 ph3 ph4 bw1 bw0 vss csbpf cr_side=3.23
 
 * WIRING
 * Clock trunk from the clock generator beside the sampler to the fourth stage, with the four

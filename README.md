@@ -66,7 +66,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` (as `.ci/run`: 28 to 35 minutes and 196.5 to 228.9 CPU minutes on this 8-core machine, 86 minutes on 2 cores with `taskset -c 0,1`, in clean clones at commits 7b3b188 and d75229d with an empty HOME) |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 | `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |
-| `make crossed` | runs the lnta, gmcell, clock, pole, noise and stage1 benches once at seven crossed corners and writes `doc/notes/crossed-corners-results.md` (long, not part of CI) |
+| `make crossed` | runs the lnta, gmcell, clock, pole, noise and stage1 benches once at eight crossed corners, and the pole bench at the eight other crossings of the supply and temperature ends, and writes `doc/notes/crossed-corners-results.md` (long, not part of CI) |
 | `make mismatch` | runs 30 mismatch samples of the image bench at tt and writes their least, mean and standard deviation to `doc/notes/image-mismatch-results.md` (long, not part of CI) |
 
 Both first make a Python virtual environment in `build/venv` with the packages of `requirements.txt` (numpy and pytest), which the measurements need. The machine must have ngspice, the sky130A PDK in `$PDK_ROOT` and `signoff`. `.ci/run` checks for them, installs python3-venv if it is missing, and runs `make test`.
@@ -93,7 +93,7 @@ The startup figure is the settling of the stage common modes. The LNTA releases 
 
 ## Design
 
-Four phases of the LO give one charge packet per phase, 3.2 GS/s. Each CS-BPF stage has four 4 pF history capacitors (CH) and four rotating capacitors (CR), and in every phase each CR moves one node along I+, Q+, I-, Q-. The complex pole a + j(1-a) with a = CH/(CH+CR) therefore advances once per phase, and a = 0.927 puts its angle at 40 MHz. The mixer moves the LNTA output node in the same order, so its capacitance acts as a second rotating capacitor in stage 1. The mixer and stage 1 form one cell (sampler) with its own, smaller CR. Every stage is trimmed against its pole fitted in place.
+Four phases of the LO give one charge packet per phase, 3.2 GS/s. Each CS-BPF stage has four 4 pF history capacitors (CH) and four rotating capacitors (CR), and in every phase each CR moves one node along I+, Q+, I-, Q-. The complex pole a + j(1-a) with a = CH/(CH+CR) therefore advances once per phase, and a = 0.927 puts its angle at 40 MHz. The mixer moves the LNTA output node in the same order, so its capacitance acts as a second rotating capacitor in stage 1. The mixer and stage 1 form one cell (sampler) with its own, smaller CR. Stage 4 also has smaller rotating capacitors than stages 2 and 3, because its nodes carry the 0 to 100 fF of the outputs in place of the input of a gm-cell, and it sits with them at the middle of that range. Every stage is trimmed against its pole fitted in place, over the supply and temperature ends of tt, ss and ff.
 
 Every history node sits at VM, the threshold of the common-mode inverters (about 0.77 V at tt). Stage 1 is held by its own common-mode inverters, and stages 2 to 4 by the common-mode inverters of the gm-cells that drive them. In each group half the inverters are diode-connected and half cross-coupled, so the common mode is held and the differential conductance cancels.
 
@@ -156,13 +156,13 @@ The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire load
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. The source is a 50 ohm generator behind an ideal 1:2 balun, written as its Thevenin equivalent, with 100 pF DC blocks. The clock comes through 50 ohm with 40 ps edges, every output carries 100 fF, and en is low through the operating point. Tone figures use a coherent window of four IF periods (100 ns) after 50 ns of settling. The image benches of codes 01, 10 and 11 stop at 86 ns and use one IF period after 61 ns, to save CI time. On one 151 ns run at code 11 (tt) the short window read 26.34 dB against 26.31 dB for the full one. The measurements are Python modules in `measure/`, with their tests in `tests/`.
+The benches are plain ngspice decks in `benches/`. The source is a 50 ohm generator behind an ideal 1:2 balun, written as its Thevenin equivalent, with 100 pF DC blocks. The clock comes through 50 ohm with 40 ps edges, every output carries 100 fF (the pole bench also runs with none), and en is low through the operating point. Tone figures use a coherent window of four IF periods (100 ns) after 50 ns of settling. The image benches of codes 01, 10 and 11 stop at 86 ns and use one IF period after 61 ns, to save CI time. On one 151 ns run at code 11 (tt) the short window read 26.34 dB against 26.31 dB for the full one. The measurements are Python modules in `measure/`, with their tests in `tests/`.
 
 | bench | what it does | figures |
 |---|---|---|
 | chain | whole chain, 760 MHz at -50 dBm available, bw 00 | quadrature error, gain to the differential I output, return loss, power |
 | image | 760 MHz then 840 MHz on one mismatch sample, clkp duty 50.5% | image rejection on the differential I output, stage-1 common mode over the window |
-| pole | one charge impulse into each stage in place, node voltages sampled at the end of each phase | signed centre and radius of each stage |
+| pole | one charge impulse into each stage in place, node voltages sampled at the end of each phase, with 100 fF and with nothing on each output | signed centre and radius of each stage |
 | clock | clock generator driving the real sampler and csbpf switches, en edge at eight positions in one clock period | start count per position, least and largest gap, and per phase the width, gap to the next phase, top level, time above 90% of the supply and 10-90% rise and fall times, line capacitance, power |
 | clock_equal | the same, started with equal latch rails and en high | start count |
 | pole_codes | the pole bench at codes 01, 10 and 11 in turn | centre, radius and widening of each stage at each code |
