@@ -27,8 +27,8 @@ First review
        100 kohm or more, LNTA 30 kohm or more, front-end I/Q error within 0.3% and 0.3 degrees.
      - The pole bench prints the radius of every stage at every corner (row filter_stability). The
        image bench runs four mismatch samples at ff_hot. The gm-cell bench prints its differential
-       output resistance. In the CI run at 7b3b188 the radii lie between 0.9230 and 0.9286 at the
-       three corners and the four samples at ff_hot reject the image by 29.54 to 30.09 dB. At
+       output resistance. In the CI run at eaeb7c3 the radii lie between 0.9231 and 0.9297 at the
+       three corners and the four samples at ff_hot reject the image by 29.98 to 30.62 dB. At
        ff_hot the LNTA output resistance reads 31.2 kohm and the gm-cell differential output
        resistance 133.6 kohm (lnta and gmcell benches on the circuits of ac4fcea). Open: the
        gm-cell input networks cost about 0.35% per phase (see the notes), and the LNTA reads
@@ -266,8 +266,8 @@ them, and come from the schematic except where the extracted sampler is named.
        phase, balanced final drivers.
      - The clock bench prints width, top level, time above 90% of the supply, rise and fall and
        the gap after every phase at every corner (rows clock_start and clock_overlap). The gap
-       is 17.0 ps at tt, 34.0 ps at ss_cold and 6.7 ps at ff_hot, and the clock starts within
-       1.10, 1.22 and 1.04 LO cycles (clock bench with the extracted sampler, CI run at 7b3b188).
+       is 16.0 ps at tt, 35.0 ps at ss_cold and 5.1 ps at ff_hot, and the clock starts within
+       1.10, 1.23 and 1.05 LO cycles (clock bench with the extracted sampler, CI run at eaeb7c3).
    * - 22
      - Charge sharing left unfinished at ss_cold moves the centre out of band.
      - high
@@ -447,8 +447,8 @@ runs named in each row.
        drive of the stage-1 row.
      - The stage1 bench at the three corners (sampler configuration, row if_centre): 40.56,
        40.28 and 41.23 MHz at tt, ss_cold and ff_hot with the met4 phase buses (CI run at 7b3b188),
-       against 40.41, 40.47 and 40.72 MHz with the pulses. At the crossed corners it reads 39.28
-       to 42.57 MHz (pending row crossed_stage1_rc_low).
+       against 40.41, 40.47 and 40.72 MHz with the pulses. At the crossed corners it reads 38.52
+       to 42.53 MHz (make crossed at eaeb7c3, pending row crossed_stage1_rc_low).
    * - 38
      - The phase buses were 0.34 um of met2 fed from the left end, about 47 ohm end to end and
        about 10 ps to the farthest mixer switch, which a capacitance-only extraction does not see.

@@ -11,38 +11,39 @@ Iniphase is a discrete-time IF strip on SKY130 for a SAW-less cellular low-band 
 
 ## Results
 
-The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit 7b3b188, with an empty HOME. Its last line read SIGNOFF OPEN, because one row (model_agreement) is not built yet and stands in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
+The sampler is drawn, and every figure below simulates its extraction in place of its schematic; the other blocks are schematic. The figures come from the whole `signoff run signoff/iniphase.toml` of a `.ci/run` in a clean clone at commit eaeb7c3, with an empty HOME. Its last line read SIGNOFF OPEN, because one row (model_agreement) is not built yet and stands in `signoff/pending`. Where a row holds several values (four stages or four mismatch samples), the range is given. Missed figures are in bold.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function (quadrature error) | at most 5 deg | 0.004 | 0.032 | 0.0004 |
-| image_rejection (four samples) | at least 25 dB | 29.96 to 30.62 | 28.21 to 31.45 | 29.54 to 30.09 |
-| if_centre (four stages) | 38 to 42 MHz | 39.98 to 40.82 | 39.32 to 39.84 | 40.51 to 41.20 |
-| conversion_gain | at least 20 dB | 32.23 | 30.25 | 31.67 |
-| return_loss | at least 10 dB | 37.60 | 23.30 | 21.62 |
-| noise_figure (estimate) | at most 7 dB | 5.53 | 4.81 | 6.88 |
-| clock_start | at most 10 LO cycles | 1.10 | 1.22 | 1.04 |
-| clock_overlap | at least 0 ps | 17.0 | 34.0 | 6.7 |
-| power | at most 36 mW | 33.29 | | |
-| filter_stability (four stages) | at most 0.98 | 0.9255 to 0.9286 | 0.9266 to 0.9282 | 0.9230 to 0.9277 |
-| startup | at most 200 ns | 71.9 | 104.4 | 69.5 |
+| function_typical, function (quadrature error) | at most 5 deg | 0.006 | 0.020 | 0.002 |
+| image_rejection (four samples) | at least 25 dB | 30.12 to 30.99 | 28.65 to 31.23 | 29.98 to 30.62 |
+| if_centre (four stages) | 38 to 42 MHz | 39.46 to 39.89 | 39.57 to 40.79 | 39.34 to 40.49 |
+| conversion_gain | at least 20 dB | 32.44 | 29.86 | 32.21 |
+| return_loss | at least 10 dB | 37.61 | 23.30 | 21.62 |
+| noise_figure (estimate) | at most 7 dB | 5.54 | 4.83 | 6.89 |
+| clock_start | at most 10 LO cycles | 1.10 | 1.23 | 1.05 |
+| clock_overlap | at least 0 ps | 16.0 | 35.0 | 5.1 |
+| power | at most 36 mW | 35.26 | | |
+| filter_stability (four stages) | at most 0.98 | 0.9257 to 0.9296 | 0.9267 to 0.9281 | 0.9231 to 0.9297 |
+| startup | at most 200 ns | 72.1 | 104.9 | 69.5 |
 | model_agreement | at most 3 dB | not built | not built | not built |
-| image_rejection_stretch (stretch, four samples) | at least 30 dB | **29.96** to 30.62 | **28.21** to 31.45 | **29.54** to 30.09 |
-| noise_figure_stretch (stretch) | at most 6 dB | 5.53 | 4.81 | **6.88** |
+| image_rejection_stretch (stretch, four samples) | at least 30 dB | 30.12 to 30.99 | **28.65** to 31.23 | **29.98** to 30.62 |
+| noise_figure_stretch (stretch) | at most 6 dB | 5.54 | 4.83 | **6.89** |
 
-The project adds rows of its own for the design review and the bandwidth codes:
+The project adds rows of its own for the design review, the output load and the bandwidth codes:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 70.5 | 87.4 | 63.8 |
-| startup_no_latch (settled level against the operating point) | at most 50 mV | 1.4 | 16.7 | 2.9 |
+| startup_common_mode (stage-1 common mode within 10 mV) | at most 100 ns | 70.6 | 87.4 | 63.8 |
+| startup_no_latch (settled level against the operating point) | at most 50 mV | 1.5 | 16.7 | 2.8 |
 | stage1_cm_mismatch (four samples, within 50 mV of 0.753, 0.665 and 0.850 V) | window | 0.741 to 0.758 V | 0.644 to 0.674 V | 0.843 to 0.856 V |
-| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.54 | 1.30 | 0.43 |
-| image_rejection_code11 (nominal sample) | at least 25 dB | 27.60 | 27.94 | 26.95 |
-| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 39.08 to 40.33 | 38.66 to 39.54 | 39.52 to 40.58 |
-| filter_stability_code01, 10, 11 | at most 0.98 | 0.9174 to 0.9258 | 0.9185 to 0.9252 | 0.9149 to 0.9254 |
+| if_centre_unloaded (four stages, nothing on the outputs) | 38 to 42 MHz | 39.79 to 40.34 | 39.57 to 41.21 | 39.37 to 40.49 |
+| clock_equal_start (start from equal latch rails) | at most 10 LO cycles | 0.54 | 1.31 | 0.43 |
+| image_rejection_code11 (nominal sample) | at least 25 dB | 27.80 | 28.24 | 27.25 |
+| if_centre_code01, 10, 11 (four stages) | 38 to 42 MHz | 38.33 to 39.48 | 38.79 to 40.42 | 38.23 to 40.04 |
+| filter_stability_code01, 10, 11 | at most 0.98 | 0.9176 to 0.9269 | 0.9185 to 0.9250 | 0.9149 to 0.9273 |
 
-Every binding row that is built holds at the three corners. The noise estimate holds 7 dB with 0.12 dB to spare at ff_hot, after the seventh attempt on the LNTA (see the note on LNTA noise); the stretch rows miss, and the stretch image row misses on some samples at every corner. The stage-1 common mode settles within the project's 100 ns at every corner, after the LNTA start-up was reworked for its core replica (see the note on stage-1 start-up after the LNTA replica). The Python model's error part is not built yet. At the crossed corners, which the sign-off does not run, the noise estimate misses 7 dB at three hot crossings, stages 2 and 3 sit below 38 MHz at fs_cold, and the LNTA input pfet leaves saturation at fs_hot; these stand in `signoff/pending` (see the note on crossed corners).
+Every binding row that is built holds at the three corners. The noise estimate holds 7 dB with 0.11 dB to spare at ff_hot, after the seventh attempt on the LNTA (see the note on LNTA noise), and the power row holds with 0.74 mW to spare at tt. The stretch rows miss, and the stretch image row misses on some samples at ss_cold and ff_hot. The stage-1 common mode settles within the project's 100 ns at every corner, after the LNTA start-up was reworked for its core replica (see the note on stage-1 start-up after the LNTA replica). The Python model's error part is not built yet. At the crossed corners, which the sign-off does not run, every stage holds 38 to 42 MHz with 100 fF and with nothing on the outputs, and so it does at every other crossing of the supply and temperature ends. There the noise estimate misses 7 dB at four hot crossings, by most at ss_hot (ss, 1.62 V, 105 C, high R and C), where the LNTA gm is lowest. At ss_hot the conversion gain holds 20 dB by only 0.04 dB and the gm-cell cascodes leave saturation with the output swing, and at fs_hot the LNTA input pfet leaves it. These stand in `signoff/pending` (see the notes on crossed corners and on the CS-BPF centres at ss_hot and with unloaded outputs).
 
 Records too long for CI, each with the commit that made it:
 
@@ -50,7 +51,7 @@ Records too long for CI, each with the commit that made it:
 |---|---|---|
 | image rejection on 30 mismatch samples at tt | `make mismatch` at 2246441 (the circuits of the CI run at bc84626) | least 29.60 dB, mean 30.42 dB, standard deviation 0.39 dB; stage-1 common mode 0.730 to 0.774 V; the log ends with FAILED because `signoff sim` at tt also judged the ss_cold and ff_hot windows of stage1_cm_mismatch on the tt samples, though those rows name their corners |
 | bandwidth codes on four mismatch samples | `make codes` at 5a5a6fe (stages 2 to 4 with the extracted wiring, the LNTA and gm-cells before the start-up rework) | every code holds 25 dB on every sample at every corner, code 11 at 26.40 dB or more (sample 3 at ff_hot); earlier records are in the note on bandwidth codes on mismatch samples |
-| crossed corners | `make crossed` at ac4fcea (the circuits of the CI run at 7b3b188), with the chain startup bench run by hand at every crossed corner at de0cc77 | stages 2 and 3 at 36.52 and 36.90 MHz at fs_cold, noise estimate 7.10 to 7.90 dB at sf_hot, ff_low_supply and ff_hot_rc_high, LNTA input pfet 41.8 mV into triode at fs_hot, LNTA gm 35.6 mS and output resistance 25.4 kohm at ff_low_supply, LNTA alone 5.46 to 5.90 dB at the hot crossings, stage 1 alone at 42.57 MHz at ss_cold_rc_low; every gm-cell device in saturation and the stage-1 common mode settled within 100 ns everywhere (note on crossed corners) |
+| crossed corners | `make crossed` at eaeb7c3 (the circuits of the CI run at eaeb7c3); the chain startup bench last ran by hand at the seven older crossed corners at de0cc77 and has not run at ss_hot | every stage 38.14 to 41.89 MHz with 100 fF and with nothing on the outputs at the eight crossed corners, and 38.46 to 40.69 MHz at the eight other supply and temperature ends; noise estimate 7.11 to 9.14 dB at sf_hot, ff_low_supply, ss_hot and ff_hot_rc_high; LNTA input pfet 41.8 mV into triode at fs_hot; LNTA gm 35.6 mS and output resistance 25.4 kohm at ff_low_supply; at ss_hot LNTA gm 26.2 mS and return loss 13.6 dB, gm-cell cascodes about 30 mV into triode with the output swing and 1.169 mS; LNTA alone 5.46 to 6.12 dB at the hot crossings; clock gap 35.2 ps at ss_cold_rc_low and 4.98 ps at ff_hot_rc_high; stage 1 alone at 42.53 MHz at ss_cold_rc_low (note on crossed corners) |
 
 ## Sign-off
 
@@ -63,7 +64,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 | command | what it does |
 |---|---|
 | `make sim` | builds the sampler layout, then runs the chain bench at tt and prints its figures (4.1 minutes, 247 s, in a fresh clone at commit bc84626 with an empty HOME, on this 8-core machine with nothing else running) |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` (as `.ci/run`: 28 to 35 minutes and 196.5 to 228.9 CPU minutes on this 8-core machine, 86 minutes on 2 cores with `taskset -c 0,1`, in clean clones at commits 7b3b188 and d75229d with an empty HOME) |
+| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` (as `.ci/run`: 28 to 46 minutes and 196.5 to 319.2 CPU minutes on this 8-core machine, in clean clones at commits 7b3b188, d75229d and eaeb7c3 with an empty HOME, the last on a day when the machine ran 40 to 60% slower; 86 minutes on 2 cores with `taskset -c 0,1` at 7b3b188, not run since) |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 | `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |
 | `make crossed` | runs the lnta, gmcell, clock, pole, noise and stage1 benches once at eight crossed corners, and the pole bench at the eight other crossings of the supply and temperature ends, and writes `doc/notes/crossed-corners-results.md` (long, not part of CI) |
@@ -93,7 +94,7 @@ The startup figure is the settling of the stage common modes. The LNTA releases 
 
 ## Design
 
-Four phases of the LO give one charge packet per phase, 3.2 GS/s. Each CS-BPF stage has four 4 pF history capacitors (CH) and four rotating capacitors (CR), and in every phase each CR moves one node along I+, Q+, I-, Q-. The complex pole a + j(1-a) with a = CH/(CH+CR) therefore advances once per phase, and a = 0.927 puts its angle at 40 MHz. The mixer moves the LNTA output node in the same order, so its capacitance acts as a second rotating capacitor in stage 1. The mixer and stage 1 form one cell (sampler) with its own, smaller CR. Stage 4 also has smaller rotating capacitors than stages 2 and 3, because its nodes carry the 0 to 100 fF of the outputs in place of the input of a gm-cell, and it sits with them at the middle of that range. Every stage is trimmed against its pole fitted in place, over the supply and temperature ends of tt, ss and ff.
+Four phases of the LO give one charge packet per phase, 3.2 GS/s. Each CS-BPF stage has four 4 pF history capacitors (CH) and four rotating capacitors (CR), and in every phase each CR moves one node along I+, Q+, I-, Q-. The complex pole a + j(1-a) with a = CH/(CH+CR) therefore advances once per phase, and a = 0.927 puts its angle at 40 MHz. The mixer moves the LNTA output node in the same order, so its capacitance acts as a second rotating capacitor in stage 1. The mixer and stage 1 form one cell (sampler) with its own, smaller CR. Stage 4 also has smaller rotating capacitors than stages 2 and 3, because its nodes carry the 0 to 100 fF of the outputs in place of the input of a gm-cell, and it sits with them at the middle of that range. In stages 2 to 4 each CR is nine small MIM units. About 40% of CR is wiring and switch junction, against about 10% of CH, and the edges of small units follow the MIM corner as well, so CR follows the corner about as CH does and the ratio holds. Every stage is trimmed against its pole fitted in place, over the supply and temperature ends of tt, ss and ff and the crossed corners.
 
 Every history node sits at VM, the threshold of the common-mode inverters (about 0.77 V at tt). Stage 1 is held by its own common-mode inverters, and stages 2 to 4 by the common-mode inverters of the gm-cells that drive them. In each group half the inverters are diode-connected and half cross-coupled, so the common mode is held and the differential conductance cancels.
 
@@ -138,11 +139,11 @@ All switches stand in one row with their diffusion tops lined up. Drains and sou
 | CR unit | 4.65 um square, four per CR (about 187 fF) |
 | mixer switch | four fingers of 8 um |
 | rotation switch | two fingers of 14 um |
-| cell | 331.6 x 201.3 um, 66,741 um2 (bounding box of the GDS built in the CI run at 7b3b188) |
+| cell | 331.6 x 201.3 um, 66,741 um2 (bounding box of the GDS built in the CI run at eaeb7c3) |
 
 The sizes are constants at the top of the script, and the unit sizes of CH and CR in `ip/sampler.spice` must follow them. The schematic lists every capacitor unit and carries no wire loads, since the extraction now gives them.
 
-`signoff run signoff/sampler.toml` in the `.ci/run` at commit 7b3b188 passed DRC (Magic and KLayout), LVS, extraction (capacitance only), its planted LVS fault and the stage-1 row, with a cell area of 66,741 um2. The extracted wiring per net below is from the run at commit c5785aa (1239 fF in all), before the dump path was resized. The resized dumps carry about 9 fF of wiring each (see the note on sampler dump wiring), and the whole cell about 1326 fF.
+`signoff run signoff/sampler.toml` in the `.ci/run` at commit eaeb7c3 passed DRC (Magic and KLayout), LVS, extraction (capacitance only), its planted LVS fault and the stage-1 row, with a cell area of 66,741 um2. The extracted wiring per net below is from the run at commit c5785aa (1239 fF in all), before the dump path was resized. The resized dumps carry about 9 fF of wiring each (see the note on sampler dump wiring), and the whole cell about 1326 fF.
 
 | nets | wiring |
 |---|---|
@@ -152,7 +153,7 @@ The sizes are constants at the top of the script, and the unit sizes of CH and C
 | phases ph1 to ph4 | 51.2 to 51.4 fF |
 | dump nodes | 9 to 19 fF |
 
-The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring), and to 4.65 um when the dump path was resized. The stage1 bench on the extracted sampler, driven by the LNTA and the clock generator of the design, fits 40.56 MHz at tt, 40.28 MHz at ss_cold and 41.23 MHz at ff_hot (`.ci/run` at 7b3b188), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain. The phase buses moved to m4 after the extraction in the table, which gave each phase line about 9 fF more wiring, 59.0 to 59.8 fF in the extraction of the stage1 runs on the circuits of ac4fcea (see the note on the phase buses of the drawn sampler).
+The rotating and mixer nodes carry about 55 fF and 20 fF more than the wire loads that the schematic used to estimate, and their charge rotates with CR, so the first extraction put stage 1 at 47 MHz. On the mixer nodes most of it is drain-to-source coupling inside the fingered switches, and on the rotating nodes the CR tracks and buses give most of it. The CR units were cut from 5.21 to 4.6 um (see the note on sampler wiring), and to 4.65 um when the dump path was resized. The stage1 bench on the extracted sampler, driven by the LNTA and the clock generator of the design, fits 40.46 MHz at tt, 40.19 MHz at ss_cold and 41.21 MHz at ff_hot (`.ci/run` at eaeb7c3), and every bench of `signoff/iniphase.toml` simulates the extracted sampler in the chain. The phase buses moved to m4 after the extraction in the table, which gave each phase line about 9 fF more wiring, 59.0 to 59.8 fF in the extraction of the stage1 runs on the circuits of ac4fcea (see the note on the phase buses of the drawn sampler).
 
 ## Benches
 
@@ -167,7 +168,7 @@ The benches are plain ngspice decks in `benches/`. The source is a 50 ohm genera
 | clock_equal | the same, started with equal latch rails and en high | start count |
 | pole_codes | the pole bench at codes 01, 10 and 11 in turn | centre, radius and widening of each stage at each code |
 | image_code01, image_code10, image_code11 | the image bench at one code, 86 ns per tone with a window of one IF period | image rejection at that code |
-| startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage |
+| startup | 20 ns supply ramp with en low, then en high | settling of the common mode of every stage, not of the output amplitude (see Start-up) |
 | noise | command bench (`model/noise_bench.py`): .noise and .ac of the LNTA loaded by the sampler, and of the gm-cell and CS-BPF stages, folded from the odd LO harmonics, with the kT/C of every share; it stops with an error unless the source resistors give 4kT0R\|H\|^2 at 290 K within 1% | noise figure estimate, the LNTA alone, the share of every block, the source check |
 | stage1 | the drawn sampler in its chain place (sampler configuration): driven by the LNTA and by the clock generator, whose phases carry stages 2 to 4 and the clock trunk as in the chain, loaded by the stage-2 gm-cells, one charge impulse | centre and radius of stage 1, least saturation margin of the sampler's common-mode inverters at the operating point (closed switches left out) |
 | lnta, gmcell | the blocks alone | transconductance, input and output conductance, power and least saturation margin, for the LNTA its noise figure alone, and for the gm-cells with gmbias their start-up after a supply ramp and their input and output capacitance |

@@ -116,3 +116,20 @@ The faults, the noise bench, the sampler configuration, the unit tests and the l
 The run at d75229d did the same work as the 8-core run at 7b3b188, yet most ngspice runs took longer (the image runs by 3 to 23%, the chain runs by 23 to 43%, while a few short runs did not), so the machine itself ran slower then, and that run missed both the 200 CPU minutes and the 30-minute aim. The budget therefore has no margin for the spread of this machine, and it stands in the pending list.
 
 The model's transistor runs may therefore cost about 3 CPU minutes by the 8-core count at 7b3b188, and nothing by the run at d75229d. That holds short block runs (the lnta and gmcell benches take seconds, the stage1 bench about 45 s per corner) but not one more chain transient, which takes 5 to 9 minutes at a corner. The 2-core run has 24 minutes left before its 110, so there the CPU count and not the wall time binds.
+
+## With the unloaded pole row
+
+The project row if_centre_unloaded adds three pole runs, one per corner, with nothing on the outputs. A `.ci/run` in a clean clone at eaeb7c3, with an empty HOME and 8 cores, exited 0 in 45 min 35 s and 319.2 CPU minutes (user and system, /usr/bin/time). One chain run of ours shared the machine for its first 7 minutes and two image runs for its last 3. Each ngspice run took 40 to 60% longer than at 7b3b188:
+
+| bench | runs | wall time of one run, eight at a time |
+|---|---|---|
+| image | 12 | 817 to 907 s |
+| startup | 3 | 540 to 564 s |
+| image_code11 | 3 | 451 to 482 s |
+| chain | 3 | 466 to 470 s |
+| pole_codes | 3 | 363 to 427 s |
+| clock | 3 | 250 to 303 s |
+| pole | 6 | 180 to 214 s |
+| clock_equal | 3 | 39 to 45 s |
+
+The circuits did not make the runs slower. On the same day one pole_codes run at tt, beside up to four other ngspice runs on the 8 cores, took 372 s on the circuits of b851c45 and 365 s on those of eaeb7c3. A pole run at tt took 148 s in the same conditions, against about 116 s each with eight at a time at 7b3b188. The machine ran slower than on the days of the earlier records, so at its speed that day the 2-core run would not finish within the 120 minutes of CI. The 2-core run was not made at eaeb7c3, and the run time stays in the pending list.
