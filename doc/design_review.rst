@@ -475,7 +475,7 @@ runs named in each row.
      - At ss, 1.62 V and 105 C, 28 um rotation switches left 6.5% of each share, and stages 2 to
        4 fitted 35.8 to 36.6 MHz.
      - high
-     - 44 um switches, CR retrimmed.
+     - 44 um switches, CR of nine units, retrimmed.
      - make crossed, at ss_hot and every supply and temperature end.
    * - 41
      - Unloaded outputs put stage 4 at 42.25 MHz at ff_hot, because its nodes lack the gm-cell

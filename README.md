@@ -49,8 +49,8 @@ Records too long for CI, each with the commit that made it:
 
 | record | target | result |
 |---|---|---|
-| image rejection on 30 mismatch samples at tt | `make mismatch` at 2246441 (the circuits of the CI run at bc84626) | least 29.60 dB, mean 30.42 dB, standard deviation 0.39 dB; stage-1 common mode 0.730 to 0.774 V; the log ends with FAILED because `signoff sim` at tt also judged the ss_cold and ff_hot windows of stage1_cm_mismatch on the tt samples, though those rows name their corners |
-| bandwidth codes on four mismatch samples | `make codes` at 5a5a6fe (stages 2 to 4 with the extracted wiring, the LNTA and gm-cells before the start-up rework) | every code holds 25 dB on every sample at every corner, code 11 at 26.40 dB or more (sample 3 at ff_hot); earlier records are in the note on bandwidth codes on mismatch samples |
+| image rejection on 30 mismatch samples at tt | `make mismatch` at 2246441 (the circuits of the CI run at bc84626, not run again on the 44 um rotation switches) | least 29.60 dB, mean 30.42 dB, standard deviation 0.39 dB; stage-1 common mode 0.730 to 0.774 V; the log ends with FAILED because `signoff sim` at tt also judged the ss_cold and ff_hot windows of stage1_cm_mismatch on the tt samples, though those rows name their corners |
+| bandwidth codes on four mismatch samples | `make codes` at 5a5a6fe (stages 2 to 4 with the extracted wiring, the LNTA and gm-cells before the start-up rework, not run again since) | every code holds 25 dB on every sample at every corner, code 11 at 26.40 dB or more (sample 3 at ff_hot); earlier records are in the note on bandwidth codes on mismatch samples |
 | crossed corners | `make crossed` at eaeb7c3 (the circuits of the CI run at eaeb7c3); the chain startup bench last ran by hand at the seven older crossed corners at de0cc77 and has not run at ss_hot | every stage 38.14 to 41.89 MHz with 100 fF and with nothing on the outputs at the eight crossed corners, and 38.46 to 40.69 MHz at the eight other supply and temperature ends; noise estimate 7.11 to 9.14 dB at sf_hot, ff_low_supply, ss_hot and ff_hot_rc_high; LNTA input pfet 41.8 mV into triode at fs_hot; LNTA gm 35.6 mS and output resistance 25.4 kohm at ff_low_supply; at ss_hot LNTA gm 26.2 mS and return loss 13.6 dB, gm-cell cascodes about 30 mV into triode with the output swing and 1.169 mS; LNTA alone 5.46 to 6.12 dB at the hot crossings; clock gap 35.2 ps at ss_cold_rc_low and 4.98 ps at ff_hot_rc_high; stage 1 alone at 42.53 MHz at ss_cold_rc_low (note on crossed corners) |
 
 ## Sign-off
