@@ -64,7 +64,7 @@ On a fresh machine with the kit and tools in place, two commands do everything:
 | command | what it does |
 |---|---|
 | `make sim` | builds the sampler layout, then runs the chain bench at tt and prints its figures (4.1 minutes, 247 s, in a fresh clone at commit bc84626 with an empty HOME, on this 8-core machine with nothing else running) |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` (as `.ci/run`: 28 to 46 minutes and 196.5 to 319.2 CPU minutes on this 8-core machine, in clean clones at commits 7b3b188, d75229d and eaeb7c3 with an empty HOME, the last on a day when the machine ran 40 to 60% slower; 86 minutes on 2 cores with `taskset -c 0,1` at 7b3b188, not run since) |
+| `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` (as `.ci/run`: 28 to 46 minutes and 196.5 to 319.2 CPU minutes on this 8-core machine, in clean clones at commits 7b3b188, d75229d, eaeb7c3 and 743b01e with an empty HOME, the last two on a day when the machine ran 40 to 60% slower; 86 minutes on 2 cores with `taskset -c 0,1` at 7b3b188, not run since) |
 | `make codes` | runs image_code01, image_code10 and image_code11 on four mismatch samples at every corner, with logs in `build/codes` (long, not part of CI) |
 | `make layout` | draws the sampler into `build/layout/sampler.gds` and redraws `doc/sampler-layout.png` (seconds, needs Magic and KLayout's Python module at `$PYTHON_EXE`) |
 | `make crossed` | runs the lnta, gmcell, clock, pole, noise and stage1 benches once at eight crossed corners, and the pole bench at the eight other crossings of the supply and temperature ends, and writes `doc/notes/crossed-corners-results.md` (long, not part of CI) |

@@ -133,3 +133,5 @@ The project row if_centre_unloaded adds three pole runs, one per corner, with no
 | clock_equal | 3 | 39 to 45 s |
 
 The circuits did not make the runs slower. On the same day one pole_codes run at tt, beside up to four other ngspice runs on the 8 cores, took 372 s on the circuits of b851c45 and 365 s on those of eaeb7c3. A pole run at tt took 148 s in the same conditions, against about 116 s each with eight at a time at 7b3b188. The machine ran slower than on the days of the earlier records, so at its speed that day the 2-core run would not finish within the 120 minutes of CI. The 2-core run was not made at eaeb7c3, and the run time stays in the pending list.
+
+A second `.ci/run` in a clean clone at 743b01e, which differs from eaeb7c3 only in documents and the pending list, ran with the machine otherwise idle. It exited 0 in 42 min 45 s and 294.3 CPU minutes, with the same verdicts and a values file equal to that of the run at eaeb7c3.
